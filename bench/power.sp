@@ -1,0 +1,19 @@
+* power : supply power at 100 MHz, two reads and a write each cycle
+* ============================================================================
+* power.sp : supply power at 100 MHz
+* ============================================================================
+.include harness.sp
+.include powerup.sp
+.include ../build/bench/power.spice
+
+.tran 0.1n {tstop}
+.save v(clk) i(vdd) v(vdd)
+
+* Ten cycles from the first edge after reset, 25 ns to 125 ns
+.meas tran power_mw avg par('-i(vdd) * v(vdd) * 1e3') from=25n to=125n
+
+.control
+set num_threads=1
+run
+.endc
+.end
