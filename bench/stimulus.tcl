@@ -1,0 +1,213 @@
+# ============================================================================
+# stimulus.tcl : PWL sources and initial contents of a bench pattern
+# ============================================================================
+
+namespace eval stimulus {
+    variable root  [file dirname [file dirname [file normalize [info script]]]]
+    variable ramp  0.1
+    variable usage "usage: tclsh bench/stimulus.tcl PATTERN OUTFILE ?-tsu NS? ?-th NS? ?-mode limits|plain?"
+    variable fields {ra 4 rb 4 wa 4 wd 16 we 1}
+}
+
+source [file join $stimulus::root meas pattern.tcl]
+
+# ----------------------------------------------------------------------------
+# Waveforms
+# ----------------------------------------------------------------------------
+# A waveform is its initial level and a list of time and level pairs. Each
+# change is a linear ramp centred on its time, so the half-supply crossing
+# falls exactly on it.
+
+proc stimulus::ns {time} {
+    set text [string trimright [string trimright [format %.4f $time] 0] .]
+    if {$text in {0 -0}} {
+        return 0
+    }
+    return ${text}n
+}
+
+proc stimulus::level {bit} {
+    return [expr {$bit ? "{vdd}" : "0"}]
+}
+
+proc stimulus::points {pin initial changes} {
+    variable ramp
+    set points [list 0 $initial]
+    set level $initial
+    set last 0.0
+    foreach {time value} $changes {
+        if {$value == $level} {
+            continue
+        }
+        set start [expr {$time - $ramp / 2}]
+        if {$start <= $last} {
+            error "pin $pin changes again at [format %.3f $time] ns, within its own edge"
+        }
+        lappend points $start $level [expr {$time + $ramp / 2}] $value
+        set level $value
+        set last  [expr {$time + $ramp / 2}]
+    }
+    return $points
+}
+
+proc stimulus::pwl {pin initial changes} {
+    set pairs {}
+    foreach {time value} [points $pin $initial $changes] {
+        lappend pairs "[ns $time] [level $value]"
+    }
+    set lines {}
+    for {set i 0} {$i < [llength $pairs]} {incr i 6} {
+        lappend lines [join [lrange $pairs $i [expr {$i + 5}]] " "]
+    }
+    return "V$pin s_$pin 0 PWL([join $lines "\n+ "])"
+}
+
+# ----------------------------------------------------------------------------
+# Pins
+# ----------------------------------------------------------------------------
+
+proc stimulus::clock {edges} {
+    set changes {}
+    foreach edge $edges {
+        lappend changes $edge 1 [expr {$edge + 5.0}] 0
+    }
+    return [list 0 $changes]
+}
+
+# In limits mode each cycle's value stands on the pin only from the setup
+# time before its edge to the hold time after it, and the complement of the
+# next cycle's value stands between windows.
+proc stimulus::synchronous {values edges mode tsu th} {
+    set first [lindex $values 0]
+    if {$mode eq "plain"} {
+        set changes {}
+        foreach value [lrange $values 1 end] edge [lrange $edges 1 end] {
+            lappend changes [expr {$edge - $tsu}] $value
+        }
+        return [list $first $changes]
+    }
+
+    set changes {}
+    set count [llength $values]
+    for {set k 0} {$k < $count} {incr k} {
+        set value [lindex $values $k]
+        set edge  [lindex $edges $k]
+        set next  [expr {$k + 1 < $count ? [lindex $values $k+1] : $value}]
+        lappend changes [expr {$edge - $tsu}] $value [expr {$edge + $th}] [expr {!$next}]
+    }
+    return [list [expr {!$first}] $changes]
+}
+
+proc stimulus::levels {events} {
+    return [list [lindex $events 1] $events]
+}
+
+# ----------------------------------------------------------------------------
+# Include file
+# ----------------------------------------------------------------------------
+
+proc stimulus::text {name args} {
+    variable fields
+    set tsu  1.0
+    set th   0.3
+    set mode ""
+    if {[llength $args] % 2} {
+        error "option \"[lindex $args end]\" has no value"
+    }
+    foreach {option value} $args {
+        switch -- $option {
+            -tsu    { set tsu $value }
+            -th     { set th $value }
+            -mode   { set mode $value }
+            default { error "unknown option \"$option\"" }
+        }
+    }
+    foreach {option value} [list -tsu $tsu -th $th] {
+        if {![string is double -strict $value]} {
+            error "$option \"$value\" is not a number of ns"
+        }
+    }
+
+    set pattern [pattern::get $name]
+    if {$mode eq ""} {
+        set mode [dict get $pattern mode]
+    }
+    if {$mode eq ""} {
+        set mode limits
+    }
+    if {$mode ni {limits plain}} {
+        error "mode \"$mode\" is neither limits nor plain"
+    }
+    set cycles [dict get $pattern cycles]
+    set edges  [pattern::edges $pattern]
+
+    set lines [list \
+        "* [string repeat = 76]" \
+        "* $name.spice : stimulus of the $name pattern" \
+        "* [string repeat = 76]" \
+        "* Written by bench/stimulus.tcl -mode $mode -tsu $tsu -th $th" \
+        ""]
+
+    # Sources
+    lappend lines [pwl clk {*}[clock $edges]]
+    lappend lines [pwl rst_n {*}[levels [pattern::resetEvents $pattern]]]
+    lappend lines [pwl fen {*}[levels [pattern::fenEvents $pattern $tsu]]]
+    foreach {field width} $fields {
+        for {set bit 0} {$bit < $width} {incr bit} {
+            set values [lmap cycle $cycles {expr {([dict get $cycle $field] >> $bit) & 1}}]
+            set pin [expr {$width > 1 ? "$field$bit" : $field}]
+            lappend lines [pwl $pin {*}[synchronous $values $edges $mode $tsu $th]]
+        }
+    }
+
+    # Run and idle window
+    lappend lines "" ".param tstop=[ns [pattern::stop $pattern]]"
+    set idle [pattern::idle $pattern $tsu]
+    if {$idle ne ""} {
+        lappend lines ".param tidle0=[ns [lindex $idle 0]] tidle1=[ns [lindex $idle 1]]"
+    }
+
+    # Initial contents
+    set init [dict get $pattern init]
+    if {$init ne ""} {
+        lappend lines ""
+        for {set column 0} {$column < 16} {incr column} {
+            for {set word 0} {$word < 16} {incr word} {
+                set bit  [expr {([lindex $init $word] >> $column) & 1}]
+                set cell "xdut.xarray.xcol$column.xs[expr {$word / 8}].xc[expr {$word % 8}]"
+                lappend lines ".ic v($cell.q)=[level $bit] v($cell.qb)=[level [expr {!$bit}]]"
+            }
+        }
+    }
+    return "[join $lines \n]\n"
+}
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+proc stimulus::main {arguments} {
+    variable usage
+    if {[llength $arguments] < 2} {
+        puts stderr $usage
+        return 1
+    }
+    set arguments [lassign $arguments name path]
+    if {[catch {text $name {*}$arguments} text]} {
+        puts stderr "stimulus: $text\n$usage"
+        return 1
+    }
+
+    # Write through a temporary file so that make never sees half a file
+    file mkdir [file dirname $path]
+    set temporary $path.part
+    set channel [open $temporary w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $temporary $path
+    return 0
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    exit [stimulus::main $::argv]
+}

@@ -1,0 +1,103 @@
+# ============================================================================
+# march.tcl : bit errors and clock to output of a pattern run
+# ============================================================================
+
+namespace eval march {
+    variable here  [file dirname [file normalize [info script]]]
+    variable usage "usage: tclsh meas/march.tcl PATTERN WAVEFILE ?-figure NAME?"
+    variable shown 20
+}
+
+source [file join $march::here readout.tcl]
+
+# ----------------------------------------------------------------------------
+# Measurement
+# ----------------------------------------------------------------------------
+
+proc march::measure {name path} {
+    variable shown
+    set run    [readout::load $name $path]
+    set errors 0
+    set scored 0
+    set tcq    ""
+    set misses {}
+
+    set k 0
+    foreach expect [dict get $run expect] {
+        foreach port {a b} {
+            if {![dict get $expect scored_$port]} {
+                continue
+            }
+            incr scored
+            set expected [dict get $expect $port]
+            set captured [readout::captured $run $k $port]
+            set wrong    [readout::bitCount [expr {$expected ^ $captured}]]
+            if {$wrong} {
+                incr errors $wrong
+                lappend misses [format "edge %d port %s: expected %04X, captured %04X" \
+                                    $k [string toupper $port] $expected $captured]
+            }
+            for {set bit 0} {$bit < 16} {incr bit} {
+                set delay [readout::settle $run $k $port $bit [expr {($expected >> $bit) & 1}]]
+                if {$delay ne "" && ($tcq eq "" || $delay > $tcq)} {
+                    set tcq $delay
+                }
+            }
+        }
+        incr k
+    }
+
+    if {$scored == 0} {
+        error "[dict get $run path]: the [dict get $run name] pattern scores no read"
+    }
+    if {$tcq eq ""} {
+        error "[dict get $run path]: no output settles in any scored read"
+    }
+    return [dict create errors $errors tcq $tcq scored $scored \
+                misses [lrange $misses 0 [expr {$shown - 1}]] missed [llength $misses]]
+}
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+proc march::main {arguments} {
+    variable usage
+    set figure bit_errors
+    set positional {}
+    for {set i 0} {$i < [llength $arguments]} {incr i} {
+        set argument [lindex $arguments $i]
+        if {$argument eq "-figure"} {
+            set figure [lindex $arguments [incr i]]
+            if {![regexp {^[a-z][a-z0-9_]*$} $figure]} {
+                puts stderr "march: \"$figure\" is not a figure name\n$usage"
+                return 1
+            }
+        } else {
+            lappend positional $argument
+        }
+    }
+    if {[llength $positional] != 2} {
+        puts stderr $usage
+        return 1
+    }
+
+    if {[catch {measure {*}$positional} result]} {
+        puts stderr "march: $result"
+        return 1
+    }
+    foreach miss [dict get $result misses] {
+        puts stderr "march: $miss"
+    }
+    if {[dict get $result missed] > [llength [dict get $result misses]]} {
+        puts stderr "march: [dict get $result missed] reads wrong in all"
+    }
+    puts "$figure = [dict get $result errors]"
+    puts [format "tcq_max_ns = %.4f" [dict get $result tcq]]
+    puts "reads_scored = [dict get $result scored]"
+    return 0
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    exit [march::main $::argv]
+}

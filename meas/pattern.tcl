@@ -1,0 +1,323 @@
+# ============================================================================
+# pattern.tcl : cycle patterns of the diereg benches
+# ============================================================================
+
+namespace eval pattern {
+    variable period      10.0
+    variable firstEdge   5.0
+    variable resetLead   5.0
+    variable stopLead    6.0
+    variable defaultTsu  1.0
+    variable idleShare   0.4
+    variable idleGuard   30.0
+    variable zero        0x5555
+    variable one         0xAAAA
+    variable required    {ra rb wa wd we fen rst_n}
+    variable optional    {gap fen_at score}
+}
+
+# ----------------------------------------------------------------------------
+# Cycles
+# ----------------------------------------------------------------------------
+
+proc pattern::cycle {args} {
+    set cycle [dict create ra 0 rb 0 wa 0 wd 0 we 0 fen 1 rst_n 1]
+    foreach {key value} $args {
+        dict set cycle $key [expr {$value}]
+    }
+    return $cycle
+}
+
+# rst_n is low at edge 0, and edge 1 is an idle cycle out of reset.
+proc pattern::reset {} {
+    return [list [cycle rst_n 0] [cycle]]
+}
+
+# No edge follows the last one, so its read is never captured.
+proc pattern::closing {} {
+    return [cycle score 0]
+}
+
+# Words 0 and 15 hold all zeros and all ones, the others alternate.
+proc pattern::contents {} {
+    variable zero
+    variable one
+    set words {}
+    for {set word 0} {$word < 16} {incr word} {
+        if {$word == 0} {
+            lappend words 0
+        } elseif {$word == 15} {
+            lappend words 0xFFFF
+        } else {
+            lappend words [expr {$word % 2 ? $zero : $one}]
+        }
+    }
+    return [lmap word $words {expr {$word}}]
+}
+
+# ----------------------------------------------------------------------------
+# Patterns
+# ----------------------------------------------------------------------------
+
+proc pattern::names {} {
+    return {march access standby power}
+}
+
+proc pattern::get {name} {
+    if {$name ni [names]} {
+        error "unknown pattern \"$name\", expected one of [join [names] {, }]"
+    }
+    set result [dict merge [dict create name $name mode "" init {} idle ""] [$name]]
+    check $result
+    return $result
+}
+
+# MATS+ with a closing read. Port A reads the word being written, port B
+# the word written in the cycle before.
+proc pattern::march {} {
+    variable zero
+    variable one
+    set cycles [reset]
+
+    # Write 0 ascending
+    for {set word 0} {$word < 16} {incr word} {
+        set before [expr {$word == 0 ? 15 : $word - 1}]
+        lappend cycles [cycle ra $word rb $before wa $word wd $zero we 1]
+    }
+
+    # Read 0, write 1 ascending
+    for {set word 0} {$word < 16} {incr word} {
+        set before [expr {$word == 0 ? 15 : $word - 1}]
+        lappend cycles [cycle ra $word rb $before wa $word wd $one we 1]
+    }
+
+    # Read 1, write 0 descending
+    for {set word 15} {$word >= 0} {incr word -1} {
+        set before [expr {$word == 15 ? 0 : $word + 1}]
+        lappend cycles [cycle ra $word rb $before wa $word wd $zero we 1]
+    }
+
+    # Read 0 on both ports
+    for {set i 0} {$i < 8} {incr i} {
+        lappend cycles [cycle ra [expr {2 * $i}] rb [expr {2 * $i + 1}]]
+    }
+
+    lappend cycles [closing]
+    return [dict create cycles $cycles mode limits]
+}
+
+proc pattern::access {} {
+    set cycles [reset]
+    foreach {a b} {0 15 15 0 0 15 15 0} {
+        lappend cycles [cycle ra $a rb $b]
+    }
+    lappend cycles [closing]
+    return [dict create cycles $cycles init [contents] mode plain]
+}
+
+# W1 writes word 5 and drops fen 1 ns after its edge. W2 comes with fen
+# latched low, so its write must not take place and its reads hold.
+proc pattern::standby {} {
+    variable one
+    set cycles [reset]
+
+    lappend cycles [cycle ra 5 rb 0 wa 5 wd $one we 1 fen 0 fen_at 1.0]
+    lappend cycles [cycle ra 5 rb 3 wa 3 wd 0xFFFF we 1 fen 0]
+
+    # Idle window, then wake and read back
+    for {set i 0} {$i < 8} {incr i} {
+        set read [cycle ra [expr {2 * $i}] rb [expr {2 * $i + 1}]]
+        if {$i == 0} {
+            dict set read gap 2000.0
+            dict set read fen_at -20.0
+        }
+        lappend cycles $read
+    }
+
+    lappend cycles [closing]
+    return [dict create cycles $cycles init [contents] idle 4]
+}
+
+proc pattern::power {} {
+    variable zero
+    variable one
+    set cycles [reset]
+    for {set k 0} {$k < 10} {incr k} {
+        lappend cycles [cycle ra [expr {($k - 1) % 16}] rb [expr {($k - 2) % 16}] \
+                            wa $k wd [expr {$k % 2 ? $one : $zero}] we 1]
+    }
+    lappend cycles [closing]
+    return [dict create cycles $cycles mode plain]
+}
+
+# ----------------------------------------------------------------------------
+# Validation
+# ----------------------------------------------------------------------------
+
+proc pattern::check {pattern} {
+    variable required
+    variable optional
+
+    set cycles [dict get $pattern cycles]
+    if {[llength $cycles] < 2} {
+        error "pattern has fewer than two cycles"
+    }
+    set k 0
+    foreach cycle $cycles {
+        foreach key $required {
+            if {![dict exists $cycle $key]} {
+                error "cycle $k has no $key"
+            }
+        }
+        dict for {key value} $cycle {
+            if {$key ni $required && $key ni $optional} {
+                error "cycle $k has an unknown key $key"
+            }
+            if {![string is double -strict $value]} {
+                error "cycle $k: $key \"$value\" is not a number"
+            }
+        }
+        foreach key {ra rb wa} {
+            set value [dict get $cycle $key]
+            if {![string is integer -strict $value] || $value < 0 || $value > 15} {
+                error "cycle $k: $key $value is not a word address"
+            }
+        }
+        set data [dict get $cycle wd]
+        if {![string is integer -strict $data] || $data < 0 || $data > 0xFFFF} {
+            error "cycle $k: wd $data is not a 16-bit word"
+        }
+        foreach key {we fen rst_n score} {
+            if {[dict exists $cycle $key] && [dict get $cycle $key] ni {0 1}} {
+                error "cycle $k: $key must be 0 or 1"
+            }
+        }
+        if {[dict exists $cycle gap] && [dict get $cycle gap] < 0} {
+            error "cycle $k: negative gap"
+        }
+        incr k
+    }
+    if {[score [lindex $cycles end]]} {
+        error "the last cycle is scored, but no edge captures its read"
+    }
+
+    set init [dict get $pattern init]
+    if {$init ne ""} {
+        if {[llength $init] != 16} {
+            error "initial contents hold [llength $init] words, not 16"
+        }
+        foreach word $init {
+            if {![string is integer -strict $word] || $word < 0 || $word > 0xFFFF} {
+                error "initial word $word is not a 16-bit word"
+            }
+        }
+    }
+
+    set idle [dict get $pattern idle]
+    if {$idle ne ""} {
+        if {![string is integer -strict $idle] || $idle < 1 || $idle >= [llength $cycles]} {
+            error "idle cycle $idle is not a cycle of the pattern"
+        }
+        if {![dict exists [lindex $cycles $idle] gap]} {
+            error "idle cycle $idle has no gap"
+        }
+    }
+
+    if {[dict get $pattern mode] ni {"" limits plain}} {
+        error "mode \"[dict get $pattern mode]\" is neither limits nor plain"
+    }
+    fenEvents $pattern
+    return
+}
+
+proc pattern::score {cycle} {
+    return [expr {![dict exists $cycle score] || [dict get $cycle score]}]
+}
+
+# ----------------------------------------------------------------------------
+# Timing
+# ----------------------------------------------------------------------------
+# Times are in ns. A gap adds clock-low time before its own edge.
+
+proc pattern::edges {pattern} {
+    variable period
+    variable firstEdge
+    set edges {}
+    set time [expr {$firstEdge - $period}]
+    foreach cycle [dict get $pattern cycles] {
+        set gap [expr {[dict exists $cycle gap] ? [dict get $cycle gap] : 0.0}]
+        set time [expr {$time + $period + $gap}]
+        lappend edges $time
+    }
+    return $edges
+}
+
+proc pattern::stop {pattern} {
+    variable stopLead
+    return [expr {[lindex [edges $pattern] end] + $stopLead}]
+}
+
+# Each cycle sets fen at its own edge less the setup time, or at fen_at
+# from its edge, as a list of time and level pairs.
+proc pattern::fenEvents {pattern {tsu ""}} {
+    variable defaultTsu
+    if {$tsu eq ""} {
+        set tsu $defaultTsu
+    }
+    set events {}
+    set last ""
+    foreach cycle [dict get $pattern cycles] edge [edges $pattern] {
+        if {[dict exists $cycle fen_at]} {
+            set time [expr {$edge + [dict get $cycle fen_at]}]
+        } else {
+            set time [expr {$edge - $tsu}]
+        }
+        if {$last ne "" && $time <= $last} {
+            error "fen changes out of order at [format %.3f $time] ns"
+        }
+        set last $time
+        lappend events $time [dict get $cycle fen]
+    }
+    return $events
+}
+
+# fen level at each edge, as the latch holds it through the high phase
+proc pattern::fenLevels {pattern {tsu ""}} {
+    set events [fenEvents $pattern $tsu]
+    set levels {}
+    foreach edge [edges $pattern] {
+        set level [lindex $events 1]
+        foreach {time value} $events {
+            if {$time >= $edge} {
+                break
+            }
+            set level $value
+        }
+        lappend levels $level
+    }
+    return $levels
+}
+
+proc pattern::resetEvents {pattern} {
+    variable resetLead
+    set events {}
+    foreach cycle [dict get $pattern cycles] edge [edges $pattern] {
+        lappend events [expr {$edge - $resetLead}] [dict get $cycle rst_n]
+    }
+    return $events
+}
+
+# The averaging window covers the idle gap's last share up to a guard time
+# before fen rises, so the wake transient stays out of it.
+proc pattern::idle {pattern {tsu ""}} {
+    variable idleShare
+    variable idleGuard
+    set idle [dict get $pattern idle]
+    if {$idle eq ""} {
+        return {}
+    }
+    set rise [lindex [fenEvents $pattern $tsu] [expr {2 * $idle}]]
+    set gap  [dict get [lindex [dict get $pattern cycles] $idle] gap]
+    set end  [expr {$rise - $idleGuard}]
+    return [list [expr {$end - $idleShare * $gap}] $end]
+}

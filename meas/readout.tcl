@@ -1,0 +1,177 @@
+# ============================================================================
+# readout.tcl : clock edges, captured words and output timing
+# ============================================================================
+
+namespace eval readout {
+    variable here         [file dirname [file normalize [info script]]]
+    variable alignment    2.0
+    variable captureDelay 5.0
+    variable holdLevel    0.9
+}
+
+source [file join $readout::here wave.tcl]
+source [file join $readout::here crossing.tcl]
+source [file join $readout::here pattern.tcl]
+source [file join $readout::here memory.tcl]
+
+# ----------------------------------------------------------------------------
+# Loading a run
+# ----------------------------------------------------------------------------
+
+proc readout::columns {} {
+    set names clk
+    foreach prefix {qa qb fa fb} {
+        for {set bit 0} {$bit < 16} {incr bit} {
+            lappend names $prefix$bit
+        }
+    }
+    return $names
+}
+
+# A post script starts in the project's root, so a relative name that is
+# not found there is looked up in the run's own folder.
+proc readout::locate {path} {
+    if {[file exists $path] || [file pathtype $path] ne "relative"
+            || ![info exists ::env(SIGNOFF_DIR)]} {
+        return $path
+    }
+    set candidate [file join $::env(SIGNOFF_DIR) $path]
+    if {[file exists $candidate]} {
+        return $candidate
+    }
+    return $path
+}
+
+proc readout::supply {clock} {
+    if {[info exists ::env(SIGNOFF_VDD)]} {
+        set vdd $::env(SIGNOFF_VDD)
+        if {![string is double -strict $vdd] || $vdd <= 0} {
+            error "SIGNOFF_VDD \"$vdd\" is not a supply voltage"
+        }
+        return [expr {double($vdd)}]
+    }
+    set vdd [tcl::mathfunc::max {*}$clock]
+    if {$vdd <= 0} {
+        error "clk never rises above 0 V"
+    }
+    return [expr {double($vdd)}]
+}
+
+proc readout::load {name path} {
+    variable alignment
+
+    set pattern [pattern::get $name]
+    set path    [locate $path]
+    set stop    [pattern::stop $pattern]
+    set wave    [wave::load $path -stop [expr {$stop * 1e-9}] -columns [columns]]
+    set times   [lmap time [wave::column $wave time] {expr {$time * 1e9}}]
+    set clock   [wave::column $wave clk]
+    set vdd     [supply $clock]
+
+    # The bench's clock buffer delays every edge by a fraction of a ns, so
+    # an edge 2 ns away from the pattern belongs to another run.
+    set edges   [crossing::times $times $clock [expr {$vdd / 2}] rise]
+    set nominal [pattern::edges $pattern]
+    if {[llength $edges] != [llength $nominal]} {
+        error "$path: clk has [llength $edges] rising edges, the $name pattern [llength $nominal]"
+    }
+    set k 0
+    foreach edge $edges expected $nominal {
+        if {abs($edge - $expected) > $alignment} {
+            error [format "%s: edge %d is at %.3f ns, the %s pattern puts it at %.3f ns" \
+                       $path $k $edge $name $expected]
+        }
+        incr k
+    }
+
+    return [dict create name $name pattern $pattern path $path wave $wave \
+                times $times vdd $vdd edges $edges expect [memory::expect $pattern]]
+}
+
+proc readout::signal {run name} {
+    return [wave::column [dict get $run wave] $name]
+}
+
+proc readout::edge {run k} {
+    return [lindex [dict get $run edges] $k]
+}
+
+# ----------------------------------------------------------------------------
+# Captured words
+# ----------------------------------------------------------------------------
+# The flip-flops on fa and fb capture the read of edge k at edge k+1, and
+# are sampled well after that edge.
+
+proc readout::captured {run k port} {
+    variable captureDelay
+    set time  [expr {[edge $run [expr {$k + 1}]] + $captureDelay}]
+    set half  [expr {[dict get $run vdd] / 2}]
+    set times [dict get $run times]
+    set word  0
+    for {set bit 0} {$bit < 16} {incr bit} {
+        if {[crossing::value $times [signal $run f$port$bit] $time] > $half} {
+            set word [expr {$word | (1 << $bit)}]
+        }
+    }
+    return $word
+}
+
+proc readout::bitCount {word} {
+    set count 0
+    while {$word} {
+        incr count [expr {$word & 1}]
+        set word [expr {$word >> 1}]
+    }
+    return $count
+}
+
+# ----------------------------------------------------------------------------
+# Output timing
+# ----------------------------------------------------------------------------
+
+# Delay from edge k to the last half-supply crossing of an output before
+# edge k+1, where that crossing leaves it at the expected level. Empty if
+# the output does not cross, or ends at the other level.
+proc readout::settle {run k port bit level} {
+    set start  [edge $run $k]
+    set end    [edge $run [expr {$k + 1}]]
+    set events [crossing::events [dict get $run times] [signal $run q$port$bit] \
+                    [expr {[dict get $run vdd] / 2}] $start $end]
+    if {$events eq ""} {
+        return ""
+    }
+    lassign [lrange $events end-1 end] time direction
+    if {$direction ne [expr {$level ? "rise" : "fall"}]} {
+        return ""
+    }
+    return [expr {$time - $start}]
+}
+
+# Delay from edge k to the first fall below the hold level of an output that
+# held 1 from the read of edge k-1. The search starts where that output last
+# rose past the hold level, so a fall before edge k gives a negative delay.
+# Empty if it does not move before edge k+1.
+proc readout::release {run k port bit} {
+    variable holdLevel
+    set times  [dict get $run times]
+    set output [signal $run q$port$bit]
+    set level  [expr {$holdLevel * [dict get $run vdd]}]
+    set before [edge $run [expr {$k - 1}]]
+    set edge   [edge $run $k]
+    set after  [edge $run [expr {$k + 1}]]
+
+    set rises [crossing::times $times $output $level rise $before $edge]
+    if {$rises ne ""} {
+        set start [lindex $rises end]
+    } elseif {[crossing::value $times $output $before] >= $level} {
+        set start $before
+    } else {
+        error "q$port$bit never reaches [format %.3f $level] V after edge [expr {$k - 1}]"
+    }
+
+    set falls [crossing::times $times $output $level fall $start $after]
+    if {$falls eq ""} {
+        return ""
+    }
+    return [expr {[lindex $falls 0] - $edge}]
+}

@@ -1,0 +1,222 @@
+# ============================================================================
+# march.test : bit errors and clock to output on synthetic runs
+# ============================================================================
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root  [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+set work  [file join $root build tests march]
+source [file join $cases synthetic.tcl]
+file delete -force $work
+file mkdir $work
+unset -nocomplain ::env(SIGNOFF_VDD) ::env(SIGNOFF_DIR)
+
+# Checker exit code and output of a synthetic run
+proc check {name options args} {
+    set path [file join $::work case[incr ::count].txt]
+    synthetic::write $name $path {*}$options
+    set code [catch {
+        exec [info nameofexecutable] [file join $::root meas march.tcl] $name $path {*}$args 2>@1
+    } output]
+    return [list $code [regsub {\nchild process exited abnormally$} $output ""]]
+}
+
+proc figures {result} {
+    lassign $result code output
+    set figures [list code $code]
+    foreach {match name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+        lappend figures $name $value
+    }
+    return $figures
+}
+
+# ----------------------------------------------------------------------------
+# Synthetic march
+# ----------------------------------------------------------------------------
+# Outputs rise 1.2 ns after the edge on a 0.1 ns ramp, so the half-supply
+# crossing is 1.25 ns after the clock's. Words never written read a
+# power-up value that must go unscored.
+
+test march-1.1 {a clean run has no error} {
+    figures [check march {}]
+} {code 0 bit_errors 0 tcq_max_ns 1.2500 reads_scored 95}
+
+test march-1.2 {one flipped bit is one error} {
+    figures [check march {-flip {20 a 3}}]
+} {code 0 bit_errors 1 tcq_max_ns 1.2500 reads_scored 95}
+
+test march-1.3 {the wrong read is named} {
+    lindex [check march {-flip {20 a 3}}] 1
+} {march: edge 20 port A: expected 5555, captured 555D
+bit_errors = 1
+tcq_max_ns = 1.2500
+reads_scored = 95}
+
+test march-1.4 {a missing clock edge fails} {
+    lassign [check march {-missing 30}] code output
+    list $code [string match "*clk has 58 rising edges, the march pattern 59" $output]
+} {1 1}
+
+test march-1.5 {a clock with swapped edges fails} {
+    lassign [check march {-invert clock}] code output
+    list $code [string match "*edge 0 is at 10.000 ns, the march pattern puts it at 5.000 ns" $output]
+} {1 1}
+
+test march-1.6 {outputs with swapped edges fail} {
+    lassign [check march {-invert outputs}] code output
+    list $code [string match "*no output settles in any scored read" $output]
+} {1 1}
+
+test march-1.7 {a truncated run fails} {
+    lassign [check march {-stop 300}] code output
+    list $code [string match "*truncated at time 3.0*" $output]
+} {1 1}
+
+test march-1.8 {a flipped bit in the last scored read is caught} {
+    dict get [figures [check march {-flip {57 b 15}}]] bit_errors
+} 1
+
+# ----------------------------------------------------------------------------
+# Slowest output
+# ----------------------------------------------------------------------------
+
+test march-2.1 {the slower of two late outputs wins, first one slower} {
+    dict get [figures [check march {-rises {20 a 0 2.0 40 b 0 1.6}}]] tcq_max_ns
+} 2.0500
+
+test march-2.2 {the slower of two late outputs wins, second one slower} {
+    dict get [figures [check march {-rises {20 a 0 1.6 40 b 0 2.3}}]] tcq_max_ns
+} 2.3500
+
+test march-2.3 {a late fall counts like a late rise} {
+    dict get [figures [check march {-drops {34 a 0 2.6}}]] tcq_max_ns
+} 2.6500
+
+test march-2.4 {a late output in an unscored read gives no figure} {
+    dict get [figures [check march {-rises {2 a 1 3.0}}]] tcq_max_ns
+} 1.2500
+
+# ----------------------------------------------------------------------------
+# Standby and supply
+# ----------------------------------------------------------------------------
+
+test march-3.1 {-figure names the error count} {
+    figures [check standby {} -figure retention_errors]
+} {code 0 retention_errors 0 tcq_max_ns 1.2500 reads_scored 22}
+
+test march-3.2 {reads and a write made with fen low are caught} {
+    dict get [figures [check standby {-ignore_fen 1} -figure retention_errors]] retention_errors
+} 32
+
+test march-3.3 {SIGNOFF_VDD sets the thresholds} -setup {
+    set ::env(SIGNOFF_VDD) 1.8
+} -body {
+    figures [check march {}]
+} -cleanup {
+    unset ::env(SIGNOFF_VDD)
+} -result {code 0 bit_errors 0 tcq_max_ns 1.2500 reads_scored 95}
+
+test march-3.4 {a supply well above the clock level finds no edge} -setup {
+    set ::env(SIGNOFF_VDD) 4.0
+} -body {
+    lassign [check march {}] code output
+    list $code [string match "*clk has 0 rising edges*" $output]
+} -cleanup {
+    unset ::env(SIGNOFF_VDD)
+} -result {1 1}
+
+test march-3.5 {a supply that is not a number fails} -setup {
+    set ::env(SIGNOFF_VDD) 1.8V
+} -body {
+    check march {}
+} -cleanup {
+    unset ::env(SIGNOFF_VDD)
+} -result {1 {march: SIGNOFF_VDD "1.8V" is not a supply voltage}}
+
+test march-3.6 {a lower supply level moves every threshold} {
+    figures [check march {-vdd 1.62}]
+} {code 0 bit_errors 0 tcq_max_ns 1.2500 reads_scored 95}
+
+# ----------------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------------
+
+proc run {args} {
+    set code [catch {
+        exec [info nameofexecutable] [file join $::root meas march.tcl] {*}$args 2>@1
+    } output]
+    return [list $code [regsub {\nchild process exited abnormally$} $output ""]]
+}
+
+test march-4.1 {a missing file fails} {
+    lassign [run march [file join $work absent.txt]] code output
+    list $code [string match "*absent.txt: no such waveform file" $output]
+} {1 1}
+
+test march-4.2 {a file without the outputs fails} {
+    lassign [run march [file join $cases ramp.txt]] code output
+    list $code [string match "*no column clk" $output]
+} {1 1}
+
+test march-4.3 {garbage in one row fails} {
+    set path [synthetic::write march [file join $work garbage.txt]]
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    lset lines 40 [lreplace [lindex $lines 40] 7 7 abc]
+    set channel [open $path w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    lassign [run march $path] code output
+    list $code [string match "*line 41 is not a row of numbers" $output]
+} {1 1}
+
+test march-4.4 {an unknown pattern fails} {
+    lassign [run nokit [file join $cases ramp.txt]] code output
+    list $code [string match "*unknown pattern \"nokit\"*" $output]
+} {1 1}
+
+test march-4.5 {a run of another pattern fails} {
+    set path [synthetic::write access [file join $work access.txt]]
+    lassign [run march $path] code output
+    list $code [string match "*truncated at time 7.1*" $output]
+} {1 1}
+
+test march-4.6 {missing arguments fail} {
+    run march
+} {1 {usage: tclsh meas/march.tcl PATTERN WAVEFILE ?-figure NAME?}}
+
+test march-4.7 {a relative name is found in the run folder} -setup {
+    set ::env(SIGNOFF_DIR) $work
+    synthetic::write march [file join $work run.txt]
+} -body {
+    lindex [run march run.txt] 0
+} -cleanup {
+    unset ::env(SIGNOFF_DIR)
+} -result 0
+
+# ----------------------------------------------------------------------------
+# Patterns that score nothing
+# ----------------------------------------------------------------------------
+
+test march-5.1 {a pattern that scores no read fails} -setup {
+    source [file join $root meas march.tcl]
+    rename pattern::names pattern::storedNames
+    proc pattern::names {} {
+        return [concat [pattern::storedNames] quiet]
+    }
+    proc pattern::quiet {} {
+        return [dict create cycles [list [pattern::cycle rst_n 0] [pattern::cycle score 0]]]
+    }
+    synthetic::write quiet [file join $work quiet.txt]
+} -body {
+    march::measure quiet [file join $work quiet.txt]
+} -cleanup {
+    rename pattern::names {}
+    rename pattern::storedNames pattern::names
+    rename pattern::quiet {}
+} -returnCodes error -match glob -result {*the quiet pattern scores no read}
+
+cleanupTests

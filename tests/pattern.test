@@ -1,0 +1,169 @@
+# ============================================================================
+# pattern.test : cycle patterns and their timing
+# ============================================================================
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root meas pattern.tcl]
+
+proc field {name key} {
+    lmap cycle [dict get [pattern::get $name] cycles] {dict get $cycle $key}
+}
+
+proc hex {values} {
+    lmap value $values {format %04X $value}
+}
+
+# ----------------------------------------------------------------------------
+# March
+# ----------------------------------------------------------------------------
+
+test pattern-1.1 {march has two reset cycles, 56 march cycles and a closing edge} {
+    list [llength [field march rst_n]] [lrange [field march rst_n] 0 2] \
+         [llength [lsearch -all [field march we] 1]]
+} {59 {0 1 1} 48}
+
+test pattern-1.2 {march writes 0 up, 1 up, 0 down} {
+    list [lrange [field march wa] 2 17] [lrange [field march wa] 34 49] \
+         [lsort -unique [hex [lrange [field march wd] 2 17]]] \
+         [lsort -unique [hex [lrange [field march wd] 18 33]]] \
+         [lsort -unique [hex [lrange [field march wd] 34 49]]]
+} {{0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0} 5555 AAAA 5555}
+
+test pattern-1.3 {port A reads the word being written} {
+    expr {[lrange [field march ra] 2 49] eq [lrange [field march wa] 2 49]}
+} 1
+
+test pattern-1.4 {port B reads the word written before, or the element's last} {
+    list [lrange [field march rb] 2 5] [lrange [field march rb] 18 20] \
+         [lrange [field march rb] 34 37] [lindex [field march rb] 49]
+} {{15 0 1 2} {15 0 1} {0 15 14 13} 1}
+
+test pattern-1.5 {the closing element reads different words on the ports} {
+    list [lrange [field march ra] 50 57] [lrange [field march rb] 50 57] \
+         [lsort -unique [lrange [field march we] 50 58]]
+} {{0 2 4 6 8 10 12 14} {1 3 5 7 9 11 13 15} 0}
+
+test pattern-1.6 {only the closing edge goes unscored} {
+    lmap cycle [dict get [pattern::get march] cycles] {pattern::score $cycle}
+} [concat [lrepeat 58 1] 0]
+
+# ----------------------------------------------------------------------------
+# Other patterns
+# ----------------------------------------------------------------------------
+
+test pattern-2.1 {access preloads 0000, FFFF and alternating words} {
+    hex [dict get [pattern::get access] init]
+} {0000 5555 AAAA 5555 AAAA 5555 AAAA 5555 AAAA 5555 AAAA 5555 AAAA 5555 AAAA FFFF}
+
+test pattern-2.2 {access reads the extremes alternately without writing} {
+    list [field access ra] [field access rb] [field access we] [dict get [pattern::get access] mode]
+} {{0 0 0 15 0 15 0} {0 0 15 0 15 0 0} {0 0 0 0 0 0 0} plain}
+
+test pattern-2.3 {power writes alternating data and reads the two words before} {
+    list [lrange [field power wa] 2 11] [hex [lrange [field power wd] 2 5]] \
+         [lrange [field power ra] 2 4] [lrange [field power rb] 2 4]
+} {{0 1 2 3 4 5 6 7 8 9} {5555 AAAA 5555 AAAA} {15 0 1} {14 15 0}}
+
+test pattern-2.4 {standby writes word 5, then tries word 3 with fen low} {
+    list [lrange [field standby wa] 2 3] [hex [lrange [field standby wd] 2 3]] \
+         [lrange [field standby we] 2 3] [lrange [field standby fen] 2 4]
+} {{5 3} {AAAA FFFF} {1 1} {0 0 1}}
+
+test pattern-2.5 {standby reads every word after waking} {
+    list [lrange [field standby ra] 4 11] [lrange [field standby rb] 4 11]
+} {{0 2 4 6 8 10 12 14} {1 3 5 7 9 11 13 15}}
+
+test pattern-2.6 {an unknown pattern fails} -body {
+    pattern::get nokit
+} -returnCodes error -match glob -result {unknown pattern "nokit"*}
+
+# ----------------------------------------------------------------------------
+# Timing
+# ----------------------------------------------------------------------------
+
+test pattern-3.1 {edges every 10 ns from 5 ns} {
+    lrange [pattern::edges [pattern::get march]] 0 3
+} {5.0 15.0 25.0 35.0}
+
+test pattern-3.2 {a gap delays its own edge and every later one} {
+    lrange [pattern::edges [pattern::get standby]] 3 5
+} {35.0 2045.0 2055.0}
+
+test pattern-3.3 {the run stops 6 ns after the last edge} {
+    list [pattern::stop [pattern::get march]] [pattern::stop [pattern::get standby]]
+} {591.0 2131.0}
+
+test pattern-3.4 {fen falls 1 ns after the standby write edge and rises 20 ns before wake} {
+    lrange [pattern::fenEvents [pattern::get standby]] 4 9
+} {26.0 0 34.0 0 2025.0 1}
+
+test pattern-3.5 {fen is high at the write edge and low at the next one} {
+    pattern::fenLevels [pattern::get standby]
+} {1 1 1 0 1 1 1 1 1 1 1 1 1}
+
+test pattern-3.6 {a setup time moves fen only where fen_at is not given} {
+    lrange [pattern::fenEvents [pattern::get standby] 2.5] 0 9
+} {2.5 1 12.5 1 26.0 0 32.5 0 2025.0 1}
+
+test pattern-3.7 {rst_n changes in the middle of the low phase} {
+    lrange [pattern::resetEvents [pattern::get march]] 0 3
+} {0.0 0 10.0 1}
+
+test pattern-3.8 {the idle window is 800 ns ending 30 ns before fen rises} {
+    pattern::idle [pattern::get standby]
+} {1195.0 1995.0}
+
+test pattern-3.9 {patterns without an idle window give none} {
+    pattern::idle [pattern::get march]
+} {}
+
+# ----------------------------------------------------------------------------
+# Validation
+# ----------------------------------------------------------------------------
+
+proc custom {cycles args} {
+    pattern::check [dict merge [dict create cycles $cycles mode "" init {} idle ""] $args]
+}
+
+test pattern-4.1 {a cycle without a field fails} -body {
+    custom [list [dict remove [pattern::cycle] we] [pattern::cycle score 0]]
+} -returnCodes error -result {cycle 0 has no we}
+
+test pattern-4.2 {an unknown key fails} -body {
+    custom [list [pattern::cycle] [pattern::cycle score 0 wait 1]]
+} -returnCodes error -result {cycle 1 has an unknown key wait}
+
+test pattern-4.3 {an address beyond 15 fails} -body {
+    custom [list [pattern::cycle ra 16] [pattern::cycle score 0]]
+} -returnCodes error -result {cycle 0: ra 16 is not a word address}
+
+test pattern-4.4 {data wider than 16 bits fails} -body {
+    custom [list [pattern::cycle wd 0x10000] [pattern::cycle score 0]]
+} -returnCodes error -result {cycle 0: wd 65536 is not a 16-bit word}
+
+test pattern-4.5 {a scored last cycle fails} -body {
+    custom [list [pattern::cycle] [pattern::cycle]]
+} -returnCodes error -result {the last cycle is scored, but no edge captures its read}
+
+test pattern-4.6 {fen changes out of order fail} -body {
+    custom [list [pattern::cycle fen_at 9.5] [pattern::cycle fen 0 score 0]]
+} -returnCodes error -match glob -result {fen changes out of order*}
+
+test pattern-4.7 {initial contents of the wrong size fail} -body {
+    custom [list [pattern::cycle] [pattern::cycle score 0]] init {1 2 3}
+} -returnCodes error -result {initial contents hold 3 words, not 16}
+
+test pattern-4.8 {an idle cycle without a gap fails} -body {
+    custom [list [pattern::cycle] [pattern::cycle score 0]] idle 1
+} -returnCodes error -result {idle cycle 1 has no gap}
+
+test pattern-4.9 {every stored pattern is valid} {
+    foreach name [pattern::names] {
+        pattern::check [pattern::get $name]
+    }
+} {}
+
+cleanupTests

@@ -1,0 +1,305 @@
+# ============================================================================
+# stimulus.test : PWL sources and initial contents written for the benches
+# ============================================================================
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root bench stimulus.tcl]
+source [file join $root meas crossing.tcl]
+source [file join $root meas wave.tcl]
+set work [file join $root build tests stimulus]
+file delete -force $work
+file mkdir $work
+
+# ----------------------------------------------------------------------------
+# Reading the include file back
+# ----------------------------------------------------------------------------
+
+# Sources as a dict of pin and points, levels as 0 and 1, times in ns
+proc sources {text} {
+    set joined [regsub -all {\n\+ } $text " "]
+    set result {}
+    foreach line [split $joined \n] {
+        if {![regexp {^V(\S+) s_(\S+) 0 PWL\((.*)\)$} $line -> name node body]} {
+            continue
+        }
+        if {$name ne $node} {
+            error "source V$name drives s_$node"
+        }
+        set points {}
+        foreach {time level} [regexp -all -inline {\S+} $body] {
+            if {$time ne "0" && ![regexp {^(.*)n$} $time -> time]} {
+                error "time $time has no ns unit"
+            }
+            switch -- $level {
+                0       { set level 0 }
+                "{vdd}" { set level 1 }
+                default { error "level $level is neither 0 nor {vdd}" }
+            }
+            lappend points $time $level
+        }
+        dict set result $name $points
+    }
+    return $result
+}
+
+proc pin {text name} {
+    return [dict get [sources $text] $name]
+}
+
+# A PWL source holds its last level after its last point.
+proc levelAt {points time} {
+    set times  [lmap {t v} $points {set t}]
+    set values [lmap {t v} $points {set v}]
+    if {$time >= [lindex $times end]} {
+        return [expr {double([lindex $values end])}]
+    }
+    return [crossing::value $times $values $time]
+}
+
+proc edgesOf {points direction {from ""} {to ""}} {
+    set times  [lmap {t v} $points {set t}]
+    set values [lmap {t v} $points {set v}]
+    return [lmap time [crossing::times $times $values 0.5 $direction $from $to] {
+        format %.4f $time
+    }]
+}
+
+proc params {text} {
+    set result {}
+    foreach {match names} [regexp -all -inline -line {^\.param (.*)$} $text] {
+        foreach assignment $names {
+            lassign [split $assignment =] key value
+            dict set result $key $value
+        }
+    }
+    return $result
+}
+
+set march   [stimulus::text march]
+set standby [stimulus::text standby]
+set access  [stimulus::text access]
+
+# ----------------------------------------------------------------------------
+# Sources
+# ----------------------------------------------------------------------------
+
+test stimulus-1.1 {one source for every input pin} {
+    set pins {clk rst_n fen}
+    foreach {field width} {ra 4 rb 4 wa 4 wd 16} {
+        for {set bit 0} {$bit < $width} {incr bit} {
+            lappend pins $field$bit
+        }
+    }
+    lappend pins we
+    expr {[lsort [dict keys [sources $march]]] eq [lsort $pins]}
+} 1
+
+test stimulus-1.2 {every change is a 0.1 ns ramp} {
+    set bad {}
+    dict for {name points} [sources $march] {
+        set previous ""
+        foreach {time level} $points {
+            if {$previous ne "" && $level != [lindex $previous 1]
+                    && abs($time - [lindex $previous 0] - 0.1) > 1e-9} {
+                lappend bad $name $time
+            }
+            set previous [list $time $level]
+        }
+    }
+    set bad
+} {}
+
+test stimulus-1.3 {levels are written as {vdd} and 0, times in ns} {
+    regexp {\nVclk s_clk 0 PWL\(0 0 4\.95n 0 5\.05n \{vdd\} 9\.95n \{vdd\} 10\.05n 0 } $march
+} 1
+
+# ----------------------------------------------------------------------------
+# Clock
+# ----------------------------------------------------------------------------
+
+test stimulus-2.1 {clock rises at 5 ns and every 10 ns after} {
+    set rises [edgesOf [pin $march clk] rise]
+    list [llength $rises] [lrange $rises 0 2] [lindex $rises end]
+} {59 {5.0000 15.0000 25.0000} 585.0000}
+
+test stimulus-2.2 {clock falls 5 ns after each rise} {
+    lrange [edgesOf [pin $march clk] fall] 0 1
+} {10.0000 20.0000}
+
+test stimulus-2.3 {a gap holds the clock low before its edge} {
+    list [edgesOf [pin $standby clk] either 36 2046] [levelAt [pin $standby clk] 1000]
+} {{40.0000 2045.0000} 0.0}
+
+# ----------------------------------------------------------------------------
+# Synchronous inputs
+# ----------------------------------------------------------------------------
+# In the march, cycle 20 reads word 2 and cycle 21 word 3 on port A.
+
+test stimulus-3.1 {limits mode holds the value from tsu before to th after the edge} {
+    list [edgesOf [pin $march ra1] rise 200 215] [edgesOf [pin $march ra1] fall 200 215]
+} {{204.0000 214.0000} 205.3000}
+
+test stimulus-3.2 {tsu and th move the window} {
+    set text [stimulus::text march -tsu 2.0 -th 0.5]
+    list [edgesOf [pin $text ra1] rise 200 215] [edgesOf [pin $text ra1] fall 200 215]
+} {{203.0000 213.0000} 205.5000}
+
+# Every synchronous pin of a pattern, against its cycles
+proc windows {name mode tsu th} {
+    set text    [stimulus::text $name -mode $mode -tsu $tsu -th $th]
+    set pattern [pattern::get $name]
+    set cycles  [dict get $pattern cycles]
+    set edges   [pattern::edges $pattern]
+    set bad     0
+    foreach {field width} {ra 4 rb 4 wa 4 wd 16 we 1} {
+        for {set bit 0} {$bit < $width} {incr bit} {
+            set points [pin $text [expr {$width > 1 ? "$field$bit" : $field}]]
+            set values [lmap cycle $cycles {expr {([dict get $cycle $field] >> $bit) & 1}}]
+            foreach edge $edges value $values next [lrange $values 1 end] {
+                if {$next eq ""} {
+                    set next $value
+                }
+                set inside [expr {[levelAt $points [expr {$edge - $tsu + 0.06}]] == $value
+                                  && [levelAt $points [expr {$edge + $th - 0.06}]] == $value}]
+                if {$mode eq "limits"} {
+                    set before [expr {[levelAt $points [expr {$edge - $tsu - 0.06}]] != $value}]
+                    set after  [expr {[levelAt $points [expr {$edge + $th + 0.06}]] != $next}]
+                } else {
+                    set before 1
+                    set after  [expr {[levelAt $points [expr {$edge + 5.0}]] == $value}]
+                }
+                if {!($inside && $before && $after)} {
+                    incr bad
+                }
+            }
+        }
+    }
+    return $bad
+}
+
+test stimulus-3.3 {limits mode: value in the window, complement of the next one outside} {
+    windows march limits 1.0 0.3
+} 0
+
+test stimulus-3.4 {limits mode with other setup and hold times} {
+    windows march limits 2.5 1.2
+} 0
+
+test stimulus-3.5 {plain mode: value from tsu before the edge to the next change} {
+    windows power plain 1.0 0.3
+} 0
+
+test stimulus-3.6 {plain mode changes only at the setup time} {
+    set changes [lsort -unique [lmap time [edgesOf [pin [stimulus::text power] wd1] either] {
+        expr {round(($time - 5.0 + 1.0) * 1000) % 10000}
+    }]]
+} 0
+
+test stimulus-3.7 {access is plain unless told} {
+    list [llength [edgesOf [pin $access ra0] either]] \
+         [llength [edgesOf [pin [stimulus::text access -mode limits] ra0] either]]
+} {4 10}
+
+# ----------------------------------------------------------------------------
+# Levels
+# ----------------------------------------------------------------------------
+
+test stimulus-4.1 {fen falls 1 ns after the standby write edge and rises 20 ns before wake} {
+    list [edgesOf [pin $standby fen] fall] [edgesOf [pin $standby fen] rise]
+} {26.0000 2025.0000}
+
+test stimulus-4.2 {fen ignores tsu where fen_at is given} {
+    edgesOf [pin [stimulus::text standby -tsu 2.0] fen] either
+} {26.0000 2025.0000}
+
+test stimulus-4.3 {rst_n rises in the low phase before edge 1} {
+    list [levelAt [pin $march rst_n] 0] [edgesOf [pin $march rst_n] either]
+} {0.0 10.0000}
+
+# ----------------------------------------------------------------------------
+# Parameters and initial contents
+# ----------------------------------------------------------------------------
+
+test stimulus-5.1 {stop times} {
+    list [params $march] [dict get [params $standby] tstop]
+} {{tstop 591n} 2131n}
+
+test stimulus-5.2 {the standby idle window} {
+    dict remove [params $standby] tstop
+} {tidle0 1195n tidle1 1995n}
+
+test stimulus-5.3 {every cell of a preloaded pattern gets both nodes} {
+    list [regexp -all -line {^\.ic v\(\S+\.q\)=\S+ v\(\S+\.qb\)=\S+$} $access] \
+         [regexp -all -line {^\.ic } $march]
+} {256 0}
+
+test stimulus-5.4 {cell names and levels follow word and bit} {
+    list [regexp -line {^\.ic v\(xdut\.xarray\.xcol3\.xs1\.xc7\.q\)=\{vdd\} v\(xdut\.xarray\.xcol3\.xs1\.xc7\.qb\)=0$} $access] \
+         [regexp -line {^\.ic v\(xdut\.xarray\.xcol0\.xs0\.xc0\.q\)=0 v\(xdut\.xarray\.xcol0\.xs0\.xc0\.qb\)=\{vdd\}$} $access] \
+         [regexp -line {^\.ic v\(xdut\.xarray\.xcol1\.xs0\.xc2\.q\)=\{vdd\} } $access] \
+         [regexp -line {^\.ic v\(xdut\.xarray\.xcol1\.xs1\.xc1\.q\)=0 } $access]
+} {1 1 1 1}
+
+# ----------------------------------------------------------------------------
+# Bad requests
+# ----------------------------------------------------------------------------
+
+test stimulus-6.1 {an unknown pattern fails} -body {
+    stimulus::text nokit
+} -returnCodes error -match glob -result {unknown pattern "nokit"*}
+
+test stimulus-6.2 {an unknown mode fails} -body {
+    stimulus::text march -mode fast
+} -returnCodes error -result {mode "fast" is neither limits nor plain}
+
+test stimulus-6.3 {a setup time that is not a number fails} -body {
+    stimulus::text march -tsu 1ns
+} -returnCodes error -result {-tsu "1ns" is not a number of ns}
+
+test stimulus-6.4 {windows that leave no room between them fail} -body {
+    stimulus::text march -tsu 5.0 -th 5.0
+} -returnCodes error -match glob -result {pin ra0 changes again at*}
+
+test stimulus-6.5 {an unknown option fails} -body {
+    stimulus::text march -setup 1.0
+} -returnCodes error -result {unknown option "-setup"}
+
+test stimulus-6.6 {the command line fails without an output file} -body {
+    exec [info nameofexecutable] [file join $root bench stimulus.tcl] march 2>@1
+} -returnCodes error -match glob -result {usage:*}
+
+# ----------------------------------------------------------------------------
+# Command line and simulator
+# ----------------------------------------------------------------------------
+
+test stimulus-7.1 {the command line writes the include file} {
+    set path [file join $work out power.spice]
+    exec [info nameofexecutable] [file join $root bench stimulus.tcl] power $path -th 0.5
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    expr {$text eq [stimulus::text power -th 0.5]}
+} 1
+
+test stimulus-7.2 {ngspice runs the include file with the clock edges in place} -body {
+    set directory [file join $work ngspice]
+    file mkdir $directory
+    set channel [open [file join $directory power.spice] w]
+    puts -nonewline $channel [stimulus::text power]
+    close $channel
+    set channel [open [file join $directory deck.sp] w]
+    puts $channel "stimulus check\n.param vdd=1.8\n.include power.spice"
+    puts $channel ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames"
+    puts $channel "tran 10p 131n\nwrdata out.txt s_clk s_wd0\n.endc\n.end"
+    close $channel
+    exec sh -c "cd $directory && ngspice -b deck.sp > deck.log 2>&1"
+    set wave  [wave::load [file join $directory out.txt] -stop 131e-9]
+    set times [lmap time [wave::column $wave time] {expr {$time * 1e9}}]
+    list [lmap time [crossing::times $times [wave::column $wave s_clk] 0.9 rise] {format %.3f $time}] \
+         [format %.3f [tcl::mathfunc::max {*}[wave::column $wave s_clk]]]
+} -result {{5.000 15.000 25.000 35.000 45.000 55.000 65.000 75.000 85.000 95.000 105.000 115.000 125.000} 1.800}
+
+cleanupTests
