@@ -152,17 +152,17 @@ proc figure_of {lines name} {
 }
 
 test log-known {the known log gives the hand-computed width} -body {
-    set lines [edopt::report [file join $here cases edopt_known.log]]
+    set lines [edopt::report [file join $here cases edopt_known.txt]]
     list [near [figure_of $lines wopt_n8_um] [expr {8.76 / 10.5}] 1e-6] \
         [figure_of $lines width_um]
 } -result {1 0.84}
 
 test log-truncated {a log cut short fails} -body {
-    edopt::report [file join $here cases edopt_truncated.log]
+    edopt::report [file join $here cases edopt_truncated.txt]
 } -returnCodes error -result {figure t_t_ps is missing}
 
 test log-garbled {a figure with no number fails} -body {
-    edopt::report [file join $here cases edopt_garbled.log]
+    edopt::report [file join $here cases edopt_garbled.txt]
 } -returnCodes error -match glob -result {k_i_ua_per_um is not a number*}
 
 test log-nan {a figure printed as nan fails} -body {
@@ -176,7 +176,7 @@ test log-missing {a missing log fails} -body {
 
 test script-exit {the script exits non-zero on a truncated log} -body {
     set script [file join $here .. meas edopt.tcl]
-    catch {exec tclsh $script [file join $here cases edopt_truncated.log]}
+    catch {exec tclsh $script [file join $here cases edopt_truncated.txt]}
 } -result 1
 
 cleanupTests
