@@ -59,13 +59,13 @@ C {lab_pin.sym} 1180 -320 0 0 {name=l34 lab=gbl}
 C {lab_pin.sym} 1220 -290 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 1220 -320 0 1 {name=l36 lab=vss}
 T {2x: fast turn of the latch input on a falling line} 1250 -365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -560 0 0 {name=MT1P W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1500 -560 0 0 {name=MT1P W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1520 -530 0 1 {name=l37 lab=t1}
 C {lab_pin.sym} 1480 -560 0 0 {name=l38 lab=gn}
 C {lab_pin.sym} 1520 -590 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 1520 -560 0 1 {name=l40 lab=vdd}
-T {transmission into the latch, stacked off in standby} 1550 -605 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -440 0 0 {name=MT2P W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {hvt: one of the pair is off in standby with s low} 1550 -605 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1500 -440 0 0 {name=MT2P W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1520 -410 0 1 {name=l41 lab=s}
 C {lab_pin.sym} 1480 -440 0 0 {name=l42 lab=le_b}
 C {lab_pin.sym} 1520 -470 0 1 {name=l43 lab=t1}

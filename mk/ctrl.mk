@@ -50,4 +50,4 @@ $(CTRL_DIR):
 # ----------------------------------------------------------------------------
 
 ctrl-test: ctrl
-	tclsh scripts/kit_netlist.test
+	tclsh tests/kit_netlist.test

@@ -6,7 +6,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here kit_netlist.tcl]
+source [file join $here .. scripts kit_netlist.tcl]
 
 set pdkRoot [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set kitFile $pdkRoot/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
