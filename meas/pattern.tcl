@@ -60,7 +60,7 @@ proc pattern::contents {} {
 # ----------------------------------------------------------------------------
 
 proc pattern::names {} {
-    return {march access standby power}
+    return {march access standby power wake}
 }
 
 proc pattern::get {name} {
@@ -136,6 +136,17 @@ proc pattern::standby {} {
 
     lappend cycles [closing]
     return [dict create cycles $cycles init [contents] idle 4]
+}
+
+# Standby entry, a short idle with the clock stopped, then fen rises one
+# setup time before the wake edge, which reads word 15 on port A.
+proc pattern::wake {} {
+    set cycles [reset]
+    lappend cycles [cycle ra 15 rb 14 fen 0]
+    lappend cycles [cycle ra 15 rb 14 fen 1 gap 40.0]
+    lappend cycles [cycle ra 0 rb 1]
+    lappend cycles [closing]
+    return [dict create cycles $cycles init [contents] mode plain]
 }
 
 proc pattern::power {} {

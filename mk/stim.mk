@@ -2,7 +2,7 @@
 # stim.mk : bench stimuli written from the patterns
 # ============================================================================
 
-PATTERNS := march access standby power
+PATTERNS := march access standby power wake
 STIMULI  := $(PATTERNS:%=$(BUILD)/bench/%.spice)
 
 .PHONY: stimuli
