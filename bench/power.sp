@@ -10,10 +10,12 @@
 .save v(clk) i(vdd) v(vdd)
 
 * Ten cycles from the first edge after reset, 25 ns to 125 ns
-.meas tran power_mw avg par('-i(vdd) * v(vdd) * 1e3') from=25n to=125n
 
 .control
 set num_threads=1
 run
+meas tran idd_avg avg i(vdd) from=25n to=125n
+let power_mw = -idd_avg * v(vdd)[0] * 1e3
+print power_mw
 .endc
 .end

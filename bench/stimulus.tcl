@@ -165,6 +165,12 @@ proc stimulus::text {name args} {
     set idle [pattern::idle $pattern $tsu]
     if {$idle ne ""} {
         lappend lines ".param tidle0=[ns [lindex $idle 0]] tidle1=[ns [lindex $idle 1]]"
+
+        # The control block of the deck cannot read a .param, so the window
+        # is also given as vectors.
+        lappend lines ".control" \
+            "let tidle0 = [format %.6g [expr {[lindex $idle 0] * 1e-9}]]" \
+            "let tidle1 = [format %.6g [expr {[lindex $idle 1] * 1e-9}]]" ".endc"
     }
 
     # Initial contents

@@ -231,6 +231,12 @@ test stimulus-5.2 {the standby idle window} {
     dict remove [params $standby] tstop
 } {tidle0 1195n tidle1 1995n}
 
+test stimulus-5.2.1 {the idle window also stands as control vectors in seconds} {
+    list [regexp -all -line {^let tidle0 = 1\.195e-06$} $standby] \
+         [regexp -all -line {^let tidle1 = 1\.995e-06$} $standby] \
+         [regexp -all -line {^\.control$} $march]
+} {1 1 0}
+
 test stimulus-5.3 {every cell of a preloaded pattern gets both nodes} {
     list [regexp -all -line {^\.ic v\(\S+\.q\)=\S+ v\(\S+\.qb\)=\S+$} $access] \
          [regexp -all -line {^\.ic } $march]

@@ -1,0 +1,71 @@
+..
+   ============================================================================
+   design_review.rst : review findings and what covers them
+   ============================================================================
+
+=====================
+diereg design review
+=====================
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed before any circuit was designed, by reading and
+arithmetic only. The table below keeps each finding with its failing case,
+its severity, the fix in the design and the bench, figure or test that
+covers it. A finding whose cover is not built yet is marked open, and its
+row stands in the pending list that CI prints.
+
+=====  ========  ==========================================================  ==========================================================  ==============================================================
+Item   Severity  Failing case                                                Fix                                                         Covered by
+=====  ========  ==========================================================  ==========================================================  ==============================================================
+O1     high      qa falls to 0 after each rising edge while the global       qa and qb are valid from tcq until the output hold time     access bench prints hold_ns; the march scores the capture
+                 bit line evaluates, so "held until the next read" is false  after the next edge                                         flip-flops at the next edge at every corner
+O2     medium    write drivers release the bit lines to the supply before    write drivers drive only while the write is armed in the    march (every corner); port B reads the word written in the
+                 the write word line falls, a read disturb on the written    low phase and float otherwise (diereg_wrdrv, diereg_wren)   cycle before
+                 cell
+O3     medium    dynamic-node margin taken at the inverter, which switches   inverter threshold set no lower than the NAND2's single     dynmargin prints margin_mv, vth_inv and vth_nand; schematic
+                 below the NAND2 that passes the signal                      input threshold                                             at ff gives 0.952 V and 0.833 V; the row stays open until the
+                                                                                                                                         slice is drawn
+O4     high      after reset qa, qb, wa_q and wd_q are unknown, so           rst_n clears every control register and holds every word    every transistor bench starts with a reset cycle; the logic
+                 logic_reset cannot pass                                     line low                                                    reset test in Icarus is not built (open, logic_reset)
+O5     medium    the march put both ports on one word, left port A without   march defined as MATS+ with a closing read, port B on the   tests/pattern.test; march bench
+                 an address and scored power-up contents                     word written before, unwritten words not scored
+L1     high      fen as a direct control cut reads, armed writes in standby  fen passes a latch transparent while clk is low; a write     standby bench (fen falls after a write edge, one more edge
+                 and cleared outputs                                         needs we and fen high at its edge                           with we high and fen low, read back after wake)
+L2     high      reset leaves the outputs unknown                            as O4                                                       as O4
+L3     medium    rows meant for the extracted slice could pass on the        those rows carry cell diereg_slice, which is listed as a    tcq, model_tcq, dyn_margin and dyn_margin_mismatch stay in the
+                 schematic                                                   cell only once drawn                                        pending list until the slice is drawn
+L4     medium    the array never ran with mismatch                           march_mismatch at sf and fs with two fixed-seed samples     march_mismatch row; the march prints tcq_max_ns
+                                                                             each
+L5     low       the wake figure measured fen setup, not a valid read        wake_ns runs from fen rising to the first read's output at  wake bench
+                                                                             half supply
+B1     high      word line drivers and decoders leak about twice their       hvt on every pfet off in standby, decoders near a stage     devleak table; block standby currents and budget in the
+                 budget                                                      ratio of 4, budget rebuilt block by block                   leakage document; standby row at ff
+B2     high      a 90-cycle march costs 14 to 36 minutes a corner            march of 59 edges, .ic preload where no write is tested,    CPU times in the simulation time document
+                                                                             KLU solver
+B3     medium    wrong leakage scaling from the Liberty corner               device leakage table measured at ff, 1.98 V and 70 C        devleak bench
+B4     medium    clock to enable path budgeted at half the kit's delay       port enable is a hand-written level (diereg_rden) and the   read-path stage budget at ss, 0 C and 70 C in the timing
+                                                                             output latch is custom (diereg_gbl)                         document
+B5     low       precharge overlapped the word lines and the global bit      word lines fall before the local precharge turns on (delay  power bench
+                 line pulldown                                               pair in diereg_rden)
+=====  ========  ==========================================================  ==========================================================  ==============================================================
+
+2. Cases from a second reading
+==============================
+
+A second reading of the plan gave three more cases. The table below keeps
+each one that held for the plan, with the shortest run or test that shows
+the design as built.
+
+=====  ========  ==========================================================  ==========================================================  ==============================================================
+Item   Severity  Failing case                                                Fix                                                         Covered by
+=====  ========  ==========================================================  ==========================================================  ==============================================================
+R1     high      fen lowered just after a write's edge cuts the write word   the write word line is gated by we_q, the low phase of      standby bench: fen falls 1 ns after the write edge of word 5,
+                 line short through fen_l, so the write is lost              clk and rst_n, not by fen_l, so an armed write completes    one more edge with we high and fen low, every word read back
+R2     medium    with fen low and clk running, the output latch opens on     the latch enable is clk AND fen_l, forced open while        standby bench: the edge with fen low is scored, so qa and qb
+                 precharged global bit lines and clears qa and qb            rst_n is low (diereg_rden)                                  must still hold the word read before
+R3     medium    a read address 0.2 ns before the edge passes the latch but  input setup 1.0 ns and hold 0.3 ns, taken at the pins and   the march applies every input at exactly those limits, with
+                 reaches the decoder after the port enable, so the old       covering latch, predecoder and NAND2; the datasheet gives   the complement between windows, at every corner; the model
+                 word line starts to rise                                    them                                                        and flow constraints are not built (open)
+=====  ========  ==========================================================  ==========================================================  ==============================================================
