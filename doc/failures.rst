@@ -18,7 +18,23 @@ subcircuit. The array instance in the top cell ``diereg`` had its port list
 but no subcircuit name, so ngspice took the last port as the name. The
 instance line now ends in ``diereg_array``.
 
-2. Standard pfets in the global bit line latch
+2. Unpowered array
+==================
+
+The first access run read 0000 where word 15 holds FFFF, and every high node
+of the array sagged to about 1.1 V within three cycles while the supply
+source stayed at 1.8 V. The node list of the run held an extra node
+``xdut.{vdd}``, which fed the whole array. ngspice renames a node that bears
+the name of a parameter (here the supply parameter ``vdd``) to that
+parameter in braces once it stands past the 99th node of an instance. The
+array has 108 ports with the supplies last, so its ``vdd`` became a floating
+node, held up only by the initial conditions of the cells. A 106-port test
+deck repeats the effect, and the same deck with the supplies first does not.
+The array now takes ``vdd`` and ``vss`` as its first two ports, and a test of
+the levels fails if any instance or subcircuit has ``vdd`` past its 99th
+node.
+
+3. Standard pfets in the global bit line latch
 ==============================================
 
 The latch pair of ``diereg_gbl`` was drawn with pfet_01v8. One device of the
@@ -28,7 +44,7 @@ and 70 C, so the 32 latches alone would have taken about 0.8 uA of the
 1 uA limit. Both pfets are now pfet_01v8_hvt at the same width, which leaks
 about 0.03 nA per um at that corner.
 
-3. Measured parameters in the dynamic margin deck
+4. Measured parameters in the dynamic margin deck
 ==================================================
 
 The first dynmargin deck computed its margin with ``.meas tran ... param``
@@ -36,11 +52,23 @@ from two other measurements. ngspice failed that measurement, so the run
 printed no margin and the run was void. The deck now measures in its ``.control`` block and computes the margin with
 ``let``, which sees the measured vectors.
 
-4. Whole-macro operating point with Sparse 1.3
+5. Whole-macro operating point with Sparse 1.3
 ==============================================
 
 A 20 ns march run of the whole macro (about 6300 devices) was still in
 dynamic gmin stepping of its operating point after 5 CPU minutes with the
 default Sparse 1.3 solver. The same deck with KLU finished its operating
 point in about a minute and its 20 ns in 96 s. The sign-off configuration
-now sets the KLU solver for every run.
+now sets the KLU solver for every run. The operating point trouble may also
+have come from the unpowered array of note 2, and Sparse was not tried
+again after that fix.
+
+6. Supply power measure
+=======================
+
+The first power run was void, because ngspice could not evaluate
+``par('-i(vdd) * v(vdd) * 1e3')`` in a ``.meas`` line. The power and standby
+decks now average ``i(vdd)`` with ``meas`` in their control blocks and scale
+it with ``let``. The standby window comes to the control block as vectors
+written by the stimulus generator, since a control block cannot read a
+``.param``.
