@@ -80,7 +80,8 @@ vr lblr 0 pwl(0 0 30n {vdd})
 .control
 set num_threads=1
 run
-meas tran t_eval   when v(rwl0)=0.9 rise=1
+let half = v(vdd)[0] / 2
+meas tran t_eval   when v(rwl0)=$&half rise=1
 meas tran lbl_min  min v(lbla) from=4n to=9.3n
 meas tran vth_inv  find v(lblr) when v(xinv.lbln)=v(lblr) cross=1
 meas tran vth_nand find v(lblr) when v(xnand.nd)=v(lblr) cross=1

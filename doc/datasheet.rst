@@ -1,0 +1,96 @@
+..
+   ============================================================================
+   datasheet.rst : diereg register file macro datasheet
+   ============================================================================
+
+=================
+diereg datasheet
+=================
+
+1. Description
+==============
+
+diereg is a 16-word by 16-bit register file with two read ports (A and B)
+and one write port, for SKY130 at 1.8 V. Reads evaluate while the clock is
+high on wide-domino local bit lines of eight cells. The local bit lines of a
+column merge in a NAND2 onto a global bit line, which drives an output latch.
+The write takes place while the clock is low. A read of the word being
+written in the same cycle returns the old data, and the next cycle returns
+the new data.
+
+Every read stack of a slice shares one footer per port. The footers are
+driven by the latched footer enable, so lowering ``fen`` puts the macro in
+standby with every bit held.
+
+2. Pins
+=======
+
+The macro has the following pins. ``ra``, ``rb``, ``wa``, ``wd`` and ``we``
+are sampled at the rising edge of ``clk``.
+
+=========  =========  =====  ====================================================
+Pin        Direction  Width  Function
+=========  =========  =====  ====================================================
+clk        input      1      Reads evaluate while high, the write takes place
+                             while low
+rst_n      input      1      Asynchronous reset, active low, clears every control
+                             register and holds every word line low
+fen        input      1      Footer enable, low for standby, latched while clk is
+                             low
+ra, rb     input      4      Read addresses of ports A and B
+wa         input      4      Write address
+wd         input      16     Write data
+we         input      1      Write enable
+qa, qb     output     16     Read data of ports A and B
+vdd, vss   supply            1.62 V to 1.98 V, 0 C to 70 C
+=========  =========  =====  ====================================================
+
+A write takes place only if ``we`` and ``fen`` are both high at its rising
+edge. Once armed, it completes in the low phase whatever ``fen`` does after
+the edge. While ``fen`` is latched low no word line rises and the output
+latches stay closed, so ``qa`` and ``qb`` hold the last word read. During
+reset the output latches are open and the global bit lines precharged, so
+``qa`` and ``qb`` read 0 one cycle after reset.
+
+3. Timing
+=========
+
+The input setup and hold times are taken at the macro pins. The setup time
+covers the address latch, the predecoder and the NAND2 of the final decoder,
+so that the decoder has settled before the port enable rises. ``qa`` and
+``qb`` are valid from the clock to output time after a rising edge until the
+output hold time after the next one. Between the two they may return to 0,
+because a precharged global bit line reads 0 until it evaluates.
+
+The following table gives the timing of the macro. The setup and hold times
+are the limits at which every march input is applied, with the complement
+of the next value between windows, at every corner.
+
+=====================  =========  =================================================
+Parameter              Value      Condition
+=====================  =========  =================================================
+Clock period           10 ns      100 MHz, 50 % duty cycle
+Input setup            1.0 ns     ra, rb, wa, wd, we, fen before the rising edge
+Input hold             0.3 ns     after the rising edge
+Clock to output        3.5 ns     at most, ss, 1.62 V, 0 C and 70 C (specification)
+Clock to output        1.29 ns    tt, 1.8 V, schematic (access bench)
+Output hold            0.52 ns    tt, 1.8 V, schematic (access bench)
+Wake, fen to output    2.38 ns    tt, clock edge at the fen setup time (wake bench)
+=====================  =========  =================================================
+
+4. Power
+========
+
+The following table gives the supply figures of the macro on its own supply.
+The test conditions are those of the benches named.
+
+=======================  ==========  ===========  ==========================================
+Parameter                Limit       Value        Condition
+=======================  ==========  ===========  ==========================================
+Standby current          1000 nA     43.9 nA      ff, 1.98 V, 70 C, clk low, fen low (standby)
+Supply power             2.5 mW      1.10 mW      tt, 1.8 V, 25 C, 100 MHz, two reads and a
+                                                  write of alternating data (power)
+=======================  ==========  ===========  ==========================================
+
+All values come from the schematic with estimated wire loads. None comes from
+an extracted layout yet.
