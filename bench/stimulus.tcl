@@ -108,8 +108,10 @@ proc stimulus::levels {events} {
 
 proc stimulus::text {name args} {
     variable fields
+    # The hold time covers the clock buffer inside the control logic, which
+    # puts the register clock 0.35 ns behind the clk pin at ss.
     set tsu  1.0
-    set th   0.3
+    set th   1.0
     set mode ""
     if {[llength $args] % 2} {
         error "option \"[lindex $args end]\" has no value"

@@ -140,7 +140,7 @@ test stimulus-2.3 {a gap holds the clock low before its edge} {
 
 test stimulus-3.1 {limits mode holds the value from tsu before to th after the edge} {
     list [edgesOf [pin $march ra1] rise 200 215] [edgesOf [pin $march ra1] fall 200 215]
-} {{204.0000 214.0000} 205.3000}
+} {{204.0000 214.0000} 206.0000}
 
 test stimulus-3.2 {tsu and th move the window} {
     set text [stimulus::text march -tsu 2.0 -th 0.5]
