@@ -64,14 +64,17 @@ because a precharged global bit line reads 0 until it evaluates.
 
 The following table gives the timing of the macro. The setup and hold times
 are the limits at which every march input is applied, with the complement
-of the next value between windows, at every corner.
+of the next value between windows, at every corner. The march applies them
+ahead of the bench's kit buffers, whose delays from source to pin differ by
+0.09 ns between clk (0.29 ns) and a data input (0.20 ns) at ss.
 
 =====================  =========  =================================================
 Parameter              Value      Condition
 =====================  =========  =================================================
 Clock period           10 ns      100 MHz, 50 % duty cycle
 Input setup            1.0 ns     ra, rb, wa, wd, we, fen before the rising edge
-Input hold             0.3 ns     after the rising edge
+Input hold             1.0 ns     after the rising edge, covers the clock buffer
+                                  of the control logic (0.35 ns at ss)
 Clock to output        3.5 ns     at most, ss, 1.62 V, 0 C and 70 C (specification)
 Clock to output        1.29 ns    tt, 1.8 V, schematic (access bench)
 Output hold            0.52 ns    tt, 1.8 V, schematic (access bench)

@@ -65,7 +65,7 @@ R1     high      fen lowered just after a write's edge cuts the write word   the
                  line short through fen_l, so the write is lost              clk and rst_n, not by fen_l, so an armed write completes    one more edge with we high and fen low, every word read back
 R2     medium    with fen low and clk running, the output latch opens on     the latch enable is clk AND fen_l, forced open while        standby bench: the edge with fen low is scored, so qa and qb
                  precharged global bit lines and clears qa and qb            rst_n is low (diereg_rden)                                  must still hold the word read before
-R3     medium    a read address 0.2 ns before the edge passes the latch but  input setup 1.0 ns and hold 0.3 ns, taken at the pins and   the march applies every input at exactly those limits, with
+R3     medium    a read address 0.2 ns before the edge passes the latch but  input setup 1.0 ns and hold 1.0 ns, taken at the pins and   the march applies every input at exactly those limits, with
                  reaches the decoder after the port enable, so the old       covering latch, predecoder and NAND2; the datasheet gives   the complement between windows, at every corner; the model
                  word line starts to rise                                    them                                                        and flow constraints are not built (open)
 =====  ========  ==========================================================  ==========================================================  ==============================================================

@@ -72,3 +72,16 @@ decks now average ``i(vdd)`` with ``meas`` in their control blocks and scale
 it with ``let``. The standby window comes to the control block as vectors
 written by the stimulus generator, since a control block cannot read a
 ``.param``.
+
+7. Input hold at the slow corner
+================================
+
+The first march at ss and at sf gave 952 and 736 bit errors, while tt and ff
+gave none. The write data and write address registers had taken the value
+that follows the hold window. In the march every input holds its value for
+0.3 ns after the edge and then changes to the complement of the next one.
+At ss the data pin changed 0.21 ns after the clk pin, but the register clock
+comes through the clock buffer of the control logic and arrived 0.35 ns
+after the clk pin. The registered write enable held, because its input
+passes an AND gate first. The input hold time is now 1.0 ns at the pins,
+which the datasheet gives, and the march applies it at every corner.
