@@ -70,7 +70,7 @@ vr lblr 0 pwl(0 0 30n {vdd})
 .ic v(xs.xc7.q)={vdd} v(xs.xc7.qb)=0
 
 .tran 5p 30n
-.save v(lbla) v(rwl0) v(lblr) v(xinv.lbln) v(xnand.nd)
+.save v(lbla) v(rwl0) v(lblr) v(xinv.lbln) v(xnand.nd) v(vdd)
 
 * ----------------------------------------------------------------------------
 * Measures

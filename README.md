@@ -53,7 +53,7 @@ open, with their reasons, are in `signoff/pending`.
 | clock to data out | at most 3.5 ns at ss | 1.29 ns (0 C and 70 C) | tt | access | schematic, row open until the slice is drawn |
 | output hold | | 0.52 ns | tt | access | schematic |
 | read path, port A, bit 15 | 2.90 ns budget | 2.06 ns (0 C), 1.96 ns (70 C) | ss | readpath | schematic |
-| dynamic-node margin | at least 300 mV | 1017 mV | ff | dynmargin | schematic, row open until the slice is drawn |
+| dynamic-node margin | at least 300 mV | 1011 mV | ff | dynmargin | schematic, row open until the slice is drawn |
 | write margin, mean less 4 sigma | at least 150 mV | 351 mV (mean 512, sigma 40, 50 samples) | ss | wmargin | schematic |
 | block standby sum | 900 nA budget | 30.8 nA | ff, 70 C | blockleak | schematic |
 
