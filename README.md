@@ -46,6 +46,8 @@ open, with their reasons, are in `signoff/pending`.
 |---|---|---|---|---|---|
 | march_tt (bit errors) | 0 | 0 (95 reads scored) | tt | march | schematic |
 | march, slowest clock to output | | 1.28 ns | tt | march | schematic |
+| march (bit errors) | 0 | 0 at ss, ff, sf, fs; slowest clock to output 2.08 ns at ss | ss, ff, sf, fs | march | schematic |
+| march_mismatch (bit errors) | 0 | 0 in both samples at sf (1.95 ns slowest) | sf | march | schematic |
 | standby current | at most 1000 nA (stretch 400) | 43.9 nA | ff, 70 C | standby | schematic |
 | standby retention | 0 bits | 0 | ff, 70 C | standby | schematic |
 | wake (stretch) | at most 5 ns | 2.38 ns | tt | wake | schematic |
@@ -57,8 +59,10 @@ open, with their reasons, are in `signoff/pending`.
 | write margin, mean less 4 sigma | at least 150 mV | 351 mV (mean 512, sigma 40, 50 samples) | ss | wmargin | schematic |
 | block standby sum | 900 nA budget | 30.8 nA | ff, 70 C | blockleak | schematic |
 
-The march at the other corners and with mismatch, and every other row, are
-run by the CI command below and printed with its verdict.
+The march at ss, sf and fs and the sf samples ran with the input hold of
+1.0 ns, and the ff march with the earlier hold of 0.3 ns. The fs mismatch
+samples were not run outside CI. Every row is run by the CI command below
+and printed with its verdict.
 
 ## Documents
 
