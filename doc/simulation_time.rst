@@ -66,4 +66,10 @@ whole CI run is given in section 4.
 4. Recorded CI time
 ===================
 
-The wall time of ``.ci/run`` on a clean clone is printed on its last line.
+``.ci/run`` prints its wall time on its last line. One run was started on a
+clean clone with an empty HOME at 11:32 on this machine, with four parallel
+runs chosen from 23 GB of free memory. Its build and the checks before the
+specification table took about one minute. The session ended before the run
+did, so its wall time is not recorded here. From the run times above, the
+nine marches in three rounds and the remaining benches come to about 90
+minutes, three times the 30 minutes that CI aims at.
