@@ -162,18 +162,8 @@ proc stimulus::text {name args} {
         }
     }
 
-    # Run and idle window
+    # Run
     lappend lines "" ".param tstop=[ns [pattern::stop $pattern]]"
-    set idle [pattern::idle $pattern $tsu]
-    if {$idle ne ""} {
-        lappend lines ".param tidle0=[ns [lindex $idle 0]] tidle1=[ns [lindex $idle 1]]"
-
-        # The control block of the deck cannot read a .param, so the window
-        # is also given as vectors.
-        lappend lines ".control" \
-            "let tidle0 = [format %.6g [expr {[lindex $idle 0] * 1e-9}]]" \
-            "let tidle1 = [format %.6g [expr {[lindex $idle 1] * 1e-9}]]" ".endc"
-    }
 
     # Initial contents
     set init [dict get $pattern init]

@@ -53,7 +53,7 @@ proc march::measure {name path} {
     if {$tcq eq ""} {
         error "[dict get $run path]: no output settles in any scored read"
     }
-    return [dict create errors $errors tcq $tcq scored $scored \
+    return [dict create errors $errors tcq $tcq scored $scored idle [readout::idle $run] \
                 misses [lrange $misses 0 [expr {$shown - 1}]] missed [llength $misses]]
 }
 
@@ -95,6 +95,19 @@ proc march::main {arguments} {
     puts "$figure = [dict get $result errors]"
     puts [format "tcq_max_ns = %.4f" [dict get $result tcq]]
     puts "reads_scored = [dict get $result scored]"
+
+    # Standby current of each entry, and the largest
+    set idle [dict get $result idle]
+    if {$idle ne ""} {
+        set largest ""
+        foreach {name current} $idle {
+            puts [format "idd_%s_na = %.3f" $name $current]
+            if {$largest eq "" || $current > $largest} {
+                set largest $current
+            }
+        }
+        puts [format "idd_na = %.3f" $largest]
+    }
     return 0
 }
 

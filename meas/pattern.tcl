@@ -9,7 +9,7 @@ namespace eval pattern {
     variable stopLead    6.0
     variable defaultTsu  1.0
     variable idleShare   0.4
-    variable idleGuard   30.0
+    variable idleGuard   50.0
     variable zero        0x5555
     variable one         0xAAAA
     variable required    {ra rb wa wd we fen rst_n}
@@ -115,27 +115,38 @@ proc pattern::access {} {
     return [dict create cycles $cycles init [contents] mode plain]
 }
 
-# W1 writes word 5 and drops fen 1 ns after its edge. W2 comes with fen
-# latched low, so its write must not take place and its reads hold.
+# Standby is entered three ways, each with the clock stopped low for a gap
+# and followed by a read of every word: under reset from edge 0, after the
+# read of edge 8 and right after the armed write of word 5 at edge 17, with
+# fen falling 1 ns after those two edges. Edge 9 ends the second gap with fen
+# still low and we high, so it must neither write word 3 nor move the
+# outputs.
 proc pattern::standby {} {
     variable one
-    set cycles [reset]
+    set gap 300.0
+    set cycles [list [cycle rst_n 0 fen 0]]
 
-    lappend cycles [cycle ra 5 rb 0 wa 5 wd $one we 1 fen 0 fen_at 1.0]
-    lappend cycles [cycle ra 5 rb 3 wa 3 wd 0xFFFF we 1 fen 0]
-
-    # Idle window, then wake and read back
-    for {set i 0} {$i < 8} {incr i} {
-        set read [cycle ra [expr {2 * $i}] rb [expr {2 * $i + 1}]]
-        if {$i == 0} {
-            dict set read gap 2000.0
-            dict set read fen_at -20.0
+    for {set block 0} {$block < 3} {incr block} {
+        if {$block == 1} {
+            lappend cycles [cycle ra 0 rb 3 wa 3 wd 0xFFFF we 1 fen 0 gap $gap]
         }
-        lappend cycles $read
+        for {set i 0} {$i < 8} {incr i} {
+            set read [list ra [expr {2 * $i}] rb [expr {2 * $i + 1}]]
+            if {$i == 0 && $block != 1} {
+                lappend read gap $gap fen_at -20.0
+            }
+            if {$i == 7 && $block == 0} {
+                lappend read fen 0 fen_at 1.0
+            }
+            if {$i == 7 && $block == 1} {
+                lappend read wa 5 wd $one we 1 fen 0 fen_at 1.0
+            }
+            lappend cycles [cycle {*}$read]
+        }
     }
 
     lappend cycles [closing]
-    return [dict create cycles $cycles init [contents] idle 4]
+    return [dict create cycles $cycles init [contents] idle {reset 1 read 9 write 18}]
 }
 
 # Standby entry, a short idle with the clock stopped, then fen rises one
@@ -225,12 +236,21 @@ proc pattern::check {pattern} {
     }
 
     set idle [dict get $pattern idle]
-    if {$idle ne ""} {
-        if {![string is integer -strict $idle] || $idle < 1 || $idle >= [llength $cycles]} {
-            error "idle cycle $idle is not a cycle of the pattern"
+    if {[llength $idle] % 2} {
+        error "idle windows \"$idle\" are not pairs of name and cycle"
+    }
+    foreach {name index} $idle {
+        if {![regexp {^[a-z]+$} $name]} {
+            error "idle window name \"$name\" is not a lower-case word"
         }
-        if {![dict exists [lindex $cycles $idle] gap]} {
-            error "idle cycle $idle has no gap"
+        if {[incr seen($name)] > 1} {
+            error "idle window $name is given twice"
+        }
+        if {![string is integer -strict $index] || $index < 1 || $index >= [llength $cycles]} {
+            error "idle cycle $index is not a cycle of the pattern"
+        }
+        if {![dict exists [lindex $cycles $index] gap]} {
+            error "idle cycle $index has no gap"
         }
     }
 
@@ -318,17 +338,20 @@ proc pattern::resetEvents {pattern} {
     return $events
 }
 
-# The averaging window covers the idle gap's last share up to a guard time
-# before fen rises, so the wake transient stays out of it.
-proc pattern::idle {pattern {tsu ""}} {
+# Each averaging window covers the last share of its idle gap, up to a
+# guard time before the edge that ends the gap, so the wake transient (fen
+# rising 20 ns and rst_n 5 ns before that edge) stays out of it. The result
+# is a list of window name, start and end.
+proc pattern::idle {pattern} {
     variable idleShare
     variable idleGuard
-    set idle [dict get $pattern idle]
-    if {$idle eq ""} {
-        return {}
+    set cycles [dict get $pattern cycles]
+    set edges  [edges $pattern]
+    set result {}
+    foreach {name index} [dict get $pattern idle] {
+        set gap [dict get [lindex $cycles $index] gap]
+        set end [expr {[lindex $edges $index] - $idleGuard}]
+        lappend result $name [expr {$end - $idleShare * $gap}] $end
     }
-    set rise [lindex [fenEvents $pattern $tsu] [expr {2 * $idle}]]
-    set gap  [dict get [lindex [dict get $pattern cycles] $idle] gap]
-    set end  [expr {$rise - $idleGuard}]
-    return [list [expr {$end - $idleShare * $gap}] $end]
+    return $result
 }

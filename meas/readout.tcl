@@ -63,7 +63,11 @@ proc readout::load {name path} {
     set pattern [pattern::get $name]
     set path    [locate $path]
     set stop    [pattern::stop $pattern]
-    set wave    [wave::load $path -stop [expr {$stop * 1e-9}] -columns [columns]]
+    set names   [columns]
+    if {[dict get $pattern idle] ne ""} {
+        lappend names i(vdd)
+    }
+    set wave    [wave::load $path -stop [expr {$stop * 1e-9}] -columns $names]
     set times   [lmap time [wave::column $wave time] {expr {$time * 1e9}}]
     set clock   [wave::column $wave clk]
     set vdd     [supply $clock]
@@ -174,4 +178,54 @@ proc readout::release {run k port bit} {
         return ""
     }
     return [expr {[lindex $falls 0] - $edge}]
+}
+
+# ----------------------------------------------------------------------------
+# Standby current
+# ----------------------------------------------------------------------------
+
+# Mean of a sampled waveform from one time to another, by the trapezoid
+# rule with the values at both ends interpolated.
+proc readout::mean {times values from to} {
+    if {$to <= $from} {
+        error "empty window from $from to $to"
+    }
+    set points [list $from [crossing::value $times $values $from]]
+    set first [expr {[crossing::index $times $from] + 1}]
+    set last  [crossing::index $times $to]
+    for {set i $first} {$i <= $last} {incr i} {
+        set time [lindex $times $i]
+        if {$time > $from && $time < $to} {
+            lappend points $time [lindex $values $i]
+        }
+    }
+    lappend points $to [crossing::value $times $values $to]
+
+    set area 0.0
+    foreach {time0 value0} [lrange $points 0 end-2] {time1 value1} [lrange $points 2 end] {
+        set area [expr {$area + 0.5 * ($value0 + $value1) * ($time1 - $time0)}]
+    }
+    return [expr {$area / ($to - $from)}]
+}
+
+# Supply current in nA of each idle window of the pattern, as a list of
+# window name and current. ngspice gives the current into the source's
+# positive node, so a supply that delivers current reads negative.
+proc readout::idle {run} {
+    set windows [pattern::idle [dict get $run pattern]]
+    if {$windows eq ""} {
+        return {}
+    }
+    set times   [dict get $run times]
+    set current [signal $run i(vdd)]
+    set result  {}
+    foreach {name from to} $windows {
+        set idd [expr {-1e9 * [mean $times $current $from $to]}]
+        if {$idd <= 0} {
+            error [format "%s: the supply delivers no current in the %s window (%.4g nA)" \
+                       [dict get $run path] $name $idd]
+        }
+        lappend result $name $idd
+    }
+    return $result
 }

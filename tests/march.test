@@ -104,7 +104,7 @@ test march-2.4 {a late output in an unscored read gives no figure} {
 
 test march-3.1 {-figure names the error count} {
     figures [check standby {} -figure retention_errors]
-} {code 0 retention_errors 0 tcq_max_ns 1.2500 reads_scored 22}
+} {code 0 retention_errors 0 tcq_max_ns 1.2500 reads_scored 50 idd_reset_na 41.500 idd_read_na 43.750 idd_write_na 52.250 idd_na 52.250}
 
 test march-3.2 {reads and a write made with fen low are caught} {
     dict get [figures [check standby {-ignore_fen 1} -figure retention_errors]] retention_errors
@@ -218,5 +218,65 @@ test march-5.1 {a pattern that scores no read fails} -setup {
     rename pattern::storedNames pattern::names
     rename pattern::quiet {}
 } -returnCodes error -match glob -result {*the quiet pattern scores no read}
+
+# ----------------------------------------------------------------------------
+# Standby current
+# ----------------------------------------------------------------------------
+# The synthetic supply draws 100 uA while the clock runs, so a window that
+# strays out of its idle gap is far off.
+
+test march-6.1 {each entry's current is the mean over its own window} {
+    set result [figures [check standby {-idd {reset 20.0 read 640.0 write 7.5}}]]
+    list [dict get $result idd_reset_na] [dict get $result idd_read_na] [dict get $result idd_write_na]
+} {20.000 640.000 7.500}
+
+test march-6.2 {the largest entry is idd_na, read largest} {
+    dict get [figures [check standby {-idd {reset 20.0 read 640.0 write 7.5}}]] idd_na
+} 640.000
+
+test march-6.3 {the largest entry is idd_na, reset largest} {
+    dict get [figures [check standby {-idd {reset 900.0 read 640.0 write 7.5}}]] idd_na
+} 900.000
+
+test march-6.4 {the largest entry is idd_na, write largest} {
+    dict get [figures [check standby {-idd {reset 20.0 read 7.5 write 640.0}}]] idd_na
+} 640.000
+
+test march-6.5 {a supply that takes current in a window fails} {
+    lassign [check standby {-idd {reset 20.0 read -640.0 write 7.5}}] code output
+    list $code [string match "*the supply delivers no current in the read window (-640 nA)" $output]
+} {1 1}
+
+test march-6.6 {a standby run without the supply current fails} {
+    set path [synthetic::write standby [file join $work nocurrent.txt]]
+    set channel [open $path]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    set channel [open $path w]
+    foreach line $lines {
+        puts $channel [join [lrange [regexp -all -inline {\S+} $line] 0 end-1] " "]
+    }
+    close $channel
+    lassign [run standby $path] code output
+    list $code [string match "*no column i(vdd)" $output]
+} {1 1}
+
+test march-6.7 {the march pattern prints no standby current} {
+    dict exists [figures [check march {}]] idd_na
+} 0
+
+test march-6.8 {a mean takes the trapezoid between interpolated ends} -setup {
+    source [file join $root meas march.tcl]
+} -body {
+    list [readout::mean {0 1 2 4} {0 10 10 30} 0.5 3.0] [readout::mean {0 1 2 4} {0 10 10 30} 2 4]
+} -result {11.5 20.0}
+
+test march-6.9 {a window outside the waveform fails} -body {
+    readout::mean {0 1 2} {1 1 1} 1.5 2.5
+} -returnCodes error -result {time 2.5 lies outside the waveform (0 to 2)}
+
+test march-6.10 {an empty window fails} -body {
+    readout::mean {0 1 2} {1 1 1} 1.5 1.5
+} -returnCodes error -result {empty window from 1.5 to 1.5}
 
 cleanupTests

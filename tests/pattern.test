@@ -67,14 +67,21 @@ test pattern-2.3 {power writes alternating data and reads the two words before} 
          [lrange [field power ra] 2 4] [lrange [field power rb] 2 4]
 } {{0 1 2 3 4 5 6 7 8 9} {5555 AAAA 5555 AAAA} {15 0 1} {14 15 0}}
 
-test pattern-2.4 {standby writes word 5, then tries word 3 with fen low} {
-    list [lrange [field standby wa] 2 3] [hex [lrange [field standby wd] 2 3]] \
-         [lrange [field standby we] 2 3] [lrange [field standby fen] 2 4]
-} {{5 3} {AAAA FFFF} {1 1} {0 0 1}}
+test pattern-2.4 {standby writes word 5 at edge 17 and tries word 3 with fen low at edge 9} {
+    list [lsearch -all [field standby we] 1] [lindex [field standby wa] 9] \
+         [lindex [field standby wa] 17] [hex [lindex [field standby wd] 9]] \
+         [hex [lindex [field standby wd] 17]] [lrange [field standby fen] 8 10]
+} {{9 17} 3 5 FFFF AAAA {0 0 1}}
 
-test pattern-2.5 {standby reads every word after waking} {
-    list [lrange [field standby ra] 4 11] [lrange [field standby rb] 4 11]
-} {{0 2 4 6 8 10 12 14} {1 3 5 7 9 11 13 15}}
+test pattern-2.5 {standby reads every word after each wake} {
+    list [lrange [field standby ra] 1 8] [lrange [field standby rb] 1 8] \
+         [lrange [field standby ra] 10 17] [lrange [field standby ra] 18 25]
+} {{0 2 4 6 8 10 12 14} {1 3 5 7 9 11 13 15} {0 2 4 6 8 10 12 14} {0 2 4 6 8 10 12 14}}
+
+test pattern-2.5.1 {standby starts in reset with fen low} {
+    list [lrange [field standby rst_n] 0 1] [lsort -unique [lrange [field standby rst_n] 1 end]] \
+         [lindex [field standby fen] 0]
+} {{0 1} 1 0}
 
 test pattern-2.6 {an unknown pattern fails} -body {
     pattern::get nokit
@@ -89,32 +96,34 @@ test pattern-3.1 {edges every 10 ns from 5 ns} {
 } {5.0 15.0 25.0 35.0}
 
 test pattern-3.2 {a gap delays its own edge and every later one} {
-    lrange [pattern::edges [pattern::get standby]] 3 5
-} {35.0 2045.0 2055.0}
+    set edges [pattern::edges [pattern::get standby]]
+    list [lrange $edges 0 2] [lrange $edges 8 10] [lrange $edges 17 18]
+} {{5.0 315.0 325.0} {385.0 695.0 705.0} {775.0 1085.0}}
 
 test pattern-3.3 {the run stops 6 ns after the last edge} {
     list [pattern::stop [pattern::get march]] [pattern::stop [pattern::get standby]]
-} {591.0 2131.0}
+} {591.0 1171.0}
 
-test pattern-3.4 {fen falls 1 ns after the standby write edge and rises 20 ns before wake} {
-    lrange [pattern::fenEvents [pattern::get standby]] 4 9
-} {26.0 0 34.0 0 2025.0 1}
+test pattern-3.4 {fen falls 1 ns after the entry edges and rises 20 ns before a wake from a gap} {
+    set events [pattern::fenEvents [pattern::get standby]]
+    list [lrange $events 0 3] [lrange $events 16 21] [lrange $events 34 37]
+} {{4.0 0 295.0 1} {386.0 0 694.0 0 704.0 1} {776.0 0 1065.0 1}}
 
-test pattern-3.5 {fen is high at the write edge and low at the next one} {
+test pattern-3.5 {fen is low at the reset edge and at the edge after the read entry} {
     pattern::fenLevels [pattern::get standby]
-} {1 1 1 0 1 1 1 1 1 1 1 1 1}
+} {0 1 1 1 1 1 1 1 1 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 test pattern-3.6 {a setup time moves fen only where fen_at is not given} {
-    lrange [pattern::fenEvents [pattern::get standby] 2.5] 0 9
-} {2.5 1 12.5 1 26.0 0 32.5 0 2025.0 1}
+    lrange [pattern::fenEvents [pattern::get standby] 2.5] 0 5
+} {2.5 0 295.0 1 322.5 1}
 
 test pattern-3.7 {rst_n changes in the middle of the low phase} {
     lrange [pattern::resetEvents [pattern::get march]] 0 3
 } {0.0 0 10.0 1}
 
-test pattern-3.8 {the idle window is 800 ns ending 30 ns before fen rises} {
+test pattern-3.8 {each idle window is 120 ns ending 50 ns before the edge after its gap} {
     pattern::idle [pattern::get standby]
-} {1195.0 1995.0}
+} {reset 145.0 265.0 read 525.0 645.0 write 915.0 1035.0}
 
 test pattern-3.9 {patterns without an idle window give none} {
     pattern::idle [pattern::get march]
@@ -157,8 +166,21 @@ test pattern-4.7 {initial contents of the wrong size fail} -body {
 } -returnCodes error -result {initial contents hold 3 words, not 16}
 
 test pattern-4.8 {an idle cycle without a gap fails} -body {
-    custom [list [pattern::cycle] [pattern::cycle score 0]] idle 1
+    custom [list [pattern::cycle] [pattern::cycle score 0]] idle {quiet 1}
 } -returnCodes error -result {idle cycle 1 has no gap}
+
+test pattern-4.8.1 {an idle window without a name fails} -body {
+    custom [list [pattern::cycle] [pattern::cycle gap 100 score 0]] idle 1
+} -returnCodes error -result {idle windows "1" are not pairs of name and cycle}
+
+test pattern-4.8.2 {an idle window given twice fails} -body {
+    custom [list [pattern::cycle] [pattern::cycle gap 100] [pattern::cycle gap 100 score 0]] \
+        idle {quiet 1 quiet 2}
+} -returnCodes error -result {idle window quiet is given twice}
+
+test pattern-4.8.3 {an idle cycle past the pattern fails} -body {
+    custom [list [pattern::cycle] [pattern::cycle gap 100 score 0]] idle {quiet 2}
+} -returnCodes error -result {idle cycle 2 is not a cycle of the pattern}
 
 test pattern-4.9 {every stored pattern is valid} {
     foreach name [pattern::names] {

@@ -130,8 +130,8 @@ test stimulus-2.2 {clock falls 5 ns after each rise} {
 } {10.0000 20.0000}
 
 test stimulus-2.3 {a gap holds the clock low before its edge} {
-    list [edgesOf [pin $standby clk] either 36 2046] [levelAt [pin $standby clk] 1000]
-} {{40.0000 2045.0000} 0.0}
+    list [edgesOf [pin $standby clk] either 386 696] [levelAt [pin $standby clk] 500]
+} {{390.0000 695.0000} 0.0}
 
 # ----------------------------------------------------------------------------
 # Synchronous inputs
@@ -207,13 +207,14 @@ test stimulus-3.7 {access is plain unless told} {
 # Levels
 # ----------------------------------------------------------------------------
 
-test stimulus-4.1 {fen falls 1 ns after the standby write edge and rises 20 ns before wake} {
-    list [edgesOf [pin $standby fen] fall] [edgesOf [pin $standby fen] rise]
-} {26.0000 2025.0000}
+test stimulus-4.1 {fen falls 1 ns after the standby entry edges and rises before each wake} {
+    list [levelAt [pin $standby fen] 0] [edgesOf [pin $standby fen] fall] \
+         [edgesOf [pin $standby fen] rise]
+} {0.0 {386.0000 776.0000} {295.0000 704.0000 1065.0000}}
 
 test stimulus-4.2 {fen ignores tsu where fen_at is given} {
     edgesOf [pin [stimulus::text standby -tsu 2.0] fen] either
-} {26.0000 2025.0000}
+} {295.0000 386.0000 703.0000 776.0000 1065.0000}
 
 test stimulus-4.3 {rst_n rises in the low phase before edge 1} {
     list [levelAt [pin $march rst_n] 0] [edgesOf [pin $march rst_n] either]
@@ -224,18 +225,12 @@ test stimulus-4.3 {rst_n rises in the low phase before edge 1} {
 # ----------------------------------------------------------------------------
 
 test stimulus-5.1 {stop times} {
-    list [params $march] [dict get [params $standby] tstop]
-} {{tstop 591n} 2131n}
+    list [params $march] [params $standby]
+} {{tstop 591n} {tstop 1171n}}
 
-test stimulus-5.2 {the standby idle window} {
-    dict remove [params $standby] tstop
-} {tidle0 1195n tidle1 1995n}
-
-test stimulus-5.2.1 {the idle window also stands as control vectors in seconds} {
-    list [regexp -all -line {^let tidle0 = 1\.195e-06$} $standby] \
-         [regexp -all -line {^let tidle1 = 1\.995e-06$} $standby] \
-         [regexp -all -line {^\.control$} $march]
-} {1 1 0}
+test stimulus-5.2 {rst_n stays low through the first gap} {
+    list [levelAt [pin $standby rst_n] 200] [edgesOf [pin $standby rst_n] either]
+} {0.0 310.0000}
 
 test stimulus-5.3 {every cell of a preloaded pattern gets both nodes} {
     list [regexp -all -line {^\.ic v\(\S+\.q\)=\S+ v\(\S+\.qb\)=\S+$} $access] \

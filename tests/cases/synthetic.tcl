@@ -98,6 +98,7 @@ proc synthetic::sample {points grid} {
 #   -missing k                                no clock pulse at edge k
 #   -invert clock|outputs                     swap rising and falling edges
 #   -ignore_fen 1                             reads and writes ignore fen
+#   -idd {name NA ...}                        supply current in each idle gap
 #   -stop NS                                  end of the file
 
 proc synthetic::write {name path args} {
@@ -105,6 +106,7 @@ proc synthetic::write {name path args} {
     array set option {
         -vdd 1.8 -rise 1.2 -drop 0.4 -capture 0.3 -rises {} -drops {}
         -flip {} -missing {} -invert {} -ignore_fen 0 -stop {}
+        -idd {reset 41.5 read 43.75 write 52.25}
     }
     foreach {key value} $args {
         if {![info exists option($key)]} {
@@ -197,6 +199,24 @@ proc synthetic::write {name path args} {
         set signal($name) $scaled
     }
 
+    # Supply current, 100 uA while the clock runs. Each idle gap settles 20 ns
+    # after the clock stops and leaves its level 25 ns before its edge.
+    set idle [dict get $pattern idle]
+    if {$idle ne ""} {
+        set changes {}
+        foreach {name k} $idle {
+            set level [dict get $option(-idd) $name]
+            lappend changes [expr {[lindex $edges [expr {$k - 1}]] + 20.0}] $level \
+                            [expr {[lindex $edges $k] - 25.0}] 100e3
+        }
+        set current {}
+        foreach {time level} [points 100e3 $changes] {
+            lappend current $time [expr {-1e-9 * $level}]
+        }
+        set signal(i(vdd)) $current
+        lappend names i(vdd)
+    }
+
     # Common grid of every breakpoint, rounded so that no two rows coincide
     set grid [list 0.0 [format %.6f $stop]]
     foreach name $names {
@@ -213,7 +233,9 @@ proc synthetic::write {name path args} {
         lappend columns [sample $signal($name) $grid]
     }
     set channel [open $path w]
-    puts $channel "time [join [lmap name $names {string cat v( $name )}]]"
+    puts $channel "time [join [lmap name $names {
+        expr {[string match i(*) $name] ? $name : "v($name)"}
+    }]]"
     set i 0
     foreach time $grid {
         set row [list [format %.9e [expr {$time * 1e-9}]]]
