@@ -176,12 +176,12 @@ C {lab_pin.sym} 3720 -290 0 1 {name=l125 lab=n5}
 C {lab_pin.sym} 3680 -260 0 0 {name=l126 lab=rst_n}
 C {lab_pin.sym} 3720 -230 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 3720 -260 0 1 {name=l128 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 -560 0 0 {name=M5P W=2.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 4200 -560 0 0 {name=M5P W=3.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 4220 -530 0 1 {name=l129 lab=le_b}
 C {lab_pin.sym} 4180 -560 0 0 {name=l130 lab=la}
 C {lab_pin.sym} 4220 -590 0 1 {name=l131 lab=vdd}
 C {lab_pin.sym} 4220 -560 0 1 {name=l132 lab=vdd}
-T {drives 16 latch clocks and the wire, on in standby} 4250 -605 0 0 0.2 0.2 {}
+T {16 latch clocks and the wire, hvt at 1.5x: off under reset} 4250 -605 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4200 -380 0 0 {name=M5N W=1.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4220 -410 0 1 {name=l133 lab=le_b}
 C {lab_pin.sym} 4180 -380 0 0 {name=l134 lab=la}

@@ -5,12 +5,12 @@ V {}
 S {}
 E {}
 T {diereg_wldrvw.sch : write word line driver, two stages at ratio 1.5} -400 -700 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=M1P W=6.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -500 0 0 {name=M1P W=9.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 -470 0 1 {name=l17 lab=yb}
 C {lab_pin.sym} -20 -500 0 0 {name=l18 lab=a}
 C {lab_pin.sym} 20 -530 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 20 -500 0 1 {name=l20 lab=vdd}
-T {stage 1: 12.5 fF input, 1/1.5 of stage 2, on in standby} 50 -545 0 0 0.2 0.2 {}
+T {stage 1: hvt at 1.5x the drive it replaced, off in the selected row after an armed write} 50 -545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -320 0 0 {name=M1N W=5.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -350 0 1 {name=l21 lab=yb}
 C {lab_pin.sym} -20 -320 0 0 {name=l22 lab=a}

@@ -16,12 +16,13 @@ C {lab_pin.sym} 20 -410 0 1 {name=l165 lab=ck_b}
 C {lab_pin.sym} -20 -380 0 0 {name=l166 lab=clk}
 C {lab_pin.sym} 20 -350 0 1 {name=l167 lab=vss}
 C {lab_pin.sym} 20 -380 0 1 {name=l168 lab=vss}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 -560 0 0 {name=MEAP W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 -560 0 0 {name=MEAP W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 320 -530 0 1 {name=l169 lab=w0}
 C {lab_pin.sym} 280 -560 0 0 {name=l170 lab=ck_b}
 C {lab_pin.sym} 320 -590 0 1 {name=l171 lab=vdd}
 C {lab_pin.sym} 320 -560 0 1 {name=l172 lab=vdd}
-T {NAND3 arms the port while clk is low: hvt minimum pull-ups} 350 -605 0 0 0.2 0.2 {}
+T {NAND3 arms the port while clk is low, hvt pull-ups: off after an armed write} 350 -605 0 0 0.2 0.2 {}
+T {MEAP 2x minimum: the rising edge disarms through it} 350 -585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 -560 0 0 {name=MEBP W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 520 -530 0 1 {name=l173 lab=w0}
 C {lab_pin.sym} 480 -560 0 0 {name=l174 lab=we_q}
@@ -54,28 +55,29 @@ C {lab_pin.sym} 980 -560 0 0 {name=l194 lab=w0}
 C {lab_pin.sym} 1020 -590 0 1 {name=l195 lab=vdd}
 C {lab_pin.sym} 1020 -560 0 1 {name=l196 lab=vdd}
 T {drives both enable buffers, hvt: off in standby} 1050 -605 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -380 0 0 {name=M1N W=1.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1.5x for the wider hvt enable buffers} 1050 -425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -380 0 0 {name=M1N W=1.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -410 0 1 {name=l197 lab=w1}
 C {lab_pin.sym} 980 -380 0 0 {name=l198 lab=w0}
 C {lab_pin.sym} 1020 -350 0 1 {name=l199 lab=vss}
 C {lab_pin.sym} 1020 -380 0 1 {name=l200 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -560 0 0 {name=M2P W=4.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1300 -560 0 0 {name=M2P W=6.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1320 -530 0 1 {name=l201 lab=enw_b}
 C {lab_pin.sym} 1280 -560 0 0 {name=l202 lab=w1}
 C {lab_pin.sym} 1320 -590 0 1 {name=l203 lab=vdd}
 C {lab_pin.sym} 1320 -560 0 1 {name=l204 lab=vdd}
-T {drives 16 NOR2 inputs and the wire, on in standby} 1350 -605 0 0 0.2 0.2 {}
+T {16 NOR2 inputs and the wire, hvt at 1.5x: off after an armed write} 1350 -605 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -380 0 0 {name=M2N W=2.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 -410 0 1 {name=l205 lab=enw_b}
 C {lab_pin.sym} 1280 -380 0 0 {name=l206 lab=w1}
 C {lab_pin.sym} 1320 -350 0 1 {name=l207 lab=vss}
 C {lab_pin.sym} 1320 -380 0 1 {name=l208 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -560 0 0 {name=M3P W=3.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 -560 0 0 {name=M3P W=6.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1620 -530 0 1 {name=l209 lab=wen_b}
 C {lab_pin.sym} 1580 -560 0 0 {name=l210 lab=w1}
 C {lab_pin.sym} 1620 -590 0 1 {name=l211 lab=vdd}
 C {lab_pin.sym} 1620 -560 0 1 {name=l212 lab=vdd}
-T {16 driver pull-up gates, on in standby} 1650 -605 0 0 0.2 0.2 {}
+T {16 driver pull-up gates, hvt at 2x: off after an armed write, releases the drivers before the data registers change} 1650 -605 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -380 0 0 {name=M3N W=1.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -410 0 1 {name=l213 lab=wen_b}
 C {lab_pin.sym} 1580 -380 0 0 {name=l214 lab=w1}
@@ -87,7 +89,8 @@ C {lab_pin.sym} 1880 -560 0 0 {name=l218 lab=wen_b}
 C {lab_pin.sym} 1920 -590 0 1 {name=l219 lab=vdd}
 C {lab_pin.sym} 1920 -560 0 1 {name=l220 lab=vdd}
 T {16 driver pull-down gates, hvt: off in standby} 1950 -605 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 -380 0 0 {name=M4N W=1.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {releases the driver pull-downs before the data registers change} 1950 -425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -380 0 0 {name=M4N W=2.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 -410 0 1 {name=l221 lab=wen}
 C {lab_pin.sym} 1880 -380 0 0 {name=l222 lab=wen_b}
 C {lab_pin.sym} 1920 -350 0 1 {name=l223 lab=vss}
