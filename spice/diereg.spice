@@ -2,6 +2,9 @@
 * diereg.spice : 16x16 register file, two read ports, one write port
 * ============================================================================
 
+* Wire-load scale of the estimates here and in the port levels
+.param wire=1
+
 .include diereg_slice.spice
 .include diereg_column.spice
 .include diereg_array.spice
@@ -42,23 +45,23 @@ xarray vdd vss wd_q0 wd_q1 wd_q2 wd_q3 wd_q4 wd_q5 wd_q6 wd_q7 wd_q8 wd_q9 wd_q1
 + diereg_array
 
 * Wire loads: data registers to the drivers 40 um, latched controls 70 um
-cwd0     wd_q0   vss  6f
-cwd1     wd_q1   vss  6f
-cwd2     wd_q2   vss  6f
-cwd3     wd_q3   vss  6f
-cwd4     wd_q4   vss  6f
-cwd5     wd_q5   vss  6f
-cwd6     wd_q6   vss  6f
-cwd7     wd_q7   vss  6f
-cwd8     wd_q8   vss  6f
-cwd9     wd_q9   vss  6f
-cwd10    wd_q10  vss  6f
-cwd11    wd_q11  vss  6f
-cwd12    wd_q12  vss  6f
-cwd13    wd_q13  vss  6f
-cwd14    wd_q14  vss  6f
-cwd15    wd_q15  vss  6f
-cfen     fen_l   vss  10f
-cweq     we_q    vss  10f
-cclk     clk     vss  15f
+cwd0     wd_q0   vss  {6f*wire}
+cwd1     wd_q1   vss  {6f*wire}
+cwd2     wd_q2   vss  {6f*wire}
+cwd3     wd_q3   vss  {6f*wire}
+cwd4     wd_q4   vss  {6f*wire}
+cwd5     wd_q5   vss  {6f*wire}
+cwd6     wd_q6   vss  {6f*wire}
+cwd7     wd_q7   vss  {6f*wire}
+cwd8     wd_q8   vss  {6f*wire}
+cwd9     wd_q9   vss  {6f*wire}
+cwd10    wd_q10  vss  {6f*wire}
+cwd11    wd_q11  vss  {6f*wire}
+cwd12    wd_q12  vss  {6f*wire}
+cwd13    wd_q13  vss  {6f*wire}
+cwd14    wd_q14  vss  {6f*wire}
+cwd15    wd_q15  vss  {6f*wire}
+cfen     fen_l   vss  {10f*wire}
+cweq     we_q    vss  {10f*wire}
+cclk     clk     vss  {15f*wire}
 .ends diereg

@@ -45,13 +45,13 @@ xr14 y14 wlw14 vdd vss diereg_wldrvw
 xr15 y15 wlw15 vdd vss diereg_wldrvw
 
 * Wire loads: predecoded lines and enable along 16 rows, 54 um at 0.15 fF/um
-cpl0     pl0    vss  8.1f
-cpl1     pl1    vss  8.1f
-cpl2     pl2    vss  8.1f
-cpl3     pl3    vss  8.1f
-cph0     ph0    vss  8.1f
-cph1     ph1    vss  8.1f
-cph2     ph2    vss  8.1f
-cph3     ph3    vss  8.1f
-cenw_b   enw_b  vss  8.1f
+cpl0     pl0    vss  {8.1f*wire}
+cpl1     pl1    vss  {8.1f*wire}
+cpl2     pl2    vss  {8.1f*wire}
+cpl3     pl3    vss  {8.1f*wire}
+cph0     ph0    vss  {8.1f*wire}
+cph1     ph1    vss  {8.1f*wire}
+cph2     ph2    vss  {8.1f*wire}
+cph3     ph3    vss  {8.1f*wire}
+cenw_b   enw_b  vss  {8.1f*wire}
 .ends diereg_wport
