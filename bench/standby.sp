@@ -5,8 +5,12 @@
 .include harness.sp
 .include ../build/bench/standby.spice
 
-* The idle gaps move slowly, so the step may grow to 1 ns there. The
-* current of each gap and the read-back are measured by the post script.
+* The idle gaps move slowly, so the step may grow to 1 ns there. With
+* trapezoidal integration the supply current then rings by 200 uA from one
+* step to the next, far above the standby current, so the bench integrates
+* with Gear's method, which damps it. The current of each gap and the
+* read-back are measured by the post script.
+.options method=gear
 .tran 0.1n {tstop} 0 1n
 .save v(clk)
 .save v(qa0) v(qa1) v(qa2) v(qa3) v(qa4) v(qa5) v(qa6) v(qa7) v(qa8) v(qa9) v(qa10) v(qa11) v(qa12) v(qa13) v(qa14) v(qa15)
