@@ -90,10 +90,40 @@ The test conditions are those of the benches named.
 =======================  ==========  ===========  ==========================================
 Parameter                Limit       Value        Condition
 =======================  ==========  ===========  ==========================================
-Standby current          1000 nA     43.9 nA      ff, 1.98 V, 70 C, clk low, fen low (standby)
+Standby current          1000 nA     74.6 nA      ff, 1.98 V, 70 C, clk low, fen low, the
+                                                  largest of the three entries below
+                                                  (standby)
 Supply power             2.5 mW      1.10 mW      tt, 1.8 V, 25 C, 100 MHz, two reads and a
                                                   write of alternating data (power)
 =======================  ==========  ===========  ==========================================
+
+5. Standby
+==========
+
+Standby is the clock stopped low with ``fen`` low. Every bit is retained,
+and ``qa`` and ``qb`` hold the last word read, or 0 under reset. Standby may
+be entered after a read, right after a write whose ``fen`` fell within the
+hold time after its edge, or with ``rst_n`` held low. In the second case the
+write completes and its word line and the write drivers stay on until the
+next rising edge. The following table gives the standby current in each
+case, and the bits lost over all three, at ff, 1.98 V and 70 C.
+
+=============================  ===========  =================================================
+Parameter                      Value        Condition
+=============================  ===========  =================================================
+Standby current, under reset   32.5 nA      mean over 120 ns of a 300 ns gap
+Standby current, after a read  58.4 nA      mean over 120 ns of a 300 ns gap
+Standby current, after an      74.6 nA      mean over 120 ns of a 300 ns gap
+armed write
+Bits lost                      0            every word read back after each of the three
+=============================  ===========  =================================================
+
+The currents after a read and after a write still fall at the end of the
+gap, as nodes left floating by the last cycle settle, so they are upper
+bounds. The sum of the blocks, each in its settled state, is 31.1, 31.5 and
+32.3 nA for the three cases (blockleak). The standby figures come from
+``signoff sim signoff/diereg.toml standby --corner ff --samples 0`` and
+``signoff sim signoff/diereg.toml blockleak --corner ff --samples 0``.
 
 All values come from the schematic with estimated wire loads. None comes from
 an extracted layout yet.

@@ -85,3 +85,55 @@ comes through the clock buffer of the control logic and arrived 0.35 ns
 after the clk pin. The registered write enable held, because its input
 passes an AND gate first. The input hold time is now 1.0 ns at the pins,
 which the datasheet gives, and the march applies it at every corner.
+
+8. Standard pfets off after an armed write and under reset
+==========================================================
+
+The blockleak bench, placing each block as standby leaves it after an armed
+write and under reset, gave 321 nA and 140 nA at ff, 1.98 V and 70 C,
+against 31.1 nA after a read. An armed write keeps the write enable and the
+selected write word line active with the clock stopped low, which leaves
+XM2P and XM3P of diereg_wren and XM1P of the selected diereg_wldrvw off with
+the full supply across them. Holding rst_n low does the same to XM5P of each
+diereg_rden. All four were pfet_01v8 at 0.15 um, which leaks about 25 nA per
+um there. They are now pfet_01v8_hvt, wider to keep their drive, and the
+three states give 31.1, 31.5 and 32.3 nA. The standby bench now enters
+standby in all three ways. It had entered only after a clock edge with fen
+low, which clears we_q, and with rst_n high.
+
+9. Supply current ringing in the standby bench
+==============================================
+
+With trapezoidal integration and the step free to grow to 1 ns in the idle
+gaps, the supply current of the standby run alternated by about 200 uA from
+one time step to the next, a numerical ringing that decays slowly. The mean
+over a window of 100 to 800 ns cancels most of it but not all, and after a
+read the mean went below zero within the first 300 ns. The standby bench
+now integrates with Gear's method, under which the current falls smoothly
+and the reset entry agrees with the block sum to 1 %.
+
+10. Write release after the hvt change
+======================================
+
+With XM3P of diereg_wren changed to a pfet_01v8_hvt of 1.5 times its width,
+a write-port deck at ff released the write drivers (wen falling) 12 ps
+after the data registers changed, where the first cut had released them
+33 ps before. The hvt device drives less at ff than its width suggests.
+XM3P is now twice its first-cut width, XM4N is 2 um, and XMEAP and XM1N, which
+drive the stage before, are 0.84 and 1.5 um, so the drivers release about
+0.13 ns before the data changes at ff and 0.41 ns before at ss. The deck was
+run outside the project and is not kept. The march at ss and ff checks the
+result.
+
+11. Write margin run void for an unwritable cell
+================================================
+
+A write margin run with a weakened write driver stopped with no figure,
+because one mismatch sample did not flip before the word line reached the
+supply, and the measure that the margin rests on found nothing. Such a
+cell has a margin below zero, which the row must see as a failure and not
+as a run that cannot be judged. The word line ramp of the wmargin bench now
+goes on past the supply to 1.3 times it at the same slope, with the word
+line driver's input at the top of the ramp, so the margin of a cell that
+needs more than the supply is printed as a negative figure. A cell that
+cannot be written even then still voids the run.

@@ -10,8 +10,9 @@ stacking on every path that is off in standby. This document gives the
 off-state leakage of the two devices that carry most of that current,
 nfet_01v8 and pfet_01v8_hvt, with pfet_01v8 beside them for comparison. Each
 is taken at widths of 0.42, 1 and 10 um and lengths of 0.15 and 0.25 um, as a
-single device and as a two-high stack. Section 5 gives the standby current
-of every block of the macro against the standby budget.
+single device and as a two-high stack. Sections 5 to 8 give the standby
+current of every block and of the whole macro in each way that standby is
+entered.
 
 Every device is off with its drain across the full supply. An nfet has its
 gate, source and body at ground. A pfet has its gate, source and body at the
@@ -118,49 +119,115 @@ pfet_01v8      10      0.15    940          5.74
 pfet_01v8      10      0.25    0.103        0.102
 =============  ======  ======  ===========  ==========
 
-5. Standby budget
+5. Standby states
 =================
 
-In standby the clock is low, the footers are off (fen_l low), rst_n is high
-and every word line is low. Every bit holds its data, the bit lines float at
-the last written data and the local and global bit lines are precharged.
-Every pfet that is off in this state is hvt, and every pfet_01v8 is on, so
-the standby current flows through off nfets and hvt pfets.
+In standby the clock is stopped low and fen is low, so the footers are off
+and every read word line is low. Every bit holds its data and the local and
+global bit lines are precharged. Standby is entered in three ways, which
+leave the rest of the macro in different states, as the following table
+shows.
 
-The blockleak bench places one instance of each block in this state, each
-on its own supply source, and averages that source's current over the last
-150 ns of a 300 ns transient. Inputs that come from another block are held at
-their standby level on the block's own rails. The latched addresses are 0 on
-every port, so the decoder is placed with both predecoded lines low, the
-state of 9 of the 16 decoders of a port. The last write left 1 on the bit
-lines, and the cell figure is the mean of a cell that stores 0 and one that
-stores 1 (0.0281 and 0.0554 nA at ff). The local bit lines are held at the
-cell's supply, so the read stacks are counted with the cells.
+============  ===================================  ====================================  ======================================
+Node          After a read                         After an armed write                  Under reset
+============  ===================================  ====================================  ======================================
+rst_n         high                                 high                                  low
+we_q          low                                  high                                  low
+wlw           all low                              the written word high                 all low
+wen, wen_b    low, high: drivers float             high, low: drivers drive bl and blb   low, high: drivers float
+le, le_b      low, high: output latches closed     low, high: output latches closed      high, low: output latches open
+============  ===================================  ====================================  ======================================
+
+The armed write is the case where fen falls within the hold time after a
+write's rising edge and the clock then stops low. The write was armed at the
+edge, so it completes, and nothing ends it until the next rising edge: the
+write enable cell (diereg_wren) keeps enw_b, wen_b and wen active and the
+selected write word line driver keeps its word line high.
+
+6. Block currents
+=================
+
+The blockleak bench places one instance of each block in each of the three
+states, each on its own supply source, and averages that source's current
+over the last 150 ns of a 300 ns transient. Inputs that come from another
+block are held at their standby level on the block's own rails. One
+predecoded line of each pair is high, so of a port's 16 final decoders 9
+see neither input high, 3 only one input and 1 both, and each state is
+placed and counted. After an armed write the write port's enable is on, so
+its selected decoder drives its word line high. The write registers hold
+address 0 and data FFFF. The cell figure is the mean of a cell that stores
+0 and one that stores 1 (0.0281 and 0.0554 nA at ff), with the bit lines
+left at 1 by the last write, and the local bit lines are held at the cell's
+supply, so the read stacks are counted with the cells. The 16 cells of the
+written word, whose access devices are on after an armed write, are counted
+as ordinary cells.
 
 The following table gives the current of each block at the standby corner
-(ff, 1.98 V, 70 C). The counts are those of the macro netlist.
+(ff, 1.98 V, 70 C) in each state. The counts are those of the macro
+netlist.
 
-=============  =====  ==============================================  ===========  ===========
-Block          Count  Off in standby                                  One (nA)     All (nA)
-=============  =====  ==============================================  ===========  ===========
-diereg_cell    256    pull-down nfet, hvt pull-up, read stack nfets,  0.0418       10.7
-                      access nfet of the side opposite the bit line
-diereg_lbl     64     hvt inverter pfet, footer                       0.0113       0.726
-diereg_gbl     32     hvt NAND pfets, pull-down nfet, latch devices   0.101        3.23
-diereg_wldrv   32     input nfet (5 um), hvt output pfet              0.240        7.68
-diereg_wldrvw  16     input nfet (5 um), hvt output pfet              0.240        3.84
-diereg_dec     48     NAND nfet stack, hvt pfet stack                 0.00703      0.337
-diereg_predec  6      inverter nfets, NOR nfets and hvt pfets         0.0548       0.329
-diereg_wrdrv   16     tristate stacks, hvt inverter pfet              0.0179       0.286
-diereg_rden    2      hvt driver pfets, en_b and le_b nfets           0.210        0.421
-diereg_wren    1      hvt wen pfet, enw_b and wen_b nfets             0.144        0.144
-diereg_ctrl    1      kit cells (21 flip-flops, 9 latches, 5 gates)   3.14         3.14
-Total                                                                              30.8
-=============  =====  ==============================================  ===========  ===========
+=============  =====  ===========  ===========  ===========
+Block          Count  Read (nA)    Write (nA)   Reset (nA)
+=============  =====  ===========  ===========  ===========
+diereg_cell    256    10.7         10.7         10.7
+diereg_lbl     64     0.726        0.726        0.726
+diereg_gbl     32     3.23         3.23         3.48
+diereg_wldrv   32     7.68         7.68         7.68
+diereg_wldrvw  16     3.84         3.63         3.84
+diereg_dec     48     0.651        0.744        0.651
+diereg_predec  6      0.329        0.329        0.329
+diereg_wrdrv   16     0.286        0.683        0.532
+diereg_rden    2      0.421        0.421        0.396
+diereg_wren    1      0.144        0.179        0.122
+diereg_ctrl    1      3.14         3.18         3.85
+Total                 31.1         31.5         32.3
+=============  =====  ===========  ===========  ===========
 
-The following table sets these figures beside the standby budget. The macro
-uses 30.8 nA of the 900 nA budget, against a limit of 1000 nA and a stretch
-goal of 400 nA.
+The bench prints one instance as idd_BLOCK_na (with _write or _reset for a
+state of its own, idd_dec_off_PQ_na and idd_dec_on_PQ_na for the decoders
+by their two inputs) and the macro as total_read_na, total_write_na,
+total_reset_na and total_na, the largest of the three.
+
+The first cut had pfet_01v8 devices at 0.15 um off in two of these states,
+and the same bench gave 321 nA after an armed write and 140 nA under reset.
+The write word line driver of the written word took 132 nA (its first-stage
+pull-up, 6 um), the write enable cell 158 nA (the enw_b and wen_b pull-ups,
+4 and 3 um) and each read port enable 53.9 nA under reset (the le_b pull-up,
+2 um). Each is now a pfet_01v8_hvt, 1.5 to 2 times as wide to keep its
+drive, as the following table shows.
+
+=============  ======  ==================  ====================  ===================================
+Cell           Device  First cut           Now                   Off in standby
+=============  ======  ==================  ====================  ===================================
+diereg_wren    XM2P    pfet_01v8, 4 um     pfet_01v8_hvt, 6 um   after an armed write
+diereg_wren    XM3P    pfet_01v8, 3 um     pfet_01v8_hvt, 6 um   after an armed write
+diereg_wldrvw  XM1P    pfet_01v8, 6 um     pfet_01v8_hvt, 9 um   after an armed write, selected word
+diereg_rden    XM5P    pfet_01v8, 2 um     pfet_01v8_hvt, 3 um   under reset
+=============  ======  ==================  ====================  ===================================
+
+XM3P, and the wen pull-down XM4N (now 2 um) behind it, release the write
+drivers at the rising edge, before the data registers change. XM3P is
+therefore twice its first-cut width, and the first stage of the cell (XMEAP
+at 0.84 um, XM1N at 1.5 um) is widened so that the release comes no later
+than in the first cut. The march, which writes and reads every word at
+100 MHz, checks that ordering and gives 0 bit errors at ss and at ff with
+the new sizes (section 9).
+
+The bit cells (34 %) and the read and write word line drivers (37 %) carry
+most of the current, followed by the global bit lines and the control logic
+(10 % each). Nearly all of the 0.24 nA of a word line driver is its 5 um
+input nfet at 0.15 um, which is off with the full supply across it, and a
+cell that stores 1 leaks twice as much as one that stores 0, because each
+read port then has a single off nfet between the precharged local bit line
+and the virtual ground. The virtual grounds start the run at 0 V, where the
+footers left them, so the read stacks see the full supply and the cell
+figure is high for a long standby. Current that leaves a floating bit line
+through an off access device comes from the line's charge, not from a
+supply, and is not in the figures (below 0.01 nA a cell, section 2).
+
+The following table sets the largest state beside the standby budget. The
+macro uses 32.3 nA of the 900 nA budget, against a limit of 1000 nA and a
+stretch goal of 400 nA.
 
 ======================================  ===================================================  =======  ===========
 Budget line                             Blocks                                               ff (nA)  Budget (nA)
@@ -168,42 +235,123 @@ Budget line                             Blocks                                  
 Read word line drivers                  diereg_wldrv                                         7.68     250
 Write word line drivers                 diereg_wldrvw                                        3.84     150
 Bit cells                               diereg_cell                                          10.7     200
-Decoders and port enables               diereg_dec, diereg_predec, diereg_rden, diereg_wren  1.23     60
-Local and global bit lines and latches  diereg_lbl, diereg_gbl                               3.96     80
-Write drivers                           diereg_wrdrv                                         0.286    10
-Control logic and buffers               diereg_ctrl                                          3.14     150
-Total                                                                                        30.8     900
+Decoders and port enables               diereg_dec, diereg_predec, diereg_rden, diereg_wren  1.50     60
+Local and global bit lines and latches  diereg_lbl, diereg_gbl                               4.20     80
+Write drivers                           diereg_wrdrv                                         0.532    10
+Control logic and buffers               diereg_ctrl                                          3.85     150
+Total                                                                                        32.3     900
 ======================================  ===================================================  =======  ===========
 
-The bit cells (35 %) and the read and write word line drivers (37 %) carry
-most of the current, followed by the global bit lines and the control logic
-(10 % each). Every pfet among them is already hvt, so the remaining levers
-are length and stacking on the nfets, which have no hvt flavour in the kit.
+At the typical corner (tt, 1.8 V, 25 C) the same bench gives 1.86 nA after
+a read, 1.84 nA after an armed write and 1.81 nA under reset.
 
-* **Word line drivers.** The hvt output pfet at 0.25 um leaks at most about
-  0.002 nA (section 2), so nearly all of the 0.24 nA is the 5 um input nfet
-  at 0.15 um, which is off with the full supply across it. A longer channel
-  or a two-high stack acts on it directly.
-* **Bit cells.** A cell that stores 1 leaks twice as much as one that stores
-  0, because each read port then has a single off nfet (the 0.99 um word
-  line device) between the precharged local bit line and the virtual ground.
-  A longer word line device would lower it, at a cost in read current.
-* **Global bit lines and control logic.** These are spread over many small
-  devices and kit cells, and no one lever dominates.
+7. Devices off in standby
+=========================
 
-The virtual grounds start the run at 0 V, where the footers left them, and
-rise by less than a millivolt in the run. The read stacks therefore see the
-full supply, which overstates the cell figure, because in a long standby the
-virtual grounds rise until the footer current balances them. Current that
-leaves a floating bit line through an off access device comes from the bit
-line's charge, not from a supply, and is not in the figures. It is below
-0.01 nA a cell (section 2).
+Every pfet that any of the three states leaves off is a pfet_01v8_hvt, and
+the two word line drivers' output pfets are also 0.25 um long. The pfets of
+the kit cells (the control logic) are all pfet_01v8_hvt. The following table
+lists, cell by cell, every pfet that a state leaves off with more than
+0.9 V across it. Which device is off in diereg_cell, diereg_dec,
+diereg_predec, diereg_wrdrv and the output latch of diereg_gbl depends on
+the data held and the latched addresses, so every pfet of those cells that
+can be off is listed.
 
-At the typical corner (tt, 1.8 V, 25 C) the macro draws 1.84 nA. The bit
-cells give 0.639 nA, the global bit lines 0.344 nA, the control logic
-0.285 nA and the read word line drivers 0.168 nA.
+=============  ==================================================  ===========
+Cell           Devices off (all pfet_01v8_hvt)                     States
+=============  ==================================================  ===========
+diereg_cell    XMPL or XMPR (0.42 um)                              all
+diereg_lbl     XMIP (0.42 um)                                      all
+diereg_gbl     XMNP0, XMNP1, XMI1P (0.42 um)                       all
+diereg_gbl     XMS1P (0.42 um), XMOP (0.84 um), latch holding 0    all
+diereg_gbl     XMT2P (0.84 um), XMF1P (0.42 um), latch holding 1   read, write
+diereg_wldrv   XM2P (6 um, 0.25 um long)                           all
+diereg_wldrvw  XM2P (5 um, 0.25 um long)                           all
+diereg_wldrvw  XM1P (9 um), selected word                          write
+diereg_dec     XMAP, XMBP (0.42 um), XMEP, XMDP (1.68 um)          all
+diereg_predec  XMA0P, XMA1P (0.84 um), the eight NOR pull-ups      all
+               (1.26 um)
+diereg_wrdrv   XMIP (0.42 um), XMP1, XMP2, XMQ1, XMQ2 (1 um)        all
+diereg_rden    XM1P (1.5 um), XMD1P, XMPAP, XMPBP (0.42 um),       all
+               XM4P, XMF2P (3 um)
+diereg_rden    XMLAP, XMLBP (0.42 um), XM6P (2 um)                 read, write
+diereg_rden    XM5P (3 um)                                         reset
+diereg_wren    XM1P (2 um), XM4P (3 um)                            read, reset
+diereg_wren    XMEAP (0.84 um), XMEBP, XMECP (0.42 um), XM2P,      write
+               XM3P (6 um)
+=============  ==================================================  ===========
 
-6. What was run
+The remaining pfets are pfet_01v8 and conduct in all three states: the
+precharge devices (XMPC of diereg_lbl and XMGP of diereg_gbl, gate pch_b
+low), the first stage of the read word line driver (XM1P of diereg_wldrv,
+input low), the clock inverters (XMCKP of diereg_rden and diereg_wren, clk
+low) and XM2P, XMD2P, XM3P and XMF1P of diereg_rden, whose gates are low in
+every state. The two keepers (XMKP of diereg_lbl and XMGK of diereg_gbl) are
+pfet_01v8 at 1 um long and are on as well. No pfet of diereg_cell or
+diereg_lbl, the drawn cells, breaks the rule.
+
+The list was read from the cell netlists in each state. It was checked
+against the node voltages at the end of the blockleak run at ff, once as the
+bench stands and once with its output latch holding 1, in a copy run
+outside the project: every pfet with less than 0.3 V of gate drive and more
+than 0.9 V across it is among the devices above.
+
+8. Whole-macro standby current
+==============================
+
+The standby bench runs the whole macro, with its control logic and the
+bench's drivers and capture flip-flops on their own supply, and enters
+standby in all three ways in one run. Edge 0 is under reset with fen low,
+and rst_n stays low through a 300 ns gap with the clock stopped. After the
+wake, eight cycles read every word on the two ports. The read at edge 8 is
+followed by fen falling 1 ns after the edge and a second 300 ns gap. Edge 9
+ends that gap with fen still latched low and a write of FFFF to word 3
+presented, which must neither write nor move the outputs, and the next
+eight cycles read every word. Edge 17 writes AAAA to word 5 with fen falling
+1 ns after the edge, so the write stays armed through the third gap, and
+eight more cycles read every word. Every read is scored against what was
+written, so retention_errors counts the bits lost over all three entries.
+
+The supply current of each entry is the mean over 120 ns of its gap, ending
+50 ns before the edge that ends the gap, where fen rises 20 ns and rst_n
+5 ns before that edge. The post script prints it as idd_reset_na,
+idd_read_na and idd_write_na, and the largest of them as idd_na, which the
+standby row and its stretch row hold.
+
+The following table gives the figures at the standby corner with the
+schematic and estimated wire loads, before and after the fix of section 6.
+
+=============================  =================  =================
+Figure                         First cut (nA)     Now (nA)
+=============================  =================  =================
+Under reset (idd_reset_na)     161                32.5
+After a read (idd_read_na)     121                58.4
+After an armed write           256                74.6
+(idd_write_na)
+Largest (idd_na)               256                74.6
+Bits lost (retention_errors)   0                  0
+=============================  =================  =================
+
+The first-cut figures of this table were taken with trapezoidal integration,
+under which the supply current rang by about 200 uA from one 1 ns step to
+the next in the gaps, so they are not exact. The bench now integrates with
+Gear's method, which does not ring.
+
+Under reset the current is flat through the window and equals the block sum
+(32.3 nA). After a read and after a write it still falls as the window
+ends: after a read from 190 nA 20 ns into the gap to 52 nA at its end, and
+after a write from 326 nA to 65 nA. A copy of the deck with the control
+logic, each port and the array on supplies of their own, run once outside
+the project, put the falling part in the read ports (57 nA falling to
+10 nA after a read, against 4.6 nA under reset), in the array and in the
+control logic, and none in the write port after a read. Nodes left floating
+by the last cycle, such as the virtual grounds that the footers held at 0 V,
+charge through off devices, so the current falls roughly as the inverse of
+the time. The settled current is therefore near the block sum, and
+idd_read_na and idd_write_na are upper bounds of it. A gap long enough to
+settle would cost several times the run.
+
+9. What was run
 ===============
 
 The device bench ran at ff and tt. It did not run at the other corners, and it does
@@ -212,17 +360,28 @@ The currents are read at the end of a 2 ns transient from the operating
 point, and neither run's log shows a fallback to a transient operating
 point.
 
-The standby budget comes from the schematic of the diereg cells. The kit
-cells of the control logic are simulated from their extracted netlists, as
-the sign-off configuration sets for every kit cell. The figures were made by
+The block and macro figures come from the schematic of the diereg cells
+with estimated wire loads. The kit cells of the control logic are simulated
+from their extracted netlists, as the sign-off configuration sets for every
+kit cell. No figure comes from an extracted layout or from the model. The
+figures were made by the following runs, whose CPU time is that of the whole
+command.
 
-.. code-block:: sh
+=========================================================================================  ===========
+Command                                                                                    CPU (min)
+=========================================================================================  ===========
+``signoff sim signoff/diereg.toml blockleak --corner ff --samples 0 -j 2`` (first cut)     0.2
+``signoff sim signoff/diereg.toml blockleak --corner ff --samples 0 -j 2``                 0.3
+``signoff sim signoff/diereg.toml blockleak --corner tt --samples 0 -j 2``                 0.3
+``signoff sim signoff/diereg.toml standby --corner ff --samples 0 -j 2`` (first cut)       8.7
+``signoff sim signoff/diereg.toml standby --corner ff --samples 0 -j 2``                   10.9
+=========================================================================================  ===========
 
-   signoff sim signoff/diereg.toml blockleak --corner ff --samples 0
-   signoff sim signoff/diereg.toml blockleak --corner tt --samples 0
-
-and each is printed as idd_BLOCK_na for one instance (idd_cell_zero_na and
-idd_cell_one_na for the two cells) and total_na for the macro, in nA. The
-bench ran at ff and tt only, with the gmin of 1 fS used for the device
-bench, and neither log shows gmin or source stepping. The whole-macro
-standby bench was not run for this section.
+The first-cut runs used the present benches on the cells before the fix of
+section 6. The blockleak bench lowers gmin to 1 fS, and its logs show no
+gmin or source stepping at ff and tt. The standby run at ff takes 10.9
+CPU minutes, over the 6 minutes planned for it, because its 27 clock edges
+cost about 20 s each. It stays one run, since three runs would each repeat
+the minute of model reading and operating point. Its figures were not run
+at the other corners, and no mismatch was applied. The runs at the crossings
+of the supply and temperature ranges are in the crossings document.
