@@ -375,10 +375,13 @@ Command                                                                         
 ``signoff sim signoff/diereg.toml blockleak --corner tt --samples 0 -j 2``                 0.3
 ``signoff sim signoff/diereg.toml standby --corner ff --samples 0 -j 2`` (first cut)       8.7
 ``signoff sim signoff/diereg.toml standby --corner ff --samples 0 -j 2``                   10.9
+``signoff sim signoff/diereg.toml march --corner ss --samples 0 -j 2``                     28.0
+``signoff sim signoff/diereg.toml march --corner ff --samples 0 -j 2``                     22.9
 =========================================================================================  ===========
 
 The first-cut runs used the present benches on the cells before the fix of
-section 6. The blockleak bench lowers gmin to 1 fS, and its logs show no
+section 6. The march gave 0 bit errors in 95 scored reads at both corners,
+with the slowest clock to output at 2.10 ns at ss and 0.97 ns at ff. The blockleak bench lowers gmin to 1 fS, and its logs show no
 gmin or source stepping at ff and tt. The standby run at ff takes 10.9
 CPU minutes, over the 6 minutes planned for it, because its 27 clock edges
 cost about 20 s each. It stays one run, since three runs would each repeat
