@@ -178,11 +178,11 @@ test pattern-4.8.2 {an idle window given twice fails} -body {
         idle {quiet 1 quiet 2}
 } -returnCodes error -result {idle window quiet is given twice}
 
-test pattern-4.8.4 {an idle window named other than by a word fails} -body {
+test pattern-4.8.3 {an idle window named other than by a word fails} -body {
     custom [list [pattern::cycle] [pattern::cycle gap 100 score 0]] idle {Quiet-1 1}
 } -returnCodes error -result {idle window name "Quiet-1" is not a lower-case word}
 
-test pattern-4.8.3 {an idle cycle past the pattern fails} -body {
+test pattern-4.8.4 {an idle cycle past the pattern fails} -body {
     custom [list [pattern::cycle] [pattern::cycle gap 100 score 0]] idle {quiet 2}
 } -returnCodes error -result {idle cycle 2 is not a cycle of the pattern}
 
