@@ -76,61 +76,64 @@ xcol15 wd15 wen wen_b wlw0 wlw1 wlw2 wlw3 wlw4 wlw5 wlw6 wlw7 wlw8 wlw9 wlw10 wl
 + rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
 + pcha_b pchb_b ftra ftrb lea lea_b leb leb_b qa15 qb15 vdd vss diereg_column
 
-* Word line wires, 74 um across 16 columns at 0.15 fF/um
-crwla0    rwla0   vss  11f
-crwlb0    rwlb0   vss  11f
-cwlw0     wlw0    vss  11f
-crwla1    rwla1   vss  11f
-crwlb1    rwlb1   vss  11f
-cwlw1     wlw1    vss  11f
-crwla2    rwla2   vss  11f
-crwlb2    rwlb2   vss  11f
-cwlw2     wlw2    vss  11f
-crwla3    rwla3   vss  11f
-crwlb3    rwlb3   vss  11f
-cwlw3     wlw3    vss  11f
-crwla4    rwla4   vss  11f
-crwlb4    rwlb4   vss  11f
-cwlw4     wlw4    vss  11f
-crwla5    rwla5   vss  11f
-crwlb5    rwlb5   vss  11f
-cwlw5     wlw5    vss  11f
-crwla6    rwla6   vss  11f
-crwlb6    rwlb6   vss  11f
-cwlw6     wlw6    vss  11f
-crwla7    rwla7   vss  11f
-crwlb7    rwlb7   vss  11f
-cwlw7     wlw7    vss  11f
-crwla8    rwla8   vss  11f
-crwlb8    rwlb8   vss  11f
-cwlw8     wlw8    vss  11f
-crwla9    rwla9   vss  11f
-crwlb9    rwlb9   vss  11f
-cwlw9     wlw9    vss  11f
-crwla10   rwla10  vss  11f
-crwlb10   rwlb10  vss  11f
-cwlw10    wlw10   vss  11f
-crwla11   rwla11  vss  11f
-crwlb11   rwlb11  vss  11f
-cwlw11    wlw11   vss  11f
-crwla12   rwla12  vss  11f
-crwlb12   rwlb12  vss  11f
-cwlw12    wlw12   vss  11f
-crwla13   rwla13  vss  11f
-crwlb13   rwlb13  vss  11f
-cwlw13    wlw13   vss  11f
-crwla14   rwla14  vss  11f
-crwlb14   rwlb14  vss  11f
-cwlw14    wlw14   vss  11f
-crwla15   rwla15  vss  11f
-crwlb15   rwlb15  vss  11f
-cwlw15    wlw15   vss  11f
+* Word line wires: the extracted slices carry each line across the 16
+* columns, so only the 5 um from its driver to column 0 is left.
+crwla0    rwla0   vss  0.75f
+crwlb0    rwlb0   vss  0.75f
+cwlw0     wlw0    vss  0.75f
+crwla1    rwla1   vss  0.75f
+crwlb1    rwlb1   vss  0.75f
+cwlw1     wlw1    vss  0.75f
+crwla2    rwla2   vss  0.75f
+crwlb2    rwlb2   vss  0.75f
+cwlw2     wlw2    vss  0.75f
+crwla3    rwla3   vss  0.75f
+crwlb3    rwlb3   vss  0.75f
+cwlw3     wlw3    vss  0.75f
+crwla4    rwla4   vss  0.75f
+crwlb4    rwlb4   vss  0.75f
+cwlw4     wlw4    vss  0.75f
+crwla5    rwla5   vss  0.75f
+crwlb5    rwlb5   vss  0.75f
+cwlw5     wlw5    vss  0.75f
+crwla6    rwla6   vss  0.75f
+crwlb6    rwlb6   vss  0.75f
+cwlw6     wlw6    vss  0.75f
+crwla7    rwla7   vss  0.75f
+crwlb7    rwlb7   vss  0.75f
+cwlw7     wlw7    vss  0.75f
+crwla8    rwla8   vss  0.75f
+crwlb8    rwlb8   vss  0.75f
+cwlw8     wlw8    vss  0.75f
+crwla9    rwla9   vss  0.75f
+crwlb9    rwlb9   vss  0.75f
+cwlw9     wlw9    vss  0.75f
+crwla10   rwla10  vss  0.75f
+crwlb10   rwlb10  vss  0.75f
+cwlw10    wlw10   vss  0.75f
+crwla11   rwla11  vss  0.75f
+crwlb11   rwlb11  vss  0.75f
+cwlw11    wlw11   vss  0.75f
+crwla12   rwla12  vss  0.75f
+crwlb12   rwlb12  vss  0.75f
+cwlw12    wlw12   vss  0.75f
+crwla13   rwla13  vss  0.75f
+crwlb13   rwlb13  vss  0.75f
+cwlw13    wlw13   vss  0.75f
+crwla14   rwla14  vss  0.75f
+crwlb14   rwlb14  vss  0.75f
+cwlw14    wlw14   vss  0.75f
+crwla15   rwla15  vss  0.75f
+crwlb15   rwlb15  vss  0.75f
+cwlw15    wlw15   vss  0.75f
 
-* Clock and enable wires: rows of 74 um with a 70 um spine
-cpcha     pcha_b  vss  45f
-cpchb     pchb_b  vss  45f
-cftra     ftra    vss  31f
-cftrb     ftrb    vss  31f
+* Clock and enable wires: rows of 74 um with a 70 um spine. The slices now
+* carry their own precharge and footer rows, which leaves the spine on the
+* footer enables and the spine and merge row on the precharge lines.
+cpcha     pcha_b  vss  22f
+cpchb     pchb_b  vss  22f
+cftra     ftra    vss  10.5f
+cftrb     ftrb    vss  10.5f
 clea      lea     vss  16f
 cleab     lea_b   vss  16f
 cleb      leb     vss  16f

@@ -20,9 +20,16 @@ xgb lb0 lb1 gblb pchb_b leb leb_b qb vdd vss diereg_gbl
 * Write driver
 xw wd wen wen_b bl blb vdd vss diereg_wrdrv
 
-* Wire loads: bit lines 64 um, global bit lines 40 um, at 0.15 fF/um
-cbl    bl     vss  9.6f
-cblb   blb    vss  9.6f
+* Wire outside the slices, at 0.15 fF/um. The extracted slices carry the bit
+* lines over their own 49 um, so only the run through the merge block and
+* down to the write driver is left (12 um). Each local bit line reaches its
+* NAND2 over 3 um, and the global bit lines keep their 40 um.
+cbl    bl     vss  1.8f
+cblb   blb    vss  1.8f
+cla0   la0    vss  0.45f
+cla1   la1    vss  0.45f
+clb0   lb0    vss  0.45f
+clb1   lb1    vss  0.45f
 cga    gbla   vss  6.0f
 cgb    gblb   vss  6.0f
 .ends diereg_column

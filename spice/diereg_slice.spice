@@ -2,8 +2,8 @@
 * diereg_slice.spice : half-column slice, eight cells and two local bit lines
 * ============================================================================
 
-* Wire loads use 0.15 fF/um of metal1 (kit area and fringe capacitance plus
-* neighbour coupling at minimum pitch) over a 3.4 um cell pitch.
+* Devices only: this is the LVS reference of the drawn slice, whose
+* extraction supplies the wiring capacitance.
 
 .subckt diereg_slice bl blb wlw0 wlw1 wlw2 wlw3 wlw4 wlw5 wlw6 wlw7 rwla0 rwla1 rwla2 rwla3 rwla4 rwla5 rwla6 rwla7 rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7
 + pcha_b pchb_b ftra ftrb lbla lblb vdd vss
@@ -21,10 +21,4 @@ xc7 bl blb wlw7 rwla7 rwlb7 lbla lblb vga vgb vdd vss diereg_cell
 * Local bit lines
 xla lbla vga pcha_b ftra vdd vss diereg_lbl
 xlb lblb vgb pchb_b ftrb vdd vss diereg_lbl
-
-* Wire loads, 27 um each
-cla    lbla   vss  4.1f
-clb    lblb   vss  4.1f
-cva    vga    vss  4.1f
-cvb    vgb    vss  4.1f
 .ends diereg_slice
