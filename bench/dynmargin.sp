@@ -6,7 +6,8 @@
 
 .param tr=0.1n
 .param tpre=4n
-.param teval=5n
+.param wire=1
+.param rforce=1e15
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -18,32 +19,47 @@ vss   vss   0 0
 * ----------------------------------------------------------------------------
 * Slice under test
 * ----------------------------------------------------------------------------
-* Cell 0 is read and holds 0, cells 1 to 7 hold 1 and leak into the line.
+* Port A reads cell 0, which holds 0, while cells 1 to 7 hold 1 and leak
+* into lbla. Port B reads cell 1 at the same time, so lblb discharges beside
+* the held line.
 xs bl blb wlo wlo wlo wlo wlo wlo wlo wlo
 + rwl0 wlo wlo wlo wlo wlo wlo wlo
-+ wlo wlo wlo wlo wlo wlo wlo wlo
++ wlo rwlb1 wlo wlo wlo wlo wlo wlo
 + pch_b pch_b ftr ftr lbla lblb vdd vss diereg_slice
 
-* Word line 0 through its own driver, the others held low by theirs
+* Word lines through their own drivers, the others held low
 xbwl swl vss vss vbn vbn wlin sky130_fd_sc_hd__buf_2
 xwl0 wlin rwl0 vdd vss diereg_wldrv
+xwlb wlin rwlb1 vdd vss diereg_wldrv
 xwlo vss wlo vdd vss diereg_wldrv
 
-* Next stage: the column merge, the other slice's line precharged high
+* Next stage: the column merge, the other slice's lines precharged high
 xg lbla lblhi gbl pch_b le le_b q vdd vss diereg_gbl
 xgb lblb lblhi gblb pch_b le le_b qb vdd vss diereg_gbl
 xhi lblhi vgx pch_b ftr vdd vss diereg_lbl
 
 * Bit lines idle, held by the write driver
 xw vss vss vdd bl blb vdd vss diereg_wrdrv
-cbl bl vss 9.6f
-cblb blb vss 9.6f
-cwl rwl0 vss 11f
-cwlo wlo vss 11f
-cq q vss 10f
-cqb qb vss 10f
 
+* ----------------------------------------------------------------------------
+* Wire outside the slice
+* ----------------------------------------------------------------------------
+* Straight-line lengths at 0.15 fF/um, scaled together by wire. Bit lines
+* cross the other slice and the merge block (60 um), word lines the other
+* 15 columns (50 um), and the local bit lines reach the merge block (3 um).
+cbl   bl     vss  {9.0f * wire}
+cblb  blb    vss  {9.0f * wire}
+cwl   rwl0   vss  {7.4f * wire}
+cwlb  rwlb1  vss  {7.4f * wire}
+cwlo  wlo    vss  {7.4f * wire}
+cla   lbla   vss  {0.45f * wire}
+clb   lblb   vss  {0.45f * wire}
+cq    q      vss  10f
+cqb   qb     vss  10f
+
+* ----------------------------------------------------------------------------
 * Clock drivers
+* ----------------------------------------------------------------------------
 xbpc spc vss vss vbn vbn pch_b sky130_fd_sc_hd__buf_2
 xbft sft vss vss vbn vbn ftr sky130_fd_sc_hd__buf_2
 xble sle vss vss vbn vbn le sky130_fd_sc_hd__buf_2
@@ -55,13 +71,13 @@ vle  sle  0 0
 vleb sleb 0 {vdd}
 
 * ----------------------------------------------------------------------------
-* Threshold references
+* Threshold sweep
 * ----------------------------------------------------------------------------
-* Copies of the inverter and NAND2 with their input ramped slowly, so the
-* switching point is where output and input cross.
-xinv lblr vgr vdd vss vdd vss diereg_lbl
-xnand lblr vdd gblr vdd le le_b qr vdd vss diereg_gbl
-vr lblr 0 pwl(0 0 30n {vdd})
+* The second analysis forces lbla through rforce, which is open during the
+* transient, and sweeps it slowly, so the thresholds are those of the
+* inverter and NAND2 on the node itself, with their own mismatch draw.
+vforce nforce 0 0
+rforce nforce lbla {rforce}
 
 .ic v(xs.xc0.q)=0 v(xs.xc0.qb)={vdd}
 .ic v(xs.xc1.q)={vdd} v(xs.xc1.qb)=0 v(xs.xc2.q)={vdd} v(xs.xc2.qb)=0
@@ -69,24 +85,37 @@ vr lblr 0 pwl(0 0 30n {vdd})
 .ic v(xs.xc5.q)={vdd} v(xs.xc5.qb)=0 v(xs.xc6.q)={vdd} v(xs.xc6.qb)=0
 .ic v(xs.xc7.q)={vdd} v(xs.xc7.qb)=0
 
-.tran 5p 30n
-.save v(lbla) v(rwl0) v(lblr) v(xinv.lbln) v(xnand.nd) v(vdd)
+.save v(lbla) v(lblb) v(rwl0) v(vdd) v(xs.xla.lbln) v(xg.nd)
 
 * ----------------------------------------------------------------------------
 * Measures
 * ----------------------------------------------------------------------------
 * Evaluation runs from the precharge release at 4 ns to 5 ns after the word
-* line starts at 4.3 ns.
+* line crosses half the supply.
 .control
 set num_threads=1
-run
+tran 5p 11n
 let half = v(vdd)[0] / 2
-meas tran t_eval   when v(rwl0)=$&half rise=1
-meas tran lbl_min  min v(lbla) from=4n to=9.3n
-meas tran vth_inv  find v(lblr) when v(xinv.lbln)=v(lblr) cross=1
-meas tran vth_nand find v(lblr) when v(xnand.nd)=v(lblr) cross=1
-let margin_mv = (lbl_min - vth_inv) * 1000
+meas tran t_eval when v(rwl0)=$&half rise=1
+let t_end = t_eval + 5e-9
+meas tran lbl_min min v(lbla) from=4e-9 to=$&t_end
+meas tran lblb_end find v(lblb) at=$&t_end
+set lbl_min = "$&lbl_min"
+set window_ns = "$&t_end"
+set aggressor = "$&lblb_end"
+
+alterparam rforce=1
+reset
+dc vforce 0 2 0.5m
+meas dc vth_inv find v(lbla) when v(xs.xla.lbln)=v(lbla) cross=1
+meas dc vth_nand find v(lbla) when v(xg.nd)=v(lbla) cross=1
+* Transient results come as variables, since the dc plot is now current.
+let margin_mv = ($lbl_min - vth_inv) * 1000
+let vth_inv_mv = vth_inv * 1000
+let vth_nand_mv = vth_nand * 1000
 let inv_over_nand_mv = (vth_inv - vth_nand) * 1000
-print margin_mv inv_over_nand_mv
+let aggressor_mv = $aggressor * 1000
+let window_ns = ($window_ns - 4e-9) * 1e9
+print margin_mv vth_inv_mv vth_nand_mv inv_over_nand_mv aggressor_mv window_ns
 .endc
 .end
