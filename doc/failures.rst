@@ -85,3 +85,48 @@ comes through the clock buffer of the control logic and arrived 0.35 ns
 after the clk pin. The registered write enable held, because its input
 passes an AND gate first. The input hold time is now 1.0 ns at the pins,
 which the datasheet gives, and the march applies it at every corner.
+
+8. Slice drawn at twice its size
+================================
+
+The first extraction of the bit cell gave devices of 0.84 um by 0.30 um.
+Magic's ``box values`` reads lambda (0.01 um) until the snap is internal,
+while the layout script scaled microns to internal units of 5 nm. The script
+now sets ``units internal`` and ``snap internal`` before it draws.
+
+9. Bit cell well below its minimum width
+========================================
+
+Magic's full rules flagged nwell.1 once per cell in the first slice. The
+pfet well of each cell was 0.78 um tall against a minimum of 0.84 um. The
+well now runs from 3.94 um to 4.78 um of the cell.
+
+10. Precharge pfet too close to its contacts
+============================================
+
+The first local bit line had its supply contact 0.005 um over the precharge
+gate, only 0.215 um of diffusion beyond that gate (poly.7 asks 0.25 um), and
+the keeper gate end 0.05 um from the wider precharge diffusion (poly.4 asks
+0.075 um). The precharge gate moved down, and the shared lbl drain between
+the precharge and keeper gates is now 0.325 um long.
+
+11. Dynamic margin lost after the threshold sweep
+=================================================
+
+The first dynmargin deck with the threshold sweep printed no margin, so the
+run was void. After ``reset`` and ``dc`` the current plot is the dc plot,
+and ``let`` could not see the transient's measures. The deck now keeps the
+transient results in control variables.
+
+12. Array preload on the extracted slice
+========================================
+
+The first access run on the extracted slice stopped at ngspice's ``.ic``
+with a syntax error. The generated stimulus preloads each cell at
+``v(xdut.xarray.xcol0.xs0.xc0.q)``, and the extracted slice names that node
+``xc0_q``. The sign-off tool rewrites such paths only for an instance of the
+drawn cell at the top of the deck, which a scratch deck confirmed, not
+through the hand-written levels. The access, standby and wake benches need
+the preload in the extracted form (``xs0.xc0_q``). Until the stimulus
+generator writes it, they cannot run on the extracted slice. Clock to data
+out was measured with the generated preload rewritten in that form by hand.
