@@ -173,7 +173,6 @@ for {set k 0} {$k < 8} {incr k} {
     getcell diereg_cell child 0 0 parent 0 [expr {round($k * $pitch * 200)}]
 }
 select clear
-set top [expr {8 * $pitch}]
 
 # ----------------------------------------------------------------------------
 # Local bit line, one side
@@ -267,7 +266,9 @@ via1 0.62 -0.25
 via1 0.62 -2.135
 via1 -0.62 -4.265
 
-track vdd -2.135 0
+# The vdd track runs as far as the vss track, so that the two local bit
+# lines see mirror images of their neighbours.
+track vdd -4.265 0
 track lbla -3.08 0
 track lblb -3.08 0
 track vss -4.265 0
