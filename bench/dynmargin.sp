@@ -101,7 +101,7 @@ let t_end = t_eval + 5e-9
 meas tran lbl_min min v(lbla) from=4e-9 to=$&t_end
 meas tran lblb_end find v(lblb) at=$&t_end
 set lbl_min = "$&lbl_min"
-set window_ns = "$&t_end"
+set t_end = "$&t_end"
 set aggressor = "$&lblb_end"
 
 alterparam rforce=1
@@ -115,7 +115,7 @@ let vth_inv_mv = vth_inv * 1000
 let vth_nand_mv = vth_nand * 1000
 let inv_over_nand_mv = (vth_inv - vth_nand) * 1000
 let aggressor_mv = $aggressor * 1000
-let window_ns = ($window_ns - 4e-9) * 1e9
+let window_ns = ($t_end - 4e-9) * 1e9
 print margin_mv vth_inv_mv vth_nand_mv inv_over_nand_mv aggressor_mv window_ns
 .endc
 .end
