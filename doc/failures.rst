@@ -122,11 +122,14 @@ transient results in control variables.
 ========================================
 
 The first access run on the extracted slice stopped at ngspice's ``.ic``
-with a syntax error. The generated stimulus preloads each cell at
-``v(xdut.xarray.xcol0.xs0.xc0.q)``, and the extracted slice names that node
+with a syntax error, and so did the first march. Every whole-macro bench
+preloads the cells at paths such as ``v(xdut.xarray.xcol0.xs0.xc0.q)``,
+the march and power benches through their power-up contents and the
+others through the generated stimulus. The extracted slice names that node
 ``xc0_q``. The sign-off tool rewrites such paths only for an instance of the
 drawn cell at the top of the deck, which a scratch deck confirmed, not
-through the hand-written levels. The access, standby and wake benches need
-the preload in the extracted form (``xs0.xc0_q``). Until the stimulus
-generator writes it, they cannot run on the extracted slice. Clock to data
-out was measured with the generated preload rewritten in that form by hand.
+through the hand-written levels. The preloads need the extracted form
+(``xs0.xc0_q``), and until they have it no whole-macro bench runs on the
+extracted slice. Clock to data out was run with the preload rewritten in
+that form by hand. A typical march run the same way was stopped by the
+machine's memory limit after 24 minutes and was not repeated.
