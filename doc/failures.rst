@@ -133,3 +133,15 @@ through the hand-written levels. The preloads need the extracted form
 extracted slice. Clock to data out was run with the preload rewritten in
 that form by hand. A typical march run the same way was stopped by the
 machine's memory limit after 24 minutes and was not repeated.
+
+13. Slice margin row left open by its own bench
+===============================================
+
+The slice's own configuration ran the column's dynmargin deck and left its
+one row open, because that deck loads the slice with the column's word line
+drivers, NAND2 merge, write driver and far-slice line, none of which is
+drawn. The slice configuration now runs a deck with the same slice, wires,
+clocks and measures (a shared core) whose neighbours are kit cells with
+their own extracted layout: buf_8 word line drivers, a nand2_1 on each
+local bit line and disabled ebufn_1 drivers on the bit lines. The macro's
+configuration keeps the deck with the column's own blocks.
