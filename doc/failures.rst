@@ -137,3 +137,63 @@ goes on past the supply to 1.3 times it at the same slope, with the word
 line driver's input at the top of the ramp, so the margin of a cell that
 needs more than the supply is printed as a negative figure. A cell that
 cannot be written even then still voids the run.
+
+12. Slice drawn at twice its size
+=================================
+
+The first extraction of the bit cell gave devices of 0.84 um by 0.30 um.
+Magic's ``box values`` reads lambda (0.01 um) until the snap is internal,
+while the layout script scaled microns to internal units of 5 nm. The script
+now sets ``units internal`` and ``snap internal`` before it draws.
+
+13. Bit cell well below its minimum width
+=========================================
+
+Magic's full rules flagged nwell.1 once per cell in the first slice. The
+pfet well of each cell was 0.78 um tall against a minimum of 0.84 um. The
+well now runs from 3.94 um to 4.78 um of the cell.
+
+14. Precharge pfet too close to its contacts
+============================================
+
+The first local bit line had its supply contact 0.005 um over the precharge
+gate, only 0.215 um of diffusion beyond that gate (poly.7 asks 0.25 um), and
+the keeper gate end 0.05 um from the wider precharge diffusion (poly.4 asks
+0.075 um). The precharge gate moved down, and the shared lbl drain between
+the precharge and keeper gates is now 0.325 um long.
+
+15. Dynamic margin lost after the threshold sweep
+=================================================
+
+The first dynmargin deck with the threshold sweep printed no margin, so the
+run was void. After ``reset`` and ``dc`` the current plot is the dc plot,
+and ``let`` could not see the transient's measures. The deck now keeps the
+transient results in control variables.
+
+16. Array preload on the extracted slice
+========================================
+
+The first access run on the extracted slice stopped at ngspice's ``.ic``
+with a syntax error, and so did the first march. Every whole-macro bench
+preloads the cells at paths such as ``v(xdut.xarray.xcol0.xs0.xc0.q)``,
+the march and power benches through their power-up contents and the
+others through the generated stimulus. The extracted slice names that node
+``xc0_q``. The sign-off tool rewrites such paths only for an instance of the
+drawn cell at the top of the deck, which a scratch deck confirmed, not
+through the hand-written levels. The preloads need the extracted form
+(``xs0.xc0_q``), and until they have it no whole-macro bench runs on the
+extracted slice. Clock to data out was run with the preload rewritten in
+that form by hand. A typical march run the same way was stopped by the
+machine's memory limit after 24 minutes and was not repeated.
+
+17. Slice margin row left open by its own bench
+===============================================
+
+The slice's own configuration ran the column's dynmargin deck and left its
+one row open, because that deck loads the slice with the column's word line
+drivers, NAND2 merge, write driver and far-slice line, none of which is
+drawn. The slice configuration now runs a deck with the same slice, wires,
+clocks and measures (a shared core) whose neighbours are kit cells with
+their own extracted layout: buf_8 word line drivers, a nand2_1 on each
+local bit line and disabled ebufn_1 drivers on the bit lines. The macro's
+configuration keeps the deck with the column's own blocks.
