@@ -5,8 +5,10 @@
 namespace eval stimulus {
     variable root  [file dirname [file dirname [file normalize [info script]]]]
     variable ramp  0.1
+    variable high  5.0
     variable usage "usage: tclsh bench/stimulus.tcl PATTERN OUTFILE ?-tsu NS? ?-th NS? ?-mode limits|plain?"
     variable fields {ra 4 rb 4 wa 4 wd 16 we 1}
+    variable columnWords {14 15}
 }
 
 source [file join $stimulus::root meas pattern.tcl]
@@ -67,9 +69,10 @@ proc stimulus::pwl {pin initial changes} {
 # ----------------------------------------------------------------------------
 
 proc stimulus::clock {edges} {
+    variable high
     set changes {}
     foreach edge $edges {
-        lappend changes $edge 1 [expr {$edge + 5.0}] 0
+        lappend changes $edge 1 [expr {$edge + $high}] 0
     }
     return [list 0 $changes]
 }
@@ -98,16 +101,14 @@ proc stimulus::synchronous {values edges mode tsu th} {
     return [list [expr {!$first}] $changes]
 }
 
-proc stimulus::levels {events} {
-    return [list [lindex $events 1] $events]
-}
-
 # ----------------------------------------------------------------------------
 # Include file
 # ----------------------------------------------------------------------------
 
 proc stimulus::text {name args} {
     variable fields
+    variable ramp
+    variable high
     # The hold time covers the clock buffer inside the control logic, which
     # puts the register clock 0.35 ns behind the clk pin at ss.
     set tsu  1.0
@@ -152,8 +153,10 @@ proc stimulus::text {name args} {
 
     # Sources
     lappend lines [pwl clk {*}[clock $edges]]
-    lappend lines [pwl rst_n {*}[levels [pattern::resetEvents $pattern]]]
-    lappend lines [pwl fen {*}[levels [pattern::fenEvents $pattern $tsu]]]
+    foreach {pin events} [list rst_n [pattern::resetEvents $pattern] \
+                              fen [pattern::fenEvents $pattern $tsu]] {
+        lappend lines [pwl $pin [pattern::initial $pattern $pin $events] $events]
+    }
     foreach {field width} $fields {
         for {set bit 0} {$bit < $width} {incr bit} {
             set values [lmap cycle $cycles {expr {([dict get $cycle $field] >> $bit) & 1}}]
@@ -175,19 +178,64 @@ proc stimulus::text {name args} {
             "let tidle1 = [format %.6g [expr {[lindex $idle 1] * 1e-9}]]" ".endc"
     }
 
-    # Initial contents
-    set init [dict get $pattern init]
-    if {$init ne ""} {
-        lappend lines ""
-        for {set column 0} {$column < 16} {incr column} {
-            for {set word 0} {$word < 16} {incr word} {
-                set bit  [expr {([lindex $init $word] >> $column) & 1}]
-                set cell "xdut.xarray.xcol$column.xs[expr {$word / 8}].xc[expr {$word % 8}]"
-                lappend lines ".ic v($cell.q)=[level $bit] v($cell.qb)=[level [expr {!$bit}]]"
+    # A deck that moves fen's rise before the search edge rebuilds the fen
+    # source from that edge, the clock's fall after it and the ramp.
+    set search [dict get $pattern search]
+    if {$search ne ""} {
+        set edge [lindex $edges $search]
+        lappend lines ".control" \
+            "let tedge = [format %.6g [expr {$edge * 1e-9}]]" \
+            "let tfall = [format %.6g [expr {($edge + $high) * 1e-9}]]" \
+            "let tramp = [format %.6g [expr {$ramp * 1e-9}]]" ".endc"
+    }
+
+    # Cell contents, preloaded or at power-up. A run that starts from them
+    # (uic) needs both nodes of a cell. The one-column bench finds an
+    # operating point for every trial instead, and each forced node costs
+    # ngspice a pass over every node at every iteration, so only q is given
+    # and qb follows.
+    set words  [pattern::cells $pattern]
+    set layout [dict get $pattern layout]
+    lappend lines ""
+    for {set column 0} {$column < 16} {incr column} {
+        for {set word 0} {$word < 16} {incr word} {
+            set cell [cell $layout $column $word]
+            if {$cell eq ""} {
+                continue
             }
+            set bit  [expr {([lindex $words $word] >> $column) & 1}]
+            set line ".ic v($cell.q)=[level $bit]"
+            if {$layout eq "array"} {
+                append line " v($cell.qb)=[level [expr {!$bit}]]"
+            }
+            lappend lines $line
         }
     }
     return "[join $lines \n]\n"
+}
+
+# Instance path of the cell of a word and column. The one-column level holds
+# column 15 whole, and of every other column only the cells of the words
+# that its bench reads (14 and 15), which load those word lines.
+proc stimulus::cell {layout column word} {
+    variable columnWords
+    set half  [expr {$word / 8}]
+    set index [expr {$word % 8}]
+    switch -- $layout {
+        array {
+            return "xdut.xarray.xcol$column.xs$half.xc$index"
+        }
+        column {
+            if {$column == 15} {
+                return "xdut.xcol15.xs$half.xc$index"
+            }
+            if {$word in $columnWords} {
+                return "xdut.xload$column.xc$word"
+            }
+            return ""
+        }
+    }
+    error "unknown layout \"$layout\""
 }
 
 # ----------------------------------------------------------------------------

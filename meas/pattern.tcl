@@ -13,7 +13,7 @@ namespace eval pattern {
     variable zero        0x5555
     variable one         0xAAAA
     variable required    {ra rb wa wd we fen rst_n}
-    variable optional    {gap fen_at score}
+    variable optional    {gap fen_at rst_at score}
 }
 
 # ----------------------------------------------------------------------------
@@ -55,6 +55,25 @@ proc pattern::contents {} {
     return [lmap word $words {expr {$word}}]
 }
 
+# Cells of a pattern that preloads nothing start at the parity of their word
+# and bit, so that no cell of a run starts half way.
+proc pattern::powerup {} {
+    set words {}
+    for {set word 0} {$word < 16} {incr word} {
+        lappend words [expr {$word % 2 ? 0x5555 : 0xAAAA}]
+    }
+    return $words
+}
+
+# Cell contents at the start of a run: the preload, or else the power-up state
+proc pattern::cells {pattern} {
+    set init [dict get $pattern init]
+    if {$init ne ""} {
+        return $init
+    }
+    return [powerup]
+}
+
 # ----------------------------------------------------------------------------
 # Patterns
 # ----------------------------------------------------------------------------
@@ -67,7 +86,8 @@ proc pattern::get {name} {
     if {$name ni [names]} {
         error "unknown pattern \"$name\", expected one of [join [names] {, }]"
     }
-    set result [dict merge [dict create name $name mode "" init {} idle ""] [$name]]
+    set result [dict merge [dict create name $name mode "" init {} idle "" layout array \
+                                search "" start {}] [$name]]
     check $result
     return $result
 }
@@ -138,15 +158,14 @@ proc pattern::standby {} {
     return [dict create cycles $cycles init [contents] idle 4]
 }
 
-# Standby entry, a short idle with the clock stopped, then fen rises one
-# setup time before the wake edge, which reads word 15 on port A.
+# The run starts in standby under reset with the clock stopped, and the
+# first edge is the wake edge, which reads words 15 and 14. rst_n rises 4 ns
+# before it. The wake deck moves fen's rise before that edge (search) to
+# find the earliest edge that still reads correctly, on the one-column level.
 proc pattern::wake {} {
-    set cycles [reset]
-    lappend cycles [cycle ra 15 rb 14 fen 0]
-    lappend cycles [cycle ra 15 rb 14 fen 1 gap 40.0]
-    lappend cycles [cycle ra 0 rb 1]
-    lappend cycles [closing]
-    return [dict create cycles $cycles init [contents] mode plain]
+    set cycles [list [cycle ra 15 rb 14 rst_at -4.0] [cycle ra 15 rb 14 score 0]]
+    return [dict create cycles $cycles init [contents] mode plain layout column \
+                search 0 start {rst_n 0 fen 0}]
 }
 
 proc pattern::power {} {
@@ -237,7 +256,39 @@ proc pattern::check {pattern} {
     if {[dict get $pattern mode] ni {"" limits plain}} {
         error "mode \"[dict get $pattern mode]\" is neither limits nor plain"
     }
+    set layout [expr {[dict exists $pattern layout] ? [dict get $pattern layout] : "array"}]
+    if {$layout ni {array column}} {
+        error "layout \"$layout\" is neither array nor column"
+    }
+
+    set start [expr {[dict exists $pattern start] ? [dict get $pattern start] : ""}]
+    if {[llength $start] % 2} {
+        error "start levels \"$start\" are not pin and level pairs"
+    }
+    dict for {pin level} $start {
+        if {$pin ni {rst_n fen} || $level ni {0 1}} {
+            error "start level $pin $level is not a level of rst_n or fen"
+        }
+    }
+
+    # The searched fen rise needs an edge of its own and a cycle after it
+    set search [expr {[dict exists $pattern search] ? [dict get $pattern search] : ""}]
+    if {$search ne ""} {
+        if {![string is integer -strict $search] || $search < 0
+                || $search >= [llength $cycles] - 1} {
+            error "search cycle $search has no cycle after it"
+        }
+        if {$search == 0} {
+            set before [expr {[dict exists $start fen] ? [dict get $start fen] : 1}]
+        } else {
+            set before [dict get [lindex $cycles [expr {$search - 1}]] fen]
+        }
+        if {$before != 0 || [dict get [lindex $cycles $search] fen] != 1} {
+            error "fen does not rise at search cycle $search"
+        }
+    }
     fenEvents $pattern
+    resetEvents $pattern
     return
 }
 
@@ -292,12 +343,22 @@ proc pattern::fenEvents {pattern {tsu ""}} {
     return $events
 }
 
+# Level of rst_n or fen before its first change: the pattern's start level,
+# or else the level of that change
+proc pattern::initial {pattern pin events} {
+    set start [expr {[dict exists $pattern start] ? [dict get $pattern start] : ""}]
+    if {[dict exists $start $pin]} {
+        return [dict get $start $pin]
+    }
+    return [lindex $events 1]
+}
+
 # fen level at each edge, as the latch holds it through the high phase
 proc pattern::fenLevels {pattern {tsu ""}} {
     set events [fenEvents $pattern $tsu]
     set levels {}
     foreach edge [edges $pattern] {
-        set level [lindex $events 1]
+        set level [initial $pattern fen $events]
         foreach {time value} $events {
             if {$time >= $edge} {
                 break
@@ -309,11 +370,23 @@ proc pattern::fenLevels {pattern {tsu ""}} {
     return $levels
 }
 
+# Each cycle sets rst_n at its edge less the reset lead, or at rst_at from
+# its edge.
 proc pattern::resetEvents {pattern} {
     variable resetLead
     set events {}
+    set last ""
     foreach cycle [dict get $pattern cycles] edge [edges $pattern] {
-        lappend events [expr {$edge - $resetLead}] [dict get $cycle rst_n]
+        if {[dict exists $cycle rst_at]} {
+            set time [expr {$edge + [dict get $cycle rst_at]}]
+        } else {
+            set time [expr {$edge - $resetLead}]
+        }
+        if {$time < 0 || ($last ne "" && $time <= $last)} {
+            error "rst_n changes out of order at [format %.3f $time] ns"
+        }
+        set last $time
+        lappend events $time [dict get $cycle rst_n]
     }
     return $events
 }

@@ -76,6 +76,37 @@ test pattern-2.5 {standby reads every word after waking} {
     list [lrange [field standby ra] 4 11] [lrange [field standby rb] 4 11]
 } {{0 2 4 6 8 10 12 14} {1 3 5 7 9 11 13 15}}
 
+test pattern-2.5.1 {power-up contents alternate AAAA and 5555 from word 0} {
+    list [llength [pattern::powerup]] [hex [lrange [pattern::powerup] 0 3]] \
+         [lsort -unique [hex [lrange [pattern::powerup] 0 end]]]
+} {16 {AAAA 5555 AAAA 5555} {5555 AAAA}}
+
+test pattern-2.5.2 {a run starts from the preload, or else from the power-up contents} {
+    list [hex [lrange [pattern::cells [pattern::get access]] 14 15]] \
+         [hex [lrange [pattern::cells [pattern::get march]] 14 15]] \
+         [dict get [pattern::get march] init]
+} {{AAAA FFFF} {AAAA 5555} {}}
+
+test pattern-2.5.3 {wake: the first edge reads words 15 and 14 on the one-column level} {
+    set wake [pattern::get wake]
+    list [field wake ra] [field wake rb] [field wake rst_n] [field wake fen] \
+         [dict get $wake layout] [dict get $wake search] [dict get $wake start]
+} {{15 15} {14 14} {1 1} {1 1} column 0 {rst_n 0 fen 0}}
+
+test pattern-2.5.4 {wake: standby under reset until 1 ns, fen rises one setup before the edge} {
+    set wake [pattern::get wake]
+    list [pattern::resetEvents $wake] [pattern::fenEvents $wake] \
+         [pattern::initial $wake rst_n [pattern::resetEvents $wake]] \
+         [pattern::initial $wake fen [pattern::fenEvents $wake]] \
+         [pattern::fenLevels $wake] [pattern::edges $wake]
+} {{1.0 1 10.0 1} {4.0 1 14.0 1} 0 0 {1 1} {5.0 15.0}}
+
+test pattern-2.5.5 {without a start level a pin starts at its first change} {
+    set march [pattern::get march]
+    list [pattern::initial $march rst_n [pattern::resetEvents $march]] \
+         [pattern::initial $march fen [pattern::fenEvents $march]]
+} {0 1}
+
 test pattern-2.6 {an unknown pattern fails} -body {
     pattern::get nokit
 } -returnCodes error -match glob -result {unknown pattern "nokit"*}
@@ -159,6 +190,34 @@ test pattern-4.7 {initial contents of the wrong size fail} -body {
 test pattern-4.8 {an idle cycle without a gap fails} -body {
     custom [list [pattern::cycle] [pattern::cycle score 0]] idle 1
 } -returnCodes error -result {idle cycle 1 has no gap}
+
+test pattern-4.8.1 {an unknown layout fails} -body {
+    custom [list [pattern::cycle] [pattern::cycle score 0]] layout slice
+} -returnCodes error -result {layout "slice" is neither array nor column}
+
+test pattern-4.8.2 {a start level of another pin fails} -body {
+    custom [list [pattern::cycle] [pattern::cycle score 0]] start {we 0}
+} -returnCodes error -result {start level we 0 is not a level of rst_n or fen}
+
+test pattern-4.8.3 {a search on a cycle where fen does not rise fails} -body {
+    custom [list [pattern::cycle] [pattern::cycle] [pattern::cycle score 0]] search 1
+} -returnCodes error -result {fen does not rise at search cycle 1}
+
+test pattern-4.8.4 {a search on the last cycle fails} -body {
+    custom [list [pattern::cycle fen 0] [pattern::cycle score 0]] search 1
+} -returnCodes error -result {search cycle 1 has no cycle after it}
+
+test pattern-4.8.5 {a search on the first cycle needs fen to start low} -body {
+    custom [list [pattern::cycle] [pattern::cycle score 0]] search 0
+} -returnCodes error -result {fen does not rise at search cycle 0}
+
+test pattern-4.8.6 {rst_n changes out of order fail} -body {
+    custom [list [pattern::cycle rst_at -4.0] [pattern::cycle rst_at -14.5 score 0]]
+} -returnCodes error -match glob -result {rst_n changes out of order*}
+
+test pattern-4.8.7 {rst_n before the start of the run fails} -body {
+    custom [list [pattern::cycle rst_at -6.0] [pattern::cycle score 0]]
+} -returnCodes error -match glob -result {rst_n changes out of order at -1.000 ns}
 
 test pattern-4.9 {every stored pattern is valid} {
     foreach name [pattern::names] {

@@ -237,10 +237,18 @@ test stimulus-5.2.1 {the idle window also stands as control vectors in seconds} 
          [regexp -all -line {^\.control$} $march]
 } {1 1 0}
 
-test stimulus-5.3 {every cell of a preloaded pattern gets both nodes} {
+test stimulus-5.3 {every cell gets both nodes, preloaded or at power-up} {
     list [regexp -all -line {^\.ic v\(\S+\.q\)=\S+ v\(\S+\.qb\)=\S+$} $access] \
-         [regexp -all -line {^\.ic } $march]
-} {256 0}
+         [regexp -all -line {^\.ic v\(\S+\.q\)=\S+ v\(\S+\.qb\)=\S+$} $march]
+} {256 256}
+
+test stimulus-5.3.1 {power-up cells hold the parity of word and bit} {
+    list [regexp -line {^\.ic v\(xdut\.xarray\.xcol0\.xs0\.xc0\.q\)=0 v\(xdut\.xarray\.xcol0\.xs0\.xc0\.qb\)=\{vdd\}$} $march] \
+         [regexp -line {^\.ic v\(xdut\.xarray\.xcol1\.xs0\.xc0\.q\)=\{vdd\} } $march] \
+         [regexp -line {^\.ic v\(xdut\.xarray\.xcol0\.xs0\.xc1\.q\)=\{vdd\} } $march] \
+         [regexp -line {^\.ic v\(xdut\.xarray\.xcol3\.xs1\.xc6\.q\)=\{vdd\} } $march] \
+         [regexp -line {^\.ic v\(xdut\.xarray\.xcol6\.xs1\.xc6\.q\)=0 } $march]
+} {1 1 1 1 1}
 
 test stimulus-5.4 {cell names and levels follow word and bit} {
     list [regexp -line {^\.ic v\(xdut\.xarray\.xcol3\.xs1\.xc7\.q\)=\{vdd\} v\(xdut\.xarray\.xcol3\.xs1\.xc7\.qb\)=0$} $access] \
@@ -248,6 +256,98 @@ test stimulus-5.4 {cell names and levels follow word and bit} {
          [regexp -line {^\.ic v\(xdut\.xarray\.xcol1\.xs0\.xc2\.q\)=\{vdd\} } $access] \
          [regexp -line {^\.ic v\(xdut\.xarray\.xcol1\.xs1\.xc1\.q\)=0 } $access]
 } {1 1 1 1}
+
+# ----------------------------------------------------------------------------
+# One-column level and the wake search
+# ----------------------------------------------------------------------------
+
+set wake [stimulus::text wake]
+
+test stimulus-5.5 {the one-column level gets q of column 15 and of words 14 and 15 elsewhere} {
+    list [regexp -all -line {^\.ic v\(xdut\.xcol15\.xs[01]\.xc[0-7]\.q\)=\S+$} $wake] \
+         [regexp -all -line {^\.ic v\(xdut\.xload([0-9]|1[0-4])\.xc1[45]\.q\)=\S+$} $wake] \
+         [regexp -all -line {^\.ic } $wake] [regexp {xarray|\.qb\)} $wake]
+} {16 30 46 0}
+
+test stimulus-5.6 {column cells hold their bit of the preload} {
+    list [regexp -line {^\.ic v\(xdut\.xcol15\.xs1\.xc7\.q\)=\{vdd\}$} $wake] \
+         [regexp -line {^\.ic v\(xdut\.xcol15\.xs0\.xc0\.q\)=0$} $wake] \
+         [regexp -line {^\.ic v\(xdut\.xload0\.xc14\.q\)=0$} $wake] \
+         [regexp -line {^\.ic v\(xdut\.xload1\.xc14\.q\)=\{vdd\}$} $wake] \
+         [regexp -line {^\.ic v\(xdut\.xload0\.xc15\.q\)=\{vdd\}$} $wake]
+} {1 1 1 1 1}
+
+# Instances of a subcircuit of a SPICE file, by name
+proc instances {path subckt} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set names {}
+    set inside 0
+    foreach line [split [regsub -all {\n\+} $text " "] \n] {
+        if {[regexp -nocase "^\\.subckt $subckt " $line]} {
+            set inside 1
+        } elseif {[regexp -nocase {^\.ends} $line]} {
+            set inside 0
+        } elseif {$inside && [regexp -nocase {^(x\S+)\s.*\s(\S+)\s*$} $line -> name cell]} {
+            dict set names [string tolower $name] $cell
+        }
+    }
+    return $names
+}
+
+test stimulus-5.7 {every column cell of the stimulus is an instance of the one-column level} {
+    set level [instances [file join $root spice diereg_onecol.spice] diereg_onecol]
+    set load  [instances [file join $root spice diereg_onecol.spice] diereg_colload]
+    set column [instances [file join $root spice diereg_column.spice] diereg_column]
+    set slice [instances [file join $root spice diereg_slice.spice] diereg_slice]
+    set missing {}
+    foreach {match path} [regexp -all -inline -line {^\.ic v\((\S+)\.q\)} $wake] {
+        set parts [lrange [split $path .] 1 end]
+        set top [lindex $parts 0]
+        if {![dict exists $level $top]} {
+            lappend missing $path
+            continue
+        }
+        switch -- [dict get $level $top] {
+            diereg_column {
+                lassign [lrange $parts 1 end] half cell
+                set ok [expr {[dict exists $column $half]
+                              && [dict get $column $half] eq "diereg_slice"
+                              && [dict exists $slice $cell]
+                              && [dict get $slice $cell] eq "diereg_cell"}]
+            }
+            diereg_colload {
+                set cell [lindex $parts 1]
+                set ok [expr {[dict exists $load $cell] && [dict get $load $cell] eq "diereg_cell"}]
+            }
+            default {
+                set ok 0
+            }
+        }
+        if {!$ok} {
+            lappend missing $path
+        }
+    }
+    set missing
+} {}
+
+test stimulus-5.8 {the wake search gets its edge, the clock's fall and the ramp} {
+    list [regexp -all -line {^let tedge = 5e-09$} $wake] \
+         [regexp -all -line {^let tfall = 1e-08$} $wake] \
+         [regexp -all -line {^let tramp = 1e-10$} $wake] \
+         [regexp -all -line {^let tedge } $march]
+} {1 1 1 0}
+
+test stimulus-5.9 {wake starts in reset with fen low, rst_n rises at 1 ns and fen at 4 ns} {
+    list [levelAt [pin $wake rst_n] 0] [edgesOf [pin $wake rst_n] either] \
+         [levelAt [pin $wake fen] 0] [edgesOf [pin $wake fen] either] \
+         [edgesOf [pin $wake clk] rise]
+} {0.0 1.0000 0.0 4.0000 {5.0000 15.0000}}
+
+test stimulus-5.10 {an unknown layout fails} -body {
+    stimulus::cell slice 0 0
+} -returnCodes error -result {unknown layout "slice"}
 
 # ----------------------------------------------------------------------------
 # Bad requests
@@ -294,7 +394,8 @@ test stimulus-7.2 {ngspice runs the include file with the clock edges in place} 
     set directory [file join $work ngspice]
     file mkdir $directory
     set channel [open [file join $directory power.spice] w]
-    puts -nonewline $channel [stimulus::text power]
+    # The cell contents name nodes of the macro, which this deck lacks
+    puts -nonewline $channel [regsub -all -line {^\.ic .*$} [stimulus::text power] ""]
     close $channel
     set channel [open [file join $directory deck.sp] w]
     puts $channel "stimulus check\n.param vdd=1.8\n.include power.spice"
