@@ -85,3 +85,25 @@ comes through the clock buffer of the control logic and arrived 0.35 ns
 after the clk pin. The registered write enable held, because its input
 passes an AND gate first. The input hold time is now 1.0 ns at the pins,
 which the datasheet gives, and the march applies it at every corner.
+
+8. Operating point held by the cell contents
+============================================
+
+Every whole-macro run spent 2.5 to 5 minutes in its operating point before
+the first time point, more than the transient of the access bench. ngspice
+applies each ``.ic`` by clearing the row of that node in every iteration of
+the operating point, which takes a pass over every node of the circuit, and
+the 512 cell nodes made each gmin-stepping iteration cost about 1.5 s
+instead of 30 ms. Without the ``.ic`` lines the same operating point took
+2.4 s but left every cell at 0.78 V on both nodes. The march, access and
+power benches now start the transient from the cell contents (``uic``) and
+power up under reset before the first edge. The one-column wake bench keeps
+an operating point for each trial and forces only ``q`` of its 46 cells.
+
+9. Wake check at the last time point
+====================================
+
+The first wake search was void: its ``find ... at=`` measures were taken at
+the stop time of the trial, which the last time point can miss by rounding,
+and ngspice reported them out of interval. Each trial now runs 0.2 ns past
+the time at which the outputs are read.

@@ -1,6 +1,6 @@
 ..
    ============================================================================
-   simulation_time.rst : run times of the whole-macro benches
+   simulation_time.rst : run times of the sign-off benches
    ============================================================================
 
 =========================
@@ -10,66 +10,186 @@ diereg simulation times
 1. Whole-macro runs
 ===================
 
-Every whole-macro bench simulates the full netlist, about 6300 devices of
-the kit's BSIM4 models, with the control logic as kit cells and the bench's
-own drivers and capture flip-flops. Each run is one ngspice process on one
-thread with the KLU solver. It holds about 4.3 GB, most of it the kit's
-model set, so memory rather than cores bounds how many runs go side by side
-(five on this 24 GB machine).
+Every whole-macro bench simulates the full netlist, 6304 devices of the
+kit's combined BSIM4 models: the array (3712), the three ports (792), the
+control logic as kit cells (814) and the bench's own drivers and capture
+flip-flops (986). Each run is one ngspice process on one thread with the KLU
+solver and holds about 4.3 GB, because every instance of the kit's models
+carries its own copy of the binned model. Memory, not cores, therefore
+bounds how many runs go side by side.
 
-The times below are the wall time of each ngspice run, from its deck being
-written to its log being closed, in the runs named. Each run had a core of
-its own, and three to five runs shared the machine, so a lone run is
-somewhat faster. They include about one minute for reading the models and
-for the operating point.
+The figures below come from the schematic with estimated wire loads. No
+figure in this document comes from an extracted layout or from the model.
 
-=======================  ========  =================  ===========  ===========================================================
-Run                      Cycles    Simulated time     Wall time    Command
-=======================  ========  =================  ===========  ===========================================================
-march at tt              59 edges  591 ns             19.3 min     ``signoff sim signoff/diereg.toml march --corner tt --samples 0``
-power at tt              12 edges  131 ns             4.6 min      ``signoff sim signoff/diereg.toml power --corner tt --samples 0``
-access at tt, 0 C        10 edges  71 ns              5.8 min      ``signoff sim signoff/diereg.toml access --corner tt --samples 0``
-access at tt, 70 C       10 edges  71 ns              5.5 min      the same run
-standby at ff            12 edges  2131 ns            6.3 min      ``signoff sim signoff/diereg.toml standby --corner ff --samples 0``
-wake at tt               6 edges   101 ns             5.9 min      ``signoff sim signoff/diereg.toml wake --corner tt --samples 0``
-=======================  ========  =================  ===========  ===========================================================
+2. Profile of the first cut
+===========================
 
-The 10-cycle whole-array run at tt is the power bench, which adds two reset
-cycles. It takes 4.6 minutes, about 23 s a cycle, against the plan's 9 to
-24 s. The access and wake benches step at most 0.05 ns, so they cost more
-a cycle than the march at 0.1 ns. The standby bench lets the step grow to
-1 ns in its 2000 ns idle window.
+Each bench of the first cut was profiled on the deck that ``signoff sim``
+writes (``build/signoff/OUT/spec/BENCH/CORNER/run.sp``), run by ngspice with
+signoff's own start-up file (``build/signoff/OUT/spice/.spiceinit``, given
+through ``SPICE_USERINIT_DIR``) and ``rusage all`` added after ``run``:
 
-2. The march
-============
+.. code-block:: sh
 
-The march at one corner takes 19.3 minutes, over the 15 minutes budgeted.
-Two things were done about it. The solver is KLU, because with the default
-Sparse solver the operating point alone had not converged after 5 minutes.
-Letting the time step grow to 1 ns between edges was tried on a 60 ns run
-and cut the transient by only 20 % (88 s to 71 s) while it moved one
-output edge by 60 ps, so the march keeps its 0.1 ns bound. Its bench has a
-time-out of 90 minutes, so a slow corner is not cut off.
+   cd build/signoff/OUT/spec/BENCH/CORNER
+   SPICE_USERINIT_DIR=../../../spice ngspice -b run.sp
 
-3. CI
-=====
+The following table gives the profiles at tt. Times are CPU seconds of
+ngspice, netlist being the subcircuit and parameter expansion and the
+parsing. Device evaluation is the load time of the transient.
 
-``signoff run`` runs the march nine times (five corners and two mismatch
-samples at sf and fs), the wake bench at every corner, the access bench at
-ss at both temperature ends, the standby and power benches once, and the
-one-slice and one-cell benches (dynmargin with 20 samples, wmargin with 50).
-Benches that no row uses (devleak, edchar, blockleak, readpath) are not run
-by it. CI sets the number of parallel runs from the free memory, four or
-five here, so the nine marches take two to three rounds. The wall time of a
-whole CI run is given in section 4.
+==============  =========  =======  ==========  ==========  =================  ==========  ======
+Bench           Simulated  Netlist  Operating   Transient   Accepted and       Device      Total
+                                    point                   rejected points    evaluation
+==============  =========  =======  ==========  ==========  =================  ==========  ======
+march           591 ns     25       178         1015        8735, 1197         744         1210
+march           100 ns     33       267         179         1461, 175          130         468
+access (0 C)    71 ns      27       294         137         1564, 28           98          447
+power           131 ns     24       220         217         1829, 237          158         453
+wake            101 ns     WAKEOLD
+==============  =========  =======  ==========  ==========  =================  ==========  ======
 
-4. Recorded CI time
+The operating point cost 3 to 5 minutes of every run, more than the whole
+transient of the short benches. Its time varied between runs of the same
+deck with the load that other runs put on the machine. The march's
+transient runs at about 15 time points a nanosecond: ten from the 0.1 ns
+step bound and the rest after the breakpoints of the source ramps, where
+ngspice cuts the step. Newton took about five iterations a time point, and
+device evaluation was 70 % of the transient.
+
+3. Changes
+==========
+
+3.1 Start from the cell contents
+--------------------------------
+
+The first cut held all 512 cell nodes with ``.ic`` through the operating
+point. ngspice applies an ``.ic`` by clearing that node's row in every
+iteration of the operating point, with a pass over every node of the
+circuit, so each gmin-stepping iteration took about 1.5 s instead of 30 ms.
+The same operating point without the ``.ic`` lines took 2.4 s, but left
+every cell at 0.78 V on both nodes. Skipping the failing first Newton
+attempt (``option noopiter``) cut the access operating point from 294 s to
+119 s, and forcing ``q`` alone to 78 s.
+
+The march, access and power benches now start the transient from the cell
+contents (``.tran ... uic``), with every other node at 0 V. The macro powers
+up under reset in the first nanosecond and is settled before the first edge
+at 5 ns. A 4.9 ns run of the access bench from this start was compared with
+the operating point of the first cut at every node. Only the unreset
+capture flip-flops (which hold 1 instead of 0 until the first edge
+captures the reset output) and floating nodes between two off devices, such
+as the stacks of the NAND and NOR gates, differ by more than 100 mV.
+
+3.2 Device bypass
+-----------------
+
+``option bypass=1`` lets ngspice reuse the evaluation of a device whose
+terminal voltages have not moved since the last iteration. It cut the
+device evaluation of the access bench from 114 s to 78 s and of the march
+from 744 s to 583 s. The largest shift of any output or capture half-supply
+crossing between the access runs with and without bypass was 0.09 ps.
+
+3.3 One-column wake bench
+-------------------------
+
+The wake bench runs the one-column level ``diereg_onecol`` in place of the
+macro. It has the macro's pins, control logic, both read ports and the
+write port, and column 15 whole. Of the other fifteen columns it keeps what
+loads the nets of the wake read: all four local bit lines of each column
+(the precharge and footer gates, so that the footer enable of each port
+drives its 32 footers and the other port's 32 load the other), both merges
+and output latches (the precharge and latch enables) and the cells of words
+14 and 15 (the stacks on the read word lines). Every input comes through
+the bench's kit buffers, and all 32 outputs drive their capture flip-flops,
+so the clock buffer sees the macro's load. The level holds 4054 devices.
+
+Each trial starts from the operating point in standby under reset, with
+the footers off. rst_n rises at 1 ns, fen at a lead before the edge at 5
+ns, and the trial ends 0.5 ns after the clock's fall, when the output latch
+holds the read. The edge follows fen's source by a whole number of 50 ps
+steps, from -0.25 ns to 0.5 ns. A trial passes when the clk pin rises after
+the fen pin and both ports hold the word 15 and word 14 bit. The last
+position must pass, and bisection over the 16 positions finds the first
+that passes in five trials, all in one ngspice run. ``wake_ns`` is the time
+from fen to the later of the two outputs at that position, and
+``wake_lead_ns`` the time from fen to the clock at the pins.
+
+The operating point of each trial forces only ``q`` of the 46 cells, since
+its cost grows with the number of forced nodes (12 s against 21 s with
+both nodes). A trial costs about 12 s of operating point and 14 s of
+transient.
+
+At tt the search ended on the edge 42 ps after fen, with ``wake_ns`` of
+1.827 ns. The fen latch is transparent while the clock is low, so the read
+still works with fen at the edge, and only the footers' late rise slows it
+(1.30 ns from the clk pin to the output with fen 0.5 ns ahead, 1.79 ns with
+fen 42 ps ahead). The first cut measured 2.38 ns with the edge one setup
+time (1.0 ns) after fen. VALIDATION
+
+3.4 Steps and tolerances tried
+------------------------------
+
+Every change of step or tolerance was held to a move of at most 1 % in
+each printed figure at tt and ss. The following table gives the candidates
+that were run and not kept.
+
+=====================================  ==========================================  ===================
+Change                                 Figures against the kept settings           Time
+=====================================  ==========================================  ===================
+access step bound 0.1 ns (from 0.05)   tcq 1.2870 to 1.3044 ns (+1.4 %), hold      transient -24 %
+                                       0.5143 to 0.5073 ns (tt, 0 C)
+access step bound 0.2 ns               tcq +2.0 %                                   transient -34 %
+access step bound 0.2 ns, trtol=1      tcq -1.0 %                                   transient +15 %
+march step bound 0.2 ns (from 0.1)     tcq_max 1.2886 to 1.2919 ns at tt (+0.3 %),  run -13 % (tt)
+                                       2.0764 to 2.1052 ns at ss (+1.4 %)
+march reltol=2e-3                      tcq_max +1.0 % at tt, +0.04 % at ss         run -15 %
+march method=gear (100 ns)             crossings move up to 19 ps                   transient +3 %
+march abstol, vntol (100 ns)           crossings move up to 6 ps                    transient -5 %
+march itl4=40 (100 ns)                 no change                                    no change
+=====================================  ==========================================  ===================
+
+The step bound holds the timing of the outputs, which a larger bound moves
+by up to 90 ps at ss, so the march keeps 0.1 ns and the access and wake
+benches 0.05 ns.
+
+3.5 Netlist reading
+-------------------
+
+Reading the netlist takes 24 to 33 s of every whole-macro run, nearly all
+of it in subcircuit and parameter expansion. Every kit device is a
+subcircuit of the combined models with its own parameter expressions
+(mismatch and binning), so the time follows the device count and was not
+changed. The one-column level reads in 13 s.
+
+4. Before and after
 ===================
 
-``.ci/run`` prints its wall time on its last line. One run was started on a
-clean clone with an empty HOME at 11:32 on this machine, with four parallel
-runs chosen from 23 GB of free memory. Its build and the checks before the
-specification table took about one minute. The session ended before the run
-did, so its wall time is not recorded here. From the run times above, the
-nine marches in three rounds and the remaining benches come to about 90
-minutes, three times the 30 minutes that CI aims at.
+The following table gives each printed figure of the changed benches with
+the first cut's settings and with the new ones, and the time of a run.
+The first cut's march figures at ss are those recorded for it (2.08 ns).
+Each pair of times was measured with the two runs side by side.
+
+FIGURES
+
+5. Sign-off runs
+================
+
+``signoff run signoff/diereg.toml`` makes the spec runs below. Each time is
+the run's own time, from its deck being written to its log being closed,
+as measured with the command given, two runs side by side on this 8-core
+machine with other work on it. Times marked as estimates were not run.
+
+RUNS
+
+6. CI
+=====
+
+``.ci/run`` takes the cores and the free memory of its machine, within the
+container's cgroup limits where they are set, builds with one make job a
+core, and gives ``signoff run`` the smaller of the cores and one job for
+every 5 GB of free memory. signoff's ``-j`` is the number of simulations
+that run at once: ``signoff sim ... access --corner tt -j 1`` ran the 0 C
+and 70 C runs one after the other, and ``-j 2`` both at once. A 2-core
+machine therefore runs two simulations at a time, and the spec runs take
+about half their CPU minutes in wall time there.
