@@ -54,8 +54,10 @@ vwl  swl  0 pwl(0 0 {tpre+0.3n} 0 {tpre+0.3n+tr} {vdd})
 * Threshold sweep
 * ----------------------------------------------------------------------------
 * The second analysis forces lbla through rforce, which is open during the
-* transient, and sweeps it slowly, so the thresholds are those of the
-* inverter and NAND2 on the node itself, with their own mismatch draw.
+* transient, and sweeps it in dc, so the thresholds are those of the
+* inverter and NAND2 on the node itself, with their own mismatch draw. The
+* crossing is interpolated between 5 mV steps: at ff the thresholds match
+* those of 0.5 mV steps to 0.01 mV, for a tenth of the time.
 vforce nforce 0 0
 rforce nforce lbla {rforce}
 
@@ -87,7 +89,7 @@ set aggressor = "$&lblb_end"
 
 alterparam rforce=1
 reset
-dc vforce 0 2 0.5m
+dc vforce 0 2 5m
 meas dc vth_inv find v(lbla) when v(xs.xla.lbln)=v(lbla) cross=1
 meas dc vth_nand find v(lbla) when v($nand_node)=v(lbla) cross=1
 * Transient results come as variables, since the dc plot is now current.

@@ -194,14 +194,24 @@ proc stimulus::text {name args} {
                 continue
             }
             set bit  [expr {([lindex $words $word] >> $column) & 1}]
-            set line ".ic v($cell.q)=[level $bit]"
+            set line ".ic v([node $cell q])=[level $bit]"
             if {$layout eq "array"} {
-                append line " v($cell.qb)=[level [expr {!$bit}]]"
+                append line " v([node $cell qb])=[level [expr {!$bit}]]"
             }
             lappend lines $line
         }
     }
     return "[join $lines \n]\n"
+}
+
+# Node of a cell's storage. A cell inside the extracted slice is flattened
+# into it, so its node is the slice's net xcN_q; a load cell of the
+# one-column level is a schematic instance with its own node q.
+proc stimulus::node {cell name} {
+    if {[regexp {\.xs[01]\.xc[0-7]$} $cell]} {
+        return "${cell}_$name"
+    }
+    return "$cell.$name"
 }
 
 # Instance path of the cell of a word and column. The one-column level holds

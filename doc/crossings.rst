@@ -44,11 +44,10 @@ about 10 % more for an estimate made before any layout. High wire load is
 set against ff devices, where it slows the fastest paths and the hold
 margins, and low wire load against ss devices.
 
-The estimates of the slice, column and array levels (the word lines, bit
-lines, local and global bit lines and the clock and enable rows) are not
-scaled, so the wire crossings of the read path move only the port-level
-wires. The dynmargin bench was not run at the wire crossings, because it is
-being rewritten with its own wire crossing.
+The estimates of the column and array levels (the rest of the word lines,
+bit lines, global bit lines and the clock and enable rows) are not scaled,
+and the wires of the slice are its extracted capacitance, so the wire
+crossings of the read path move only the port-level wires.
 
 3. Results
 ==========
@@ -162,27 +161,38 @@ reason that the leakage document gives.
 3.5 Local bit line
 ------------------
 
-The dynmargin bench was run as it stands, on one slice of the schematic
-loaded by its NAND2, without mismatch. Its margin is the lowest dynamic
-node less the output inverter's threshold, and the row holds it to at least
-300 mV at ff on the extracted slice. The following table gives it with both
-thresholds, in mV.
+The dynmargin bench of the slice configuration simulates the extracted
+slice with kit cells as its neighbours: it holds port A's local bit line
+through the full 5 ns after the word line crossing while port B's line
+discharges beside it, and takes the threshold of the output inverter on the
+node itself. Its margin is the lowest dynamic node less that threshold, and
+the row holds it to at least 300 mV at ff. The following table gives it in
+mV, with the NAND2 threshold for comparison. These figures come from the
+extracted slice, and each command is ``signoff sim
+signoff/diereg_slice.toml`` followed by the arguments given and ``--out``
+a folder of its own.
 
-========  ======  ========  =====  ========================================================  =========
-Crossing  Margin  Inverter  NAND2  Arguments                                                 CPU (min)
-========  ======  ========  =====  ========================================================  =========
-ff        1011    952       833    ``dynmargin --corner ff --samples 0 -j 2``                0.2
-ss hot    823     775       735    ``dynmargin --corner ss --samples 0 -j 2 --at temp=70``   0.1
-ff low    816     795       734    ``dynmargin --corner ff --samples 0 -j 2 --at vdd=1.62``  0.1
-ff cold   1045    915       823    ``dynmargin --corner ff --samples 0 -j 2 --at temp=0``    0.2
-sf hot    911     699       649    ``dynmargin --corner sf --samples 0 -j 2 --at temp=70``   0.1
-fs cold   955     989       915    ``dynmargin --corner fs --samples 0 -j 2 --at temp=0``    0.1
-========  ======  ========  =====  ========================================================  =========
+==========  ======  ===========  ========  =====  ========================================================  =========
+Crossing    Margin  Lowest node  Inverter  NAND2  Arguments                                                 CPU (min)
+==========  ======  ===========  ========  =====  ========================================================  =========
+ff          774.2   1704.4       930.2     914.6  ``dynmargin --corner ff --samples 0 -j 1``                1.0
+ss          718.4   1391.8       673.3     694.9  ``dynmargin --corner ss --samples 0 -j 1``                1.0
+ss hot      695.2   1398.7       703.5     730.6  ``dynmargin --corner ss --samples 0 -j 1 --at temp=70``   1.0
+ff low      629.4   1394.9       765.5     764.3  ``dynmargin --corner ff --samples 0 -j 1 --at vdd=1.62``  1.0
+ff cold     804.4   1695.2       890.7     881.0  ``dynmargin --corner ff --samples 0 -j 1 --at temp=0``    1.0
+sf hot      743.5   1385.7       642.3     665.1  ``dynmargin --corner sf --samples 0 -j 1 --at temp=70``   1.0
+fs cold     750.0   1710.4       960.4     959.1  ``dynmargin --corner fs --samples 0 -j 1 --at temp=0``    1.0
+ff wire     775.8   1706.0       930.2     914.6  ``dynmargin --corner ff --samples 0 -j 1 --at wire=1.3``  1.0
+ss wire     717.1   1390.5       673.3     694.9  ``dynmargin --corner ss --samples 0 -j 1 --at wire=0.7``  1.0
+==========  ======  ===========  ========  =====  ========================================================  =========
 
-The bench still ends its window 4.75 ns after the word line crossing, keeps
-port B's line precharged and takes the threshold from a copy of the
-inverter, so these margins are those of the bench as it stands and not of
-the drawn slice.
+The lowest margin is at ff low, 629 mV, where the node droops 225 mV below
+the 1.62 V supply and the fast inverter's threshold sits at 47 % of it; it
+is still 329 mV above the limit. At ss and sf the NAND2 switches up to 27 mV above the inverter,
+which the margin does not count, since the inverter is the gate on the
+node. The wire scale reaches only the bench's own wires outside the slice,
+so it moves the margin by less than 2 mV. CPU minutes are rounded to the
+whole command, about 1 minute each.
 
 4. Outcome
 ==========

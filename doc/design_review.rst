@@ -24,9 +24,9 @@ O1     high      qa falls to 0 after each rising edge while the global       qa 
 O2     medium    write drivers release the bit lines to the supply before    write drivers drive only while the write is armed in the    march (every corner); port B reads the word written in the
                  the write word line falls, a read disturb on the written    low phase and float otherwise (diereg_wrdrv, diereg_wren)   cycle before
                  cell
-O3     medium    dynamic-node margin taken at the inverter, which switches   inverter threshold set no lower than the NAND2's single     dynmargin prints margin_mv, vth_inv and vth_nand; schematic
-                 below the NAND2 that passes the signal                      input threshold                                             at ff gives 0.952 V and 0.833 V; the row stays open until the
-                                                                                                                                         slice is drawn
+O3     medium    dynamic-node margin taken at the inverter, which switches   inverter threshold set no lower than the NAND2's single     dynmargin prints margin_mv, vth_inv_mv and vth_nand_mv; the
+                 below the NAND2 that passes the signal                      input threshold                                             extracted slice at ff gives 930.2 mV and 914.6 mV (slice
+                                                                                                                                         configuration, dynmargin at ff)
 O4     high      after reset qa, qb, wa_q and wd_q are unknown, so           rst_n clears every control register and holds every word    every transistor bench starts with a reset cycle; the logic
                  logic_reset cannot pass                                     line low                                                    reset test in Icarus is not built (open, logic_reset)
 O5     medium    the march put both ports on one word, left port A without   march defined as MATS+ with a closing read, port B on the   tests/pattern.test; march bench
@@ -34,8 +34,9 @@ O5     medium    the march put both ports on one word, left port A without   mar
 L1     high      fen as a direct control cut reads, armed writes in standby  fen passes a latch transparent while clk is low; a write     standby bench (fen falls after a write edge, one more edge
                  and cleared outputs                                         needs we and fen high at its edge                           with we high and fen low, read back after wake)
 L2     high      reset leaves the outputs unknown                            as O4                                                       as O4
-L3     medium    rows meant for the extracted slice could pass on the        those rows carry cell diereg_slice, which is listed as a    tcq, model_tcq, dyn_margin and dyn_margin_mismatch stay in the
-                 schematic                                                   cell only once drawn                                        pending list until the slice is drawn
+L3     medium    rows meant for the extracted slice could pass on the        those rows carry cell diereg_slice, which is listed as a    diereg_slice is drawn and listed with its layout, so tcq,
+                 schematic                                                   cell only once drawn                                        dyn_margin and dyn_margin_mismatch run on its extraction;
+                                                                                                                                         model_tcq is open until the model is built
 L4     medium    the array never ran with mismatch                           march_mismatch at sf and fs with two fixed-seed samples     march_mismatch row; the march prints tcq_max_ns
                                                                              each
 L5     low       the wake figure measured fen setup, not a valid read        wake_ns runs from fen rising to the first read's output at  wake bench
@@ -68,4 +69,32 @@ R2     medium    with fen low and clk running, the output latch opens on     the
 R3     medium    a read address 0.2 ns before the edge passes the latch but  input setup 1.0 ns and hold 1.0 ns, taken at the pins and   the march applies every input at exactly those limits, with
                  reaches the decoder after the port enable, so the old       covering latch, predecoder and NAND2; the datasheet gives   the complement between windows, at every corner; the model
                  word line starts to rise                                    them                                                        and flow constraints are not built (open)
+=====  ========  ==========================================================  ==========================================================  ==============================================================
+
+3. Findings on the first cut
+============================
+
+The first cut was reviewed against its own runs. The table below keeps each
+finding with its case, severity, fix and the run that covers it.
+
+=====  ========  ==========================================================  ==========================================================  ==============================================================
+Item   Severity  Failing case                                                Fix                                                         Covered by
+=====  ========  ==========================================================  ==========================================================  ==============================================================
+D1     high      standby entered by stopping the clock low right after an    every pfet that any standby entry leaves off is hvt:        blockleak at ff gives 31.1, 31.5 and 32.3 nA after a read,
+                 armed write holds the write word line and the write         diereg_wren XM2P, XM3P, XMEAP, diereg_wldrvw XM1P and       an armed write and under reset; the standby bench enters all
+                 drivers on, about 13 um of off pfet_01v8 across the         diereg_rden XM5P; write release order kept                  three in one run (standby at ff) and prints each; the march
+                 supply (0.3 to 0.4 uA); rst_n held low does the same to                                                                 at ss and ff re-shows the write ordering
+                 diereg_rden XM5P
+D2     high      the LVS reference of the slice held ideal capacitors, two   spice/diereg_slice.spice holds devices only; the column     slice configuration: drc and lvs pass (90 devices, 34 ports);
+                 on internal virtual grounds, which fail LVS                 and array levels keep only the wire that the slice does     every array bench simulates the extraction
+                                                                             not supply
+D3     high      dynmargin ended its window 4.75 ns after the word line      the window runs 5 ns after the word line crossing and       dynmargin prints window_ns and aggressor_mv (port B's line
+                 crossing and held port B's line precharged, so the          port B's line discharges beside port A's in the same run    at the window's end, 0.04 mV at ff)
+                 coupling of the two side-by-side lines was not seen
+D4     medium    under mismatch the inverter threshold came from a copy      the threshold is a dc sweep of the node itself through      dyn_margin_mismatch (20 samples at ff)
+                 of the inverter with its own draw, not from the inverter    its own inverter, with the same mismatch draw
+                 on the node
+D5     high      a whole-macro run paid about 3 minutes of netlist and       transient from the cell contents (uic), device bypass,      the CPU minutes of every spec run in the simulation time
+                 operating point, and the spec runs took about 236 CPU       one-column wake bench, CI jobs from cores and memory        document, from the clean-clone CI run it names
+                 minutes, too many for 2 cores in 120 minutes
 =====  ========  ==========================================================  ==========================================================  ==============================================================

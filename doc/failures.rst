@@ -219,3 +219,21 @@ The first wake search was void: its ``find ... at=`` measures were taken at
 the stop time of the trial, which the last time point can miss by rounding,
 and ngspice reported them out of interval. Each trial now runs 0.2 ns past
 the time at which the outputs are read.
+
+20. Preload on the schematic's paths
+====================================
+
+The first sign-off with the drawn slice listed stopped every whole-macro
+bench at its ``.ic`` lines, because the generated preload still named the
+cells by their schematic paths (``xcol0.xs0.xc0.q``), which the flat
+extraction does not have. The preload now names a cell inside a slice by
+the slice's own net (``xcol0.xs0.xc0_q``) and a load cell of the one-column
+level by its node, as the stimulus tests check.
+
+21. Wire scale missing from the one-column level
+================================================
+
+The wake bench stopped at its netlist after the standby work and the
+one-column level were merged: the port levels take their wire estimates
+as multiples of the parameter ``wire``, which only the macro's top level
+defined. The one-column level now defines it too, with the same default.

@@ -18,8 +18,18 @@ solver and holds about 4.3 GB, because every instance of the kit's models
 carries its own copy of the binned model. Memory, not cores, therefore
 bounds how many runs go side by side.
 
-The figures below come from the schematic with estimated wire loads. No
-figure in this document comes from an extracted layout or from the model.
+Sections 2 to 4 were measured on the schematic with estimated wire loads,
+before the slice was drawn. Sections 5 and 6 and the last paragraph of this
+section come from runs on the extracted slice. No figure in this document
+comes from the model.
+
+Every array bench now simulates the extracted slice, which adds 590
+capacitors to each of the 32 slices (61 to ground and 529 between nets)
+and no node. An access run at ss and 0 C took 155 s of transient with the
+schematic slice, 170 s with the extracted one and 186 s with its coupling
+capacitors tied to ground instead, the three decks run side by side
+(profiled as in section 2). The extraction therefore costs about 10 %, and
+the coupling capacitors are not what costs it.
 
 2. Profile of the first cut
 ===========================
@@ -46,7 +56,7 @@ march           591 ns     25       178         1015        8735, 1197         7
 march           100 ns     33       267         179         1461, 175          130         468
 access (0 C)    71 ns      27       294         137         1564, 28           98          447
 power           131 ns     24       220         217         1829, 237          158         453
-wake            101 ns     WAKEOLD
+wake            101 ns     34       239         194         2140, 19           132         457
 ==============  =========  =======  ==========  ==========  =================  ==========  ======
 
 The operating point cost 3 to 5 minutes of every run, more than the whole
@@ -125,7 +135,15 @@ At tt the search ended on the edge 42 ps after fen, with ``wake_ns`` of
 still works with fen at the edge, and only the footers' late rise slows it
 (1.30 ns from the clk pin to the output with fen 0.5 ns ahead, 1.79 ns with
 fen 42 ps ahead). The first cut measured 2.38 ns with the edge one setup
-time (1.0 ns) after fen. VALIDATION
+time (1.0 ns) after fen.
+
+The one-column level was compared with the whole macro on one trial at tt
+on the schematic, with fen 1.09 ns ahead of the clock edge: wake_ns was
+2.3816 ns on the macro (151 s of CPU) and 2.3880 ns on the one-column level
+(53 s), 0.27 % apart. Port A's output crossed half supply 6.4 ps later on
+the one-column level. On the extracted slice the search at tt ends on the
+same edge, with wake_ns 1.850 ns (``signoff sim signoff/diereg.toml wake
+--corner tt --samples 0 -j 2``, 2.9 CPU minutes).
 
 3.4 Steps and tolerances tried
 ------------------------------
@@ -153,7 +171,30 @@ The step bound holds the timing of the outputs, which a larger bound moves
 by up to 90 ps at ss, so the march keeps 0.1 ns and the access and wake
 benches 0.05 ns.
 
-3.5 Netlist reading
+3.5 Threshold sweep of the dynmargin bench
+------------------------------------------
+
+The dynmargin bench finds the thresholds of the inverter and the NAND2 on
+the dynamic node with a dc sweep of the forced node after its transient.
+Profiled at ff, the transient took 2.2 s and the sweep in 0.5 mV steps
+46.5 s (4001 points, 32 iterations a point). In 5 mV steps the sweep took
+4.8 s and the printed margin, inverter and NAND2 thresholds moved by less
+than 0.01 mV (766.8125 to 766.8126 mV margin). The bench sweeps in 5 mV
+steps, and a run of the macro configuration's dynmargin at ff now takes
+13 s in all against 80 s. It runs 21 times in the sign-off (the nominal
+run and 20 mismatch samples).
+
+3.6 Reads straight after reset in the access bench
+--------------------------------------------------
+
+The access pattern read its first words one cycle after the reset edge,
+with an idle cycle between that read word 0 into outputs that reset already
+held at 0. The reads now follow the reset edge at once, which shortens the
+run from 71 ns to 61 ns. On the extracted slice at ss the figures moved by
+at most 0.6 ps: clock to output 2.1601 to 2.1602 ns and hold 0.9100 ns at 0
+C, 2.0752 to 2.0746 ns and 0.8764 ns at 70 C.
+
+3.7 Netlist reading
 -------------------
 
 Reading the netlist takes 24 to 33 s of every whole-macro run, nearly all
@@ -166,11 +207,28 @@ changed. The one-column level reads in 13 s.
 ===================
 
 The following table gives each printed figure of the changed benches with
-the first cut's settings and with the new ones, and the time of a run.
-The first cut's march figures at ss are those recorded for it (2.08 ns).
-Each pair of times was measured with the two runs side by side.
+the first cut's settings and with the new ones, on the schematic before the
+slice was drawn, and the run that gave it.
 
-FIGURES
+=======  ====================  ==================  ==================  ==========================================
+Bench    Figure                First cut           Start from cells,   Runs
+                                                   bypass
+=======  ====================  ==================  ==================  ==========================================
+march    bit errors, tt        0                   0                   profile of section 2, ngspice alone
+march    tcq_max_ns, tt        1.2897              1.2896              same; 1211 s against 873 s of CPU
+march    tcq_max_ns, ss        2.08 (recorded)     2.0764              ``signoff sim``, 17.0 CPU minutes (new)
+access   tcq_ns, tt, 0 C       1.29 (recorded)     1.2861              ``signoff sim``, both temperatures in
+access   hold_ns, tt, 0 C      0.52 (recorded)     0.5227              5.1 CPU minutes (new)
+access   tcq_ns, ss, 0 C                           2.0599              ``signoff sim``, both temperatures in
+access   hold_ns, ss, 0 C                          0.8584              6.1 CPU minutes (new)
+power    power_mw, tt          1.10 (recorded)     1.0971              ``signoff sim``, 3.5 CPU minutes (new)
+=======  ====================  ==================  ==================  ==========================================
+
+The first cut's figures marked as recorded are those that its README gave,
+to the digits given there; its runs were not repeated. Device bypass alone
+moved no output or capture crossing of the access bench by more than 0.09
+ps (section 3.2). The wake figure changed meaning with the search (section
+3.3), so it has no before and after.
 
 5. Sign-off runs
 ================

@@ -126,8 +126,10 @@ proc pattern::march {} {
     return [dict create cycles $cycles mode limits]
 }
 
+# The reads follow the reset edge at once: the idle cycle of the other
+# patterns would read word 0 into outputs that reset already holds at 0.
 proc pattern::access {} {
-    set cycles [reset]
+    set cycles [list [cycle rst_n 0]]
     foreach {a b} {0 15 15 0 0 15 15 0} {
         lappend cycles [cycle ra $a rb $b]
     }

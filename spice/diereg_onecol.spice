@@ -8,6 +8,9 @@
 * word lines that the wake bench reads. The wire estimates of the array and
 * of the top level stand as they are in those levels.
 
+* Wire-load scale of the estimates here and in the port levels
+.param wire=1
+
 .include diereg_slice.spice
 .include diereg_column.spice
 .include diereg_rport.spice

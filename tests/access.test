@@ -41,27 +41,27 @@ proc figures {result} {
 # ----------------------------------------------------------------------------
 # Outputs start to fall 0.4 ns after the edge and rise 1.2 ns after it, on
 # 0.1 ns ramps. The half-supply rise is then 1.25 ns after the clock and the
-# fall through 0.9 of the supply 0.41 ns after it. Edges 3 and 5 read FFFF
-# on port A, edges 2 and 4 on port B.
+# fall through 0.9 of the supply 0.41 ns after it. Edges 2 and 4 read FFFF
+# on port A, edges 1 and 3 on port B.
 
 test access-1.1 {known clock to output and hold} {
     figures [check {}]
 } {code 0 tcq_ns 1.2500 hold_ns 0.4100}
 
 test access-1.2 {a late rise sets the access time} {
-    dict get [figures [check {-rises {3 a 1 2.0}}]] tcq_ns
+    dict get [figures [check {-rises {2 a 1 2.0}}]] tcq_ns
 } 2.0500
 
 test access-1.3 {a late fall sets the access time} {
-    dict get [figures [check {-drops {4 a 7 2.5}}]] tcq_ns
+    dict get [figures [check {-drops {3 a 7 2.5}}]] tcq_ns
 } 2.5500
 
 test access-1.4 {an early fall sets the hold time} {
-    dict get [figures [check {-drops {3 b 5 0.2}}]] hold_ns
+    dict get [figures [check {-drops {2 b 5 0.2}}]] hold_ns
 } 0.2100
 
 test access-1.5 {a fall just before the edge gives a negative hold time} {
-    figures [check {-drops {4 a 2 -0.03}}]
+    figures [check {-drops {3 a 2 -0.03}}]
 } {code 0 tcq_ns 1.2500 hold_ns -0.0200}
 
 test access-1.6 {another supply level keeps the times} {
@@ -73,24 +73,24 @@ test access-1.6 {another supply level keeps the times} {
 # ----------------------------------------------------------------------------
 
 test access-2.1 {slowest output, first one slower} {
-    dict get [figures [check {-rises {3 a 1 2.0 4 b 2 1.6}}]] tcq_ns
+    dict get [figures [check {-rises {2 a 1 2.0 3 b 2 1.6}}]] tcq_ns
 } 2.0500
 
 test access-2.2 {slowest output, second one slower} {
-    dict get [figures [check {-rises {3 a 1 1.6 4 b 2 2.3}}]] tcq_ns
+    dict get [figures [check {-rises {2 a 1 1.6 3 b 2 2.3}}]] tcq_ns
 } 2.3500
 
 test access-2.3 {earliest hold, first one earlier} {
-    dict get [figures [check {-drops {4 a 2 0.2 5 b 2 0.3}}]] hold_ns
+    dict get [figures [check {-drops {3 a 2 0.2 4 b 2 0.3}}]] hold_ns
 } 0.2100
 
 test access-2.4 {earliest hold, second one earlier} {
-    dict get [figures [check {-drops {4 a 2 0.3 5 b 2 0.15}}]] hold_ns
+    dict get [figures [check {-drops {3 a 2 0.3 4 b 2 0.15}}]] hold_ns
 } 0.1600
 
 test access-2.5 {a late fall and a late rise, the later one wins either way} {
-    list [dict get [figures [check {-rises {3 a 1 2.2} -drops {4 a 7 2.0}}]] tcq_ns] \
-         [dict get [figures [check {-rises {3 a 1 2.0} -drops {4 a 7 2.2}}]] tcq_ns]
+    list [dict get [figures [check {-rises {2 a 1 2.2} -drops {3 a 7 2.0}}]] tcq_ns] \
+         [dict get [figures [check {-rises {2 a 1 2.0} -drops {3 a 7 2.2}}]] tcq_ns]
 } {2.2500 2.2500}
 
 # ----------------------------------------------------------------------------
@@ -108,13 +108,13 @@ test access-3.2 {a clock with swapped edges fails} {
 } {1 1}
 
 test access-3.3 {a wrong captured bit fails} {
-    lassign [check {-flip {4 b 9}}] code output
-    list $code [string match "*edge 4 port B read FDFF, expected FFFF" $output]
+    lassign [check {-flip {3 b 9}}] code output
+    list $code [string match "*edge 3 port B read FDFF, expected FFFF" $output]
 } {1 1}
 
 test access-3.4 {a missing clock edge fails} {
     lassign [check {-missing 3}] code output
-    list $code [string match "*clk has 6 rising edges, the access pattern 7" $output]
+    list $code [string match "*clk has 5 rising edges, the access pattern 6" $output]
 } {1 1}
 
 # ----------------------------------------------------------------------------

@@ -181,7 +181,7 @@ test march-4.4 {an unknown pattern fails} {
 test march-4.5 {a run of another pattern fails} {
     set path [synthetic::write access [file join $work access.txt]]
     lassign [run march $path] code output
-    list $code [string match "*truncated at time 7.1*" $output]
+    list $code [string match "*truncated at time 6.1*" $output]
 } {1 1}
 
 test march-4.6 {missing arguments fail} {

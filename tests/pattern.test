@@ -60,7 +60,7 @@ test pattern-2.1 {access preloads 0000, FFFF and alternating words} {
 
 test pattern-2.2 {access reads the extremes alternately without writing} {
     list [field access ra] [field access rb] [field access we] [dict get [pattern::get access] mode]
-} {{0 0 0 15 0 15 0} {0 0 15 0 15 0 0} {0 0 0 0 0 0 0} plain}
+} {{0 0 15 0 15 0} {0 15 0 15 0 0} {0 0 0 0 0 0} plain}
 
 test pattern-2.3 {power writes alternating data and reads the two words before} {
     list [lrange [field power wa] 2 11] [hex [lrange [field power wd] 2 5]] \

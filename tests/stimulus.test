@@ -201,7 +201,7 @@ test stimulus-3.6 {plain mode changes only at the setup time} {
 test stimulus-3.7 {access is plain unless told} {
     list [llength [edgesOf [pin $access ra0] either]] \
          [llength [edgesOf [pin [stimulus::text access -mode limits] ra0] either]]
-} {4 10}
+} {4 8}
 
 # ----------------------------------------------------------------------------
 # Levels
@@ -233,23 +233,23 @@ test stimulus-5.2 {rst_n stays low through the first gap} {
 } {0.0 310.0000}
 
 test stimulus-5.3 {every cell gets both nodes, preloaded or at power-up} {
-    list [regexp -all -line {^\.ic v\(\S+\.q\)=\S+ v\(\S+\.qb\)=\S+$} $access] \
-         [regexp -all -line {^\.ic v\(\S+\.q\)=\S+ v\(\S+\.qb\)=\S+$} $march]
+    list [regexp -all -line {^\.ic v\(\S+_q\)=\S+ v\(\S+_qb\)=\S+$} $access] \
+         [regexp -all -line {^\.ic v\(\S+_q\)=\S+ v\(\S+_qb\)=\S+$} $march]
 } {256 256}
 
 test stimulus-5.3.1 {power-up cells hold the parity of word and bit} {
-    list [regexp -line {^\.ic v\(xdut\.xarray\.xcol0\.xs0\.xc0\.q\)=0 v\(xdut\.xarray\.xcol0\.xs0\.xc0\.qb\)=\{vdd\}$} $march] \
-         [regexp -line {^\.ic v\(xdut\.xarray\.xcol1\.xs0\.xc0\.q\)=\{vdd\} } $march] \
-         [regexp -line {^\.ic v\(xdut\.xarray\.xcol0\.xs0\.xc1\.q\)=\{vdd\} } $march] \
-         [regexp -line {^\.ic v\(xdut\.xarray\.xcol3\.xs1\.xc6\.q\)=\{vdd\} } $march] \
-         [regexp -line {^\.ic v\(xdut\.xarray\.xcol6\.xs1\.xc6\.q\)=0 } $march]
+    list [regexp -line {^\.ic v\(xdut\.xarray\.xcol0\.xs0\.xc0_q\)=0 v\(xdut\.xarray\.xcol0\.xs0\.xc0_qb\)=\{vdd\}$} $march] \
+         [regexp -line {^\.ic v\(xdut\.xarray\.xcol1\.xs0\.xc0_q\)=\{vdd\} } $march] \
+         [regexp -line {^\.ic v\(xdut\.xarray\.xcol0\.xs0\.xc1_q\)=\{vdd\} } $march] \
+         [regexp -line {^\.ic v\(xdut\.xarray\.xcol3\.xs1\.xc6_q\)=\{vdd\} } $march] \
+         [regexp -line {^\.ic v\(xdut\.xarray\.xcol6\.xs1\.xc6_q\)=0 } $march]
 } {1 1 1 1 1}
 
 test stimulus-5.4 {cell names and levels follow word and bit} {
-    list [regexp -line {^\.ic v\(xdut\.xarray\.xcol3\.xs1\.xc7\.q\)=\{vdd\} v\(xdut\.xarray\.xcol3\.xs1\.xc7\.qb\)=0$} $access] \
-         [regexp -line {^\.ic v\(xdut\.xarray\.xcol0\.xs0\.xc0\.q\)=0 v\(xdut\.xarray\.xcol0\.xs0\.xc0\.qb\)=\{vdd\}$} $access] \
-         [regexp -line {^\.ic v\(xdut\.xarray\.xcol1\.xs0\.xc2\.q\)=\{vdd\} } $access] \
-         [regexp -line {^\.ic v\(xdut\.xarray\.xcol1\.xs1\.xc1\.q\)=0 } $access]
+    list [regexp -line {^\.ic v\(xdut\.xarray\.xcol3\.xs1\.xc7_q\)=\{vdd\} v\(xdut\.xarray\.xcol3\.xs1\.xc7_qb\)=0$} $access] \
+         [regexp -line {^\.ic v\(xdut\.xarray\.xcol0\.xs0\.xc0_q\)=0 v\(xdut\.xarray\.xcol0\.xs0\.xc0_qb\)=\{vdd\}$} $access] \
+         [regexp -line {^\.ic v\(xdut\.xarray\.xcol1\.xs0\.xc2_q\)=\{vdd\} } $access] \
+         [regexp -line {^\.ic v\(xdut\.xarray\.xcol1\.xs1\.xc1_q\)=0 } $access]
 } {1 1 1 1}
 
 # ----------------------------------------------------------------------------
@@ -259,14 +259,14 @@ test stimulus-5.4 {cell names and levels follow word and bit} {
 set wake [stimulus::text wake]
 
 test stimulus-5.5 {the one-column level gets q of column 15 and of words 14 and 15 elsewhere} {
-    list [regexp -all -line {^\.ic v\(xdut\.xcol15\.xs[01]\.xc[0-7]\.q\)=\S+$} $wake] \
+    list [regexp -all -line {^\.ic v\(xdut\.xcol15\.xs[01]\.xc[0-7]_q\)=\S+$} $wake] \
          [regexp -all -line {^\.ic v\(xdut\.xload([0-9]|1[0-4])\.xc1[45]\.q\)=\S+$} $wake] \
-         [regexp -all -line {^\.ic } $wake] [regexp {xarray|\.qb\)} $wake]
+         [regexp -all -line {^\.ic } $wake] [regexp {xarray|qb\)} $wake]
 } {16 30 46 0}
 
 test stimulus-5.6 {column cells hold their bit of the preload} {
-    list [regexp -line {^\.ic v\(xdut\.xcol15\.xs1\.xc7\.q\)=\{vdd\}$} $wake] \
-         [regexp -line {^\.ic v\(xdut\.xcol15\.xs0\.xc0\.q\)=0$} $wake] \
+    list [regexp -line {^\.ic v\(xdut\.xcol15\.xs1\.xc7_q\)=\{vdd\}$} $wake] \
+         [regexp -line {^\.ic v\(xdut\.xcol15\.xs0\.xc0_q\)=0$} $wake] \
          [regexp -line {^\.ic v\(xdut\.xload0\.xc14\.q\)=0$} $wake] \
          [regexp -line {^\.ic v\(xdut\.xload1\.xc14\.q\)=\{vdd\}$} $wake] \
          [regexp -line {^\.ic v\(xdut\.xload0\.xc15\.q\)=\{vdd\}$} $wake]
@@ -340,7 +340,13 @@ test stimulus-5.9 {wake starts in reset with fen low, rst_n rises at 1 ns and fe
          [edgesOf [pin $wake clk] rise]
 } {0.0 1.0000 0.0 4.0000 {5.0000 15.0000}}
 
-test stimulus-5.10 {an unknown layout fails} -body {
+test stimulus-5.10 {a slice cell is named by the slice's net, a load cell by its own node} {
+    list [stimulus::node xdut.xarray.xcol2.xs1.xc5 qb] \
+         [stimulus::node xdut.xcol15.xs0.xc0 q] \
+         [stimulus::node xdut.xload3.xc14 q]
+} {xdut.xarray.xcol2.xs1.xc5_qb xdut.xcol15.xs0.xc0_q xdut.xload3.xc14.q}
+
+test stimulus-5.11 {an unknown layout fails} -body {
     stimulus::cell slice 0 0
 } -returnCodes error -result {unknown layout "slice"}
 
