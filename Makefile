@@ -32,7 +32,8 @@ include $(wildcard mk/*.mk)
 # ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
-test:
+# The Tcl tests, and the drawn slice tiled two by two under Magic's rules
+test: layout-tile
 	tclsh tests/all.tcl
 
 clean:

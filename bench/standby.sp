@@ -10,7 +10,13 @@
 * step to the next, far above the standby current, so the bench integrates
 * with Gear's method, which damps it. The current of each gap and the
 * read-back are measured by the post script.
-.options method=gear
+*
+* The run starts from an operating point in which every cell holds its
+* preload, so that the floating nodes of the reset entry start settled. Its
+* preload forces q only, and the first, failing Newton attempt is skipped
+* (noopiter). At ff that took the run from 1537 s to 927 s of CPU, with the
+* same currents and read-back.
+.options method=gear noopiter
 .tran 0.1n {tstop} 0 1n
 .save v(clk)
 .save v(qa0) v(qa1) v(qa2) v(qa3) v(qa4) v(qa5) v(qa6) v(qa7) v(qa8) v(qa9) v(qa10) v(qa11) v(qa12) v(qa13) v(qa14) v(qa15)

@@ -180,10 +180,9 @@ proc stimulus::text {name args} {
     }
 
     # Cell contents, preloaded or at power-up. A run that starts from them
-    # (uic) needs both nodes of a cell. The one-column bench finds an
-    # operating point for every trial instead, and each forced node costs
-    # ngspice a pass over every node at every iteration, so only q is given
-    # and qb follows.
+    # (uic) needs both nodes of a cell. A run that finds an operating point
+    # first (op) is given q only, and qb follows, since each forced node
+    # costs ngspice a pass over every node at every iteration.
     set words  [pattern::cells $pattern]
     set layout [dict get $pattern layout]
     lappend lines ""
@@ -195,7 +194,7 @@ proc stimulus::text {name args} {
             }
             set bit  [expr {([lindex $words $word] >> $column) & 1}]
             set line ".ic v([node $cell q])=[level $bit]"
-            if {$layout eq "array"} {
+            if {![dict get $pattern op]} {
                 append line " v([node $cell qb])=[level [expr {!$bit}]]"
             }
             lappend lines $line

@@ -76,9 +76,10 @@ Input setup            1.0 ns     ra, rb, wa, wd, we, fen before the rising edge
 Input hold             1.0 ns     after the rising edge, covers the clock buffer
                                   of the control logic (0.35 ns at ss)
 Clock to output        3.5 ns     at most, ss, 1.62 V, 0 C and 70 C (specification)
-Clock to output        1.29 ns    tt, 1.8 V, schematic (access bench)
-Output hold            0.52 ns    tt, 1.8 V, schematic (access bench)
-Wake, fen to output    2.38 ns    tt, clock edge at the fen setup time (wake bench)
+Clock to output        2.16 ns    ss, 1.62 V, 0 C (2.07 ns at 70 C), access bench
+Output hold            0.91 ns    ss, 1.62 V, 0 C (0.88 ns at 70 C), access bench
+Wake, fen to output    1.85 ns    tt, earliest clock edge that reads correctly,
+                                  42 ps after fen (wake bench)
 =====================  =========  =================================================
 
 4. Power
@@ -90,10 +91,10 @@ The test conditions are those of the benches named.
 =======================  ==========  ===========  ==========================================
 Parameter                Limit       Value        Condition
 =======================  ==========  ===========  ==========================================
-Standby current          1000 nA     74.6 nA      ff, 1.98 V, 70 C, clk low, fen low, the
+Standby current          1000 nA     69.7 nA      ff, 1.98 V, 70 C, clk low, fen low, the
                                                   largest of the three entries below
                                                   (standby)
-Supply power             2.5 mW      1.10 mW      tt, 1.8 V, 25 C, 100 MHz, two reads and a
+Supply power             2.5 mW      1.27 mW      tt, 1.8 V, 25 C, 100 MHz, two reads and a
                                                   write of alternating data (power)
 =======================  ==========  ===========  ==========================================
 
@@ -111,9 +112,9 @@ case, and the bits lost over all three, at ff, 1.98 V and 70 C.
 =============================  ===========  =================================================
 Parameter                      Value        Condition
 =============================  ===========  =================================================
-Standby current, under reset   32.5 nA      mean over 120 ns of a 300 ns gap
-Standby current, after a read  58.4 nA      mean over 120 ns of a 300 ns gap
-Standby current, after an      74.6 nA      mean over 120 ns of a 300 ns gap
+Standby current, under reset   32.4 nA      mean over 120 ns of a 300 ns gap
+Standby current, after a read  57.8 nA      mean over 120 ns of a 300 ns gap
+Standby current, after an      69.7 nA      mean over 120 ns of a 300 ns gap
 armed write
 Bits lost                      0            every word read back after each of the three
 =============================  ===========  =================================================
@@ -125,5 +126,19 @@ bounds. The sum of the blocks, each in its settled state, is 31.1, 31.5 and
 ``signoff sim signoff/diereg.toml standby --corner ff --samples 0`` and
 ``signoff sim signoff/diereg.toml blockleak --corner ff --samples 0``.
 
-All values come from the schematic with estimated wire loads. None comes from
-an extracted layout yet.
+6. Area
+=======
+
+The drawn half-column slice (eight cells and both ports' local bit lines)
+is 3.30 um by 45.20 um, 149.2 um2, at a column pitch of 3.30 um, and the
+bit cell 3.30 um by 4.69 um, 15.5 um2. The rest of the macro is not drawn.
+
+7. Sources
+==========
+
+The timing, power and standby values come from the array benches with the
+extracted slice in every place and the other blocks from their schematics
+with estimated wire loads: ``signoff sim signoff/diereg.toml access
+--corner ss``, ``power --corner tt``, ``standby --corner ff`` and ``wake
+--corner tt``, each with ``--samples 0``. The block sums come from the
+schematic (blockleak). None comes from the model.

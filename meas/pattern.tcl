@@ -87,7 +87,7 @@ proc pattern::get {name} {
         error "unknown pattern \"$name\", expected one of [join [names] {, }]"
     }
     set result [dict merge [dict create name $name mode "" init {} idle "" layout array \
-                                search "" start {}] [$name]]
+                                search "" start {} op 0] [$name]]
     check $result
     return $result
 }
@@ -168,7 +168,7 @@ proc pattern::standby {} {
     }
 
     lappend cycles [closing]
-    return [dict create cycles $cycles init [contents] idle {reset 1 read 9 write 18}]
+    return [dict create cycles $cycles init [contents] idle {reset 1 read 9 write 18} op 1]
 }
 
 # The run starts in standby under reset with the clock stopped, and the
@@ -178,7 +178,7 @@ proc pattern::standby {} {
 proc pattern::wake {} {
     set cycles [list [cycle ra 15 rb 14 rst_at -4.0] [cycle ra 15 rb 14 score 0]]
     return [dict create cycles $cycles init [contents] mode plain layout column \
-                search 0 start {rst_n 0 fen 0}]
+                search 0 start {rst_n 0 fen 0} op 1]
 }
 
 proc pattern::power {} {
@@ -283,6 +283,10 @@ proc pattern::check {pattern} {
         error "layout \"$layout\" is neither array nor column"
     }
 
+    if {[dict exists $pattern op] && [dict get $pattern op] ni {0 1}} {
+        error "op \"[dict get $pattern op]\" is neither 0 nor 1"
+    }
+
     set start [expr {[dict exists $pattern start] ? [dict get $pattern start] : ""}]
     if {[llength $start] % 2} {
         error "start levels \"$start\" are not pin and level pairs"
@@ -368,6 +372,10 @@ proc pattern::fenEvents {pattern {tsu ""}} {
 # Level of rst_n or fen before its first change: the pattern's start level,
 # or else the level of that change
 proc pattern::initial {pattern pin events} {
+    if {[dict exists $pattern op] && [dict get $pattern op] ni {0 1}} {
+        error "op \"[dict get $pattern op]\" is neither 0 nor 1"
+    }
+
     set start [expr {[dict exists $pattern start] ? [dict get $pattern start] : ""}]
     if {[dict exists $start $pin]} {
         return [dict get $start $pin]

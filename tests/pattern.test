@@ -221,6 +221,14 @@ test pattern-4.8.6 {an unknown layout fails} -body {
     custom [list [pattern::cycle] [pattern::cycle score 0]] layout slice
 } -returnCodes error -result {layout "slice" is neither array nor column}
 
+test pattern-4.8.6.1 {an op flag other than 0 or 1 fails} -body {
+    custom [list [pattern::cycle] [pattern::cycle score 0]] op yes
+} -returnCodes error -result {op "yes" is neither 0 nor 1}
+
+test pattern-4.8.6.2 {standby and wake find an operating point, the others start from the cells} {
+    lmap name [pattern::names] {dict get [pattern::get $name] op}
+} {0 0 1 0 1}
+
 test pattern-4.8.7 {a start level of another pin fails} -body {
     custom [list [pattern::cycle] [pattern::cycle score 0]] start {we 0}
 } -returnCodes error -result {start level we 0 is not a level of rst_n or fen}

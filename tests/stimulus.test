@@ -245,6 +245,10 @@ test stimulus-5.3.1 {power-up cells hold the parity of word and bit} {
          [regexp -line {^\.ic v\(xdut\.xarray\.xcol6\.xs1\.xc6_q\)=0 } $march]
 } {1 1 1 1 1}
 
+test stimulus-5.3.2 {a run from an operating point gets q only, of every cell} {
+    list [regexp -all -line {^\.ic v\(\S+_q\)=\S+$} $standby] [regexp {qb\)} $standby]
+} {256 0}
+
 test stimulus-5.4 {cell names and levels follow word and bit} {
     list [regexp -line {^\.ic v\(xdut\.xarray\.xcol3\.xs1\.xc7_q\)=\{vdd\} v\(xdut\.xarray\.xcol3\.xs1\.xc7_qb\)=0$} $access] \
          [regexp -line {^\.ic v\(xdut\.xarray\.xcol0\.xs0\.xc0_q\)=0 v\(xdut\.xarray\.xcol0\.xs0\.xc0_qb\)=\{vdd\}$} $access] \

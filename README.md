@@ -37,47 +37,74 @@ kit's standard cells.
 
 Each figure below was printed by the sign-off tool's simulation of the
 named bench at the named corner (`signoff sim signoff/diereg.toml BENCH
---corner CORNER --samples 0`). Every one comes from the schematic with
-estimated wire loads; no layout is drawn yet, so no figure comes from an
-extracted layout and none from the model, which is not built. The rows still
-open, with their reasons, are in `signoff/pending`.
+--corner CORNER --samples 0`, or the configuration named). Every array bench
+simulates the extracted slice (Magic, capacitance only) in all 32 of its
+places, with the other blocks from their schematics and estimated wire
+loads, so a figure from the array names both. The wmargin and blockleak
+benches use no slice and come from the schematic. No figure comes from the
+model, which is not built. The rows still open, with their reasons, are in
+`signoff/pending`.
 
 | Row | Limit | Figure | Corner | Bench | Source |
 |---|---|---|---|---|---|
-| march_tt (bit errors) | 0 | 0 (95 reads scored) | tt | march | schematic |
-| march, slowest clock to output | | 1.28 ns | tt | march | schematic |
-| march (bit errors) | 0 | 0 at ss, ff, sf, fs; slowest clock to output 2.08 ns at ss | ss, ff, sf, fs | march | schematic |
-| march_mismatch (bit errors) | 0 | 0 in both samples at sf (1.95 ns slowest) | sf | march | schematic |
-| standby current | at most 1000 nA (stretch 400) | 43.9 nA | ff, 70 C | standby | schematic |
-| standby retention | 0 bits | 0 | ff, 70 C | standby | schematic |
-| wake (stretch) | at most 5 ns | 2.38 ns | tt | wake | schematic |
-| supply power | at most 2.5 mW | 1.10 mW | tt | power | schematic |
-| clock to data out | at most 3.5 ns at ss | 1.29 ns (0 C and 70 C) | tt | access | schematic, row open until the slice is drawn |
-| output hold | | 0.52 ns | tt | access | schematic |
-| read path, port A, bit 15 | 2.90 ns budget | 2.06 ns (0 C), 1.96 ns (70 C) | ss | readpath | schematic |
-| dynamic-node margin | at least 300 mV | 1011 mV | ff | dynmargin | schematic, row open until the slice is drawn |
-| write margin, mean less 4 sigma | at least 150 mV | 351 mV (mean 512, sigma 40, 50 samples) | ss | wmargin | schematic |
-| block standby sum | 900 nA budget | 30.8 nA | ff, 70 C | blockleak | schematic |
+| march_tt (bit errors) | 0 | 0 (95 reads scored), slowest clock to output 1.351 ns | tt | march | extracted slice in the array |
+| clock to data out | at most 3.5 ns | 2.160 ns at 0 C, 2.075 ns at 70 C | ss, 1.62 V | access | extracted slice in the array |
+| output hold | | 0.910 ns at 0 C, 0.876 ns at 70 C | ss, 1.62 V | access | extracted slice in the array |
+| standby current | at most 1000 nA (stretch 400) | 69.7 nA, the largest of 32.4 (reset), 57.8 (after a read) and 69.7 (after an armed write) | ff, 1.98 V, 70 C | standby | extracted slice in the array |
+| standby retention | 0 bits | 0 | ff, 1.98 V, 70 C | standby | extracted slice in the array |
+| wake (stretch) | at most 5 ns | 1.850 ns | tt | wake | extracted slice in the one-column level |
+| supply power | at most 2.5 mW | 1.272 mW | tt | power | extracted slice in the array |
+| dynamic-node margin | at least 300 mV | 766.8 mV (macro configuration), 774.2 mV (slice configuration) | ff, 1.98 V, 70 C | dynmargin | extracted slice |
+| write margin, mean less 4 sigma | at least 150 mV | 370.0 mV (50 samples) | ss, 1.62 V, 0 C | wmargin | schematic |
+| block standby sum | 900 nA budget | 31.1, 31.5 and 32.3 nA (read, write, reset) | ff, 1.98 V, 70 C | blockleak | schematic |
 
-The march at ss, sf and fs and the sf samples ran with the input hold of
-1.0 ns, and the ff march with the earlier hold of 0.3 ns. The fs mismatch
-samples were not run outside CI. Every row is run by the CI command below
-and printed with its verdict.
+The rows at every corner and over mismatch (march at tt, ss, ff, sf and fs,
+its fs and sf samples, wake at every corner, the 20 dynmargin samples) are
+run by the CI command below, which prints each with its verdict; the
+simulation time document gives the minutes of each run.
+
+## Layout
+
+The half-column slice is drawn in Magic Tcl (`layout/diereg_slice.tcl`):
+eight bit cells, drawn once and placed eight times, and for each read port a
+local bit line with its precharge pfet, keeper, output inverter and footer.
+The two ports' local bit lines are mirror images. Word lines cross the
+slice on metal, so that slices tile into a column and columns into the
+array.
+
+| Figure | Value |
+|---|---|
+| Column pitch | 3.30 um |
+| Bit cell | 3.30 um x 4.69 um = 15.5 um2 |
+| Slice | 3.30 um x 45.20 um = 149.2 um2 (160.78 um2 as the sign-off tool counts it, with implants) |
+| Devices | 90 (LVS), 34 ports |
+| Wiring capacitance | 84.49 fF (extraction) |
+
+![drawn slice](doc/diereg_slice.png)
+
+`make layout` draws it into build/layout/, `make layout-tile` checks two
+columns of two slices each under Magic's rules, and `make layout-png`
+writes the picture above with KLayout. The slice has its own sign-off
+configuration, `signoff/diereg_slice.toml` (DRC in Magic and KLayout, LVS,
+extraction and the dynamic-node margin at ff).
 
 ## Documents
 
 The design is described in doc/: the control logic (control.rst), the
 wide-domino stack width (wide_domino.rst), device leakage and the standby
-budget (leakage.rst), the read path timing (timing.rst), simulation times
-(simulation_time.rst), the datasheet (datasheet.rst), the review findings
-(design_review.rst) and the design failures met on the way (failures.rst).
+budget (leakage.rst), the read path timing (timing.rst), the block benches
+at the crossings of supply, temperature and wire load (crossings.rst),
+simulation times (simulation_time.rst), the datasheet (datasheet.rst), the
+review findings (design_review.rst) and the design failures met on the way
+(failures.rst).
 
 ## Running
 
 The project needs the sign-off tool `signoff`, with xschem, Yosys, ngspice,
-Magic and Netgen, and the SKY130 kit under `$PDK_ROOT`. `signoff` judges what
-the project builds. Only a run whose last line is SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is on the pending list.
+Magic, Netgen and KLayout, and the SKY130 kit under `$PDK_ROOT`. `signoff`
+judges what the project builds. Only a run whose last line is SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that everything that failed is on the
+pending list.
 
 Build everything and run the main job, the march at the typical corner:
 
@@ -85,12 +112,14 @@ Build everything and run the main job, the march at the typical corner:
 make all && signoff sim signoff/diereg.toml march --corner tt --samples 0
 ```
 
-Run the tests of the Tcl measurements and scripts:
+Run the tests of the Tcl measurements and scripts, and the tiling check of
+the drawn slice:
 
 ```sh
 make test
 ```
 
 CI runs `.ci/run`, which installs its packages, builds from source, runs
-`signoff run signoff/diereg.toml` whole, prints `signoff/pending` and runs
-`make test`.
+`signoff run signoff/diereg_slice.toml` and `signoff run
+signoff/diereg.toml` whole, prints the minutes of each simulation and
+`signoff/pending`, and runs `make test`.
