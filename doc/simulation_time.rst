@@ -194,7 +194,23 @@ run from 71 ns to 61 ns. On the extracted slice at ss the figures moved by
 at most 0.6 ps: clock to output 2.1601 to 2.1602 ns and hold 0.9100 ns at 0
 C, 2.0752 to 2.0746 ns and 0.8764 ns at 70 C.
 
-3.7 Netlist reading
+3.7 Standby from an operating point
+-----------------------------------
+
+The standby bench keeps its operating point, so that the nodes left
+floating under reset start settled, and integrates with Gear's method (the
+leakage document gives why). On the extracted slice at ff, with one other
+whole-macro run beside it, its profile gave 57 s of netlist, 639 s of
+operating point and 863 s of transient (4419 accepted and 869 rejected
+points), 1543 s in all. The operating point forced both nodes of all 256
+cells. It now forces q only and skips the first, failing Newton attempt
+(``option noopiter``), as the wake bench does. Run alone, the whole run then
+took 927 s of CPU (15.5 minutes), and every printed figure was the same to
+the digits printed: 32.391, 57.805 and 69.668 nA for the reset, read and
+write entries, 0 retention errors and 1.0051 ns slowest read
+(``signoff sim signoff/diereg.toml standby --corner ff --samples 0 -j 1``).
+
+3.8 Netlist reading
 -------------------
 
 Reading the netlist takes 24 to 33 s of every whole-macro run, nearly all
