@@ -48,20 +48,24 @@ model, which is not built. The rows still open, with their reasons, are in
 | Row | Limit | Figure | Corner | Bench | Source |
 |---|---|---|---|---|---|
 | march_tt (bit errors) | 0 | 0 (95 reads scored), slowest clock to output 1.351 ns | tt | march | extracted slice in the array |
+| march (bit errors) | 0 | 0 at every corner | tt, ss, ff, sf, fs | march | extracted slice in the array, CI |
+| march_mismatch (bit errors) | 0 | 0 in each of 2 samples at sf and 2 at fs | sf, fs | march | extracted slice in the array, CI |
 | clock to data out | at most 3.5 ns | 2.160 ns at 0 C, 2.075 ns at 70 C | ss, 1.62 V | access | extracted slice in the array |
 | output hold | | 0.910 ns at 0 C, 0.876 ns at 70 C | ss, 1.62 V | access | extracted slice in the array |
 | standby current | at most 1000 nA (stretch 400) | 69.7 nA, the largest of 32.4 (reset), 57.8 (after a read) and 69.7 (after an armed write) | ff, 1.98 V, 70 C | standby | extracted slice in the array |
 | standby retention | 0 bits | 0 | ff, 1.98 V, 70 C | standby | extracted slice in the array |
-| wake (stretch) | at most 5 ns | 1.850 ns | tt | wake | extracted slice in the one-column level |
+| wake (stretch) | at most 5 ns | 1.850 ns at tt, 3.019 ns at ss (slowest of the five corners) | every corner | wake | extracted slice in the one-column level, ss from CI |
 | supply power | at most 2.5 mW | 1.272 mW | tt | power | extracted slice in the array |
 | dynamic-node margin | at least 300 mV | 766.8 mV (macro configuration), 774.2 mV (slice configuration) | ff, 1.98 V, 70 C | dynmargin | extracted slice |
-| write margin, mean less 4 sigma | at least 150 mV | 370.0 mV (50 samples) | ss, 1.62 V, 0 C | wmargin | schematic |
+| dynamic-node margin over mismatch | at least 300 mV | 740.7 mV, the least of 20 samples | ff, 1.98 V, 70 C | dynmargin | extracted slice, CI |
+| write margin, mean less 4 sigma | at least 150 mV | 370.0 mV (mean 513.4, sigma 35.8, 50 samples) | ss, 1.62 V, 0 C | wmargin | schematic, CI |
 | block standby sum | 900 nA budget | 31.1, 31.5 and 32.3 nA (read, write, reset) | ff, 1.98 V, 70 C | blockleak | schematic |
 
-The rows at every corner and over mismatch (march at tt, ss, ff, sf and fs,
-its fs and sf samples, wake at every corner, the 20 dynmargin samples) are
-run by the CI command below, which prints each with its verdict; the
-simulation time document gives the minutes of each run.
+Rows marked CI come from the clean-clone run of `.ci/run` on commit
+b2f5247, the others from `signoff sim` of the same design. That run took
+241 CPU minutes of simulation against the 160 planned, which stays open
+in `signoff/pending`; the simulation time document gives the minutes of
+each run.
 
 ## Layout
 
