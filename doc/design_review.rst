@@ -31,7 +31,7 @@ O4     high      after reset qa, qb, wa_q and wd_q are unknown, so           rst
                  logic_reset cannot pass                                     line low                                                    reset test in Icarus is not built (open, logic_reset)
 O5     medium    the march put both ports on one word, left port A without   march defined as MATS+ with a closing read, port B on the   tests/pattern.test; march bench
                  an address and scored power-up contents                     word written before, unwritten words not scored
-L1     high      fen as a direct control cut reads, armed writes in standby  fen passes a latch transparent while clk is low; a write     standby bench (fen falls after a write edge, one more edge
+L1     high      fen as a direct control cut reads, armed writes in standby  fen passes a latch transparent while clk is low; a write    standby bench (fen falls after a write edge, one more edge
                  and cleared outputs                                         needs we and fen high at its edge                           with we high and fen low, read back after wake)
 L2     high      reset leaves the outputs unknown                            as O4                                                       as O4
 L3     medium    rows meant for the extracted slice could pass on the        those rows carry cell diereg_slice, which is listed as a    diereg_slice is drawn and listed with its layout, so tcq,
