@@ -95,6 +95,6 @@ D4     medium    under mismatch the inverter threshold came from a copy      the
                  of the inverter with its own draw, not from the inverter    its own inverter, with the same mismatch draw
                  on the node
 D5     high      a whole-macro run paid about 3 minutes of netlist and       transient from the cell contents (uic), device bypass,      the CPU minutes of every spec run in the simulation time
-                 operating point, and the spec runs took about 236 CPU       one-column wake bench, coarser threshold sweep, standby     document, from the clean-clone CI run it names: 241 with
+                 operating point, and the spec runs took about 236 CPU       one-column wake bench, coarser threshold sweep, standby     document, from the clean-clone CI run it names: 197 with
                  minutes, too many for 2 cores in 120 minutes                forcing q only, CI jobs from cores and memory               the extracted slice, against 160; open (sign_off_cpu_minutes)
 =====  ========  ==========================================================  ==========================================================  ==============================================================

@@ -251,31 +251,35 @@ ps (section 3.2). The wake figure changed meaning with the search (section
 
 ``signoff run signoff/diereg.toml`` makes the spec runs below, on the
 extracted slice. The minutes were printed by ``.ci/run`` in a clean clone
-of commit b2f5247, on this 8-core machine with 23 GB free, so with four
+of commit 76256fe, on this 8-core machine with 23 GB free, so with four
 runs side by side and nothing else on it. Each is the run's own time, from
 its deck being written to its log being closed; each ngspice run has one
 thread and a core of its own, so that is its CPU time. The whole sign-off,
-timed by ``.ci/run``, took 241.5 CPU minutes (user and system, with every
-child) and 61 minutes of wall time for its spec group.
+timed by ``.ci/run``, took 195.7 CPU minutes (user and system, with every
+child), its spec group 50.5 minutes of wall time and the whole CI 51.8.
 
 ==========================================  ====  =======  ===========================================================
 Bench                                       Runs  Minutes  Each run
 ==========================================  ====  =======  ===========================================================
-march                                       9     185.2    tt 21.5, ss 18.7, ff 20.1, sf 19.6, fs 20.6, sf samples
-                                                           21.6 and 21.3, fs samples 20.7 and 21.1
-standby                                     1     15.7     ff
-wake                                        5     15.3     tt 2.7, ss 2.8, ff 3.4, sf 3.2, fs 3.2
-access                                      2     6.3      ss 0 C 3.2, ss 70 C 3.1
-wmargin                                     50    5.5      0.1 to 0.2 each
+march                                       9     154.0    tt 17.5, ss 15.1, ff 16.4, sf 16.2, fs 17.7, sf samples
+                                                           17.9 and 17.8, fs samples 17.8 and 17.6
+standby                                     1     12.5     ff
+wake                                        5     9.2      tt 1.6, ss 1.7, ff 1.8, sf 1.8, fs 2.3
+access                                      2     5.4      ss 0 C 2.7, ss 70 C 2.7
+wmargin                                     50    5.0      0.1 each, at ss
 wmargin, write driver fault                 50    5.0      0.1 each, at ss (write_driver_long_pulldown)
-dynmargin                                   21    4.0      0.1 to 0.2 each, at ff
-power                                       1     4.0      tt
-all                                         139   241.0
+power                                       1     3.7      tt
+dynmargin                                   21    2.1      0.1 each, at ff
+all                                         139   196.9    
 ==========================================  ====  =======  ===========================================================
 
-The slice's own configuration (``signoff run signoff/diereg_slice.toml``)
-adds one dynmargin run of about 0.2 minutes and its drc, lvs and extraction,
-15 s in all.
+The same design, in the clean-clone run of commit b2f5247 an hour
+earlier on the same machine, took 241.5 CPU minutes (241.0 summed over the
+runs, the march 185.2 at 18.7 to 21.6 a run), so the minutes of one run
+move by about 20 % with the load that the host puts on the machine. The
+slice's own configuration (``signoff run signoff/diereg_slice.toml``) adds
+one dynmargin run of about 0.2 minutes and its drc, lvs and extraction, 14
+s in all.
 
 6. CI
 =====
@@ -295,27 +299,25 @@ about half their CPU minutes in wall time there. After the sign-off,
 =========
 
 The sign-off is planned at 160 CPU minutes, so that a 2-core machine runs
-it in about 80 minutes, and it takes 241. The march alone takes 185: nine
-whole-macro runs of 591 ns, each 18.7 to 21.6 minutes with four runs side
-by side, against the 14 planned. The other benches add up to 56 minutes
-and meet their own budgets (access 3.1 to 3.2 minutes a run against 3, to
-within the noise of four runs side by side; the one-column wake 2.7 to 3.4
-minutes).
+it in about 80 minutes, and it takes 197 (241 in the slower run). The
+march alone takes 154: nine whole-macro runs of 591 ns, each 15.1 to 17.9
+minutes with four runs side by side, against the 14 planned. The other
+benches add up to 43 minutes and meet their own budgets (access 2.7
+minutes a run against 3, the one-column wake 1.6 to 2.3 minutes).
 
 Four attempts on the march are recorded above: the start from the cell
 contents (section 3.1) and device bypass (3.2), which were kept and cut a
 lone tt run from 1211 s to 873 s; the step bound and tolerances (3.4), each
 of which either moved a figure by more than 1 % or saved nothing; and the
 coupling capacitors of the extracted slice (section 1), which do not cost
-the 10 % that the extraction adds. Runs side by side also cost more than a run
-alone: the tt march took 873 s alone on the schematic, and on the
+the 10 % that the extraction adds. Runs side by side also cost more than a
+run alone: the tt march took 873 s alone on the schematic, and on the
 extracted slice 23.9 minutes beside a standby run with other work on the
 machine (``signoff sim signoff/diereg.toml march --corner tt --samples 0
--j 2``) and 21.5 minutes as one of four in CI. The
-march's step bound of 0.1 ns is what holds its clock to output within 1 %
-at ss: 0.2 ns moved it by 1.4 %. Not yet tried are a bound between the two
-(0.15 ns), and the share of a run's time that each of its 6304 devices
-costs by carrying its own copy of the binned model, which the kit's
-combined models and the sign-off tool's start-up file set, not the
-project. The row stays in the pending list (sign_off_cpu_minutes) with
-this run's 241 minutes as its best figure.
+-j 2``) and 17.5 minutes as one of four in CI. The march's step bound of
+0.1 ns is what holds its clock to output within 1 % at ss: 0.2 ns moved it
+by 1.4 %. Not yet tried are a bound between the two (0.15 ns), and the
+share of a run's time that each of its 6304 devices costs by carrying its
+own copy of the binned model, which the kit's combined models and the
+sign-off tool's start-up file set, not the project. The row stays in the
+pending list (sign_off_cpu_minutes) with 196.9 minutes as its best figure.

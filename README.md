@@ -48,8 +48,8 @@ model, which is not built. The rows still open, with their reasons, are in
 | Row | Limit | Figure | Corner | Bench | Source |
 |---|---|---|---|---|---|
 | march_tt (bit errors) | 0 | 0 (95 reads scored), slowest clock to output 1.351 ns | tt | march | extracted slice in the array |
-| march (bit errors) | 0 | 0 at every corner | tt, ss, ff, sf, fs | march | extracted slice in the array, CI |
-| march_mismatch (bit errors) | 0 | 0 in each of 2 samples at sf and 2 at fs | sf, fs | march | extracted slice in the array, CI |
+| march (bit errors) | 0 | 0 at every corner; slowest clock to output 1.351 (tt), 2.183 (ss), 1.019 (ff), 1.980 (sf), 1.102 ns (fs) | tt, ss, ff, sf, fs | march | extracted slice in the array, CI |
+| march_mismatch (bit errors) | 0 | 0 in each of 2 samples at sf (2.034 and 2.031 ns) and 2 at fs (1.120 and 1.123 ns) | sf, fs | march | extracted slice in the array, CI |
 | clock to data out | at most 3.5 ns | 2.160 ns at 0 C, 2.075 ns at 70 C | ss, 1.62 V | access | extracted slice in the array |
 | output hold | | 0.910 ns at 0 C, 0.876 ns at 70 C | ss, 1.62 V | access | extracted slice in the array |
 | standby current | at most 1000 nA (stretch 400) | 69.7 nA, the largest of 32.4 (reset), 57.8 (after a read) and 69.7 (after an armed write) | ff, 1.98 V, 70 C | standby | extracted slice in the array |
@@ -62,8 +62,8 @@ model, which is not built. The rows still open, with their reasons, are in
 | block standby sum | 900 nA budget | 31.1, 31.5 and 32.3 nA (read, write, reset) | ff, 1.98 V, 70 C | blockleak | schematic |
 
 Rows marked CI come from the clean-clone run of `.ci/run` on commit
-b2f5247, the others from `signoff sim` of the same design. That run took
-241 CPU minutes of simulation against the 160 planned, which stays open
+76256fe, the others from `signoff sim` of the same circuits. That run took
+197 CPU minutes of simulation against the 160 planned, which stays open
 in `signoff/pending`; the simulation time document gives the minutes of
 each run.
 
