@@ -276,7 +276,12 @@ all                                         139   196.9
 The same design, in the clean-clone run of commit b2f5247 an hour
 earlier on the same machine, took 241.5 CPU minutes (241.0 summed over the
 runs, the march 185.2 at 18.7 to 21.6 a run), so the minutes of one run
-move by about 20 % with the load that the host puts on the machine. The
+move by about 20 % with the load that the host puts on the machine. A
+third clean-clone run, of commit 9983510 (these records; no circuit, bench
+or setting changed), took 182.2 CPU minutes, 184.7 summed over the runs:
+march 146.5 (15.2 to 17.4 a run), standby 10.3, wake 7.7, access 4.4,
+wmargin 5.0, the write driver fault 5.0, power 3.7 and dynmargin 2.1, and
+48.4 minutes of CI wall time. The
 slice's own configuration (``signoff run signoff/diereg_slice.toml``) adds
 one dynmargin run of about 0.2 minutes and its drc, lvs and extraction, 14
 s in all.
@@ -299,7 +304,8 @@ about half their CPU minutes in wall time there. After the sign-off,
 =========
 
 The sign-off is planned at 160 CPU minutes, so that a 2-core machine runs
-it in about 80 minutes, and it takes 197 (241 in the slower run). The
+it in about 80 minutes, and it takes 197 (185 and 241 in the other two
+runs). The
 march alone takes 154: nine whole-macro runs of 591 ns, each 15.1 to 17.9
 minutes with four runs side by side, against the 14 planned. The other
 benches add up to 43 minutes and meet their own budgets (access 2.7
@@ -320,4 +326,5 @@ by 1.4 %. Not yet tried are a bound between the two (0.15 ns), and the
 share of a run's time that each of its 6304 devices costs by carrying its
 own copy of the binned model, which the kit's combined models and the
 sign-off tool's start-up file set, not the project. The row stays in the
-pending list (sign_off_cpu_minutes) with 196.9 minutes as its best figure.
+pending list (sign_off_cpu_minutes) with 184.7 minutes, from the third
+run, as its best figure.
