@@ -372,10 +372,6 @@ proc pattern::fenEvents {pattern {tsu ""}} {
 # Level of rst_n or fen before its first change: the pattern's start level,
 # or else the level of that change
 proc pattern::initial {pattern pin events} {
-    if {[dict exists $pattern op] && [dict get $pattern op] ni {0 1}} {
-        error "op \"[dict get $pattern op]\" is neither 0 nor 1"
-    }
-
     set start [expr {[dict exists $pattern start] ? [dict get $pattern start] : ""}]
     if {[dict exists $start $pin]} {
         return [dict get $start $pin]
