@@ -237,3 +237,12 @@ The wake bench stopped at its netlist after the standby work and the
 one-column level were merged: the port levels take their wire estimates
 as multiples of the parameter ``wire``, which only the macro's top level
 defined. The one-column level now defines it too, with the same default.
+
+22. CI stopped by its own minute print
+======================================
+
+The first clean-clone CI with the per-run minutes finished its sign-off and
+then stopped: the line that prints the sign-off's CPU time passed a
+variable named ``system`` to awk, which is an awk function, so awk refused
+it and the script's ``set -e`` ended the run before the tests. The
+variable is now ``sys``.
