@@ -1,0 +1,50 @@
+# ============================================================================
+# docs.mk : results tables and datasheet plots
+# ============================================================================
+
+RUN       ?= $(BUILD)/signoff/diereg
+RUNNAME   ?=
+PLOT_DIR  := $(BUILD)/plots
+PLOT_DATA := $(PLOT_DIR)/data
+READPATH  := $(PLOT_DIR)/readpath/spec/readpath/ss_temp_0.0
+BLOCKLEAK := $(PLOT_DIR)/blockleak/spec/blockleak/ff
+
+.PHONY: results plots plot-readpath plot-wmargin plot-standby plot-model
+
+# ----------------------------------------------------------------------------
+# Results tables
+# ----------------------------------------------------------------------------
+# RUN is a sign-off run folder and RUNNAME the name that the tables give it.
+results:
+	@test -n "$(RUNNAME)" || { echo "results: name the run with RUNNAME=..." >&2; exit 1; }
+	tclsh scripts/results.tcl -run "$(RUNNAME)" $(RUN)
+
+# ----------------------------------------------------------------------------
+# Plots
+# ----------------------------------------------------------------------------
+# The PNGs are committed, so these targets run by hand, not from all or CI.
+# The readpath run is one whole-macro simulation of about 5 CPU minutes.
+plots: plot-readpath plot-wmargin plot-standby plot-model
+
+$(READPATH)/readpath.dat: bench/readpath.sp bench/harness.sp | netlists ctrl stimuli layout
+	signoff sim signoff/diereg.toml readpath --corner ss --at temp=0 --samples 0 -j 1 \
+	    --out $(PLOT_DIR)/readpath
+	test -s $@
+
+$(BLOCKLEAK)/run.log: bench/blockleak.sp | netlists ctrl
+	signoff sim signoff/diereg.toml blockleak --corner ff --samples 0 -j 1 \
+	    --out $(PLOT_DIR)/blockleak
+	test -s $@
+
+plot-readpath: $(READPATH)/readpath.dat scripts/plots.tcl scripts/plots/readpath.gp
+	tclsh scripts/plots.tcl readpath $(READPATH) -data $(PLOT_DATA) -out doc/plots
+
+plot-wmargin: scripts/plots.tcl scripts/plots/wmargin.gp
+	tclsh scripts/plots.tcl wmargin $(RUN) -data $(PLOT_DATA) -out doc/plots
+
+plot-standby: $(BLOCKLEAK)/run.log scripts/plots.tcl scripts/plots/standby.gp
+	tclsh scripts/plots.tcl standby $(BLOCKLEAK)/run.log $(RUN)/spec/standby/ff/run.log \
+	    $(RUN)/spec/standby/ff/post.log -data $(PLOT_DATA) -out doc/plots
+
+plot-model: scripts/plots.tcl scripts/plots/model.gp
+	tclsh scripts/plots.tcl model $(RUN) -data $(PLOT_DATA) -out doc/plots
