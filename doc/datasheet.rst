@@ -11,12 +11,11 @@ diereg datasheet
 ==============
 
 diereg is a 16-word by 16-bit register file with two read ports (A and B)
-and one write port, for SKY130 at 1.8 V. Reads evaluate while the clock is
-high on wide-domino local bit lines of eight cells. The local bit lines of a
-column merge in a NAND2 onto a global bit line, which drives an output latch.
-The write takes place while the clock is low. A read of the word being
-written in the same cycle returns the old data, and the next cycle returns
-the new data.
+and one write port, for SKY130 at 1.8 V. Its standby current at 70 C is
+below 1 uA with every bit held. Reads evaluate while the clock is high on
+wide-domino local bit lines of eight cells. The local bit lines of a column
+merge in a NAND2 onto a global bit line, which drives an output latch. The
+write takes place while the clock is low.
 
 Every read stack of a slice shares one footer per port. The footers are
 driven by the latched footer enable, so lowering ``fen`` puts the macro in
@@ -45,6 +44,43 @@ qa, qb     output     16     Read data of ports A and B
 vdd, vss   supply            1.62 V to 1.98 V, 0 C to 70 C
 =========  =========  =====  ====================================================
 
+3. Functional description
+=========================
+
+A cycle starts at the rising edge of ``clk``. The read addresses and
+``fen`` pass latches that are transparent while the clock is low, so the
+decoders have settled before the edge. At the edge the selected read word
+lines rise, and the local bit line, the NAND2, the global bit line and the
+output latch evaluate while the clock is high. ``qa`` and ``qb`` are valid
+from the clock to output time after the edge until the output hold time
+after the next one. Between the two they may return to 0, because a
+precharged global bit line reads 0 until it evaluates.
+
+The write registers take ``wa``, ``wd`` and ``we`` at the rising edge. After
+the falling edge the write drivers drive the bit lines and the write word
+line rises, so the word is written in the low phase. A read of the word
+being written in the same cycle returns the old data, and the next cycle
+returns the new data.
+
+The following diagram shows one cycle at the slow corner (ss, 1.62 V, 0 C).
+The inputs are ``ra``, ``rb``, ``wa``, ``wd``, ``we`` and ``fen``. The time
+axis is not to scale.
+
+.. code-block:: text
+
+   time (ns)             -1.0    0   0.91 1.0     2.16           5.0                10.0
+                           :     :     :   :        :             :                   :
+   clk             ______________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\___________________/~~~~
+                           :     :     :   :        :             :                   :
+   inputs          XXXXXXXX=================XXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXX======
+                           |setup|--hold---|        :             :                   :
+                           :     :     :   :        :             :                   :
+   qa qb           ==== previous word =0000000000000===== new word ========================
+                           :     |-hold|   :        :             :                   :
+                           :     |-------tcq--------|             :                   :
+                           :     :     :   :        :             :                   :
+   write word line __________________________________________________/~~~~~~~~~~~~~~\______
+
 A write takes place only if ``we`` and ``fen`` are both high at its rising
 edge. Once armed, it completes in the low phase whatever ``fen`` does after
 the edge. While ``fen`` is latched low no word line rises and the output
@@ -52,93 +88,258 @@ latches stay closed, so ``qa`` and ``qb`` hold the last word read. During
 reset the output latches are open and the global bit lines precharged, so
 ``qa`` and ``qb`` read 0 one cycle after reset.
 
-3. Timing
+4. Operating conditions
+=======================
+
+The macro is specified over the following conditions. Every figure of this
+datasheet names the corner at which it was simulated.
+
+==================  ==========================================================
+Condition           Value
+==================  ==========================================================
+Supply              1.62 V to 1.98 V
+Temperature         0 C to 70 C
+Clock               100 MHz, 50 % duty cycle
+Corner tt           typical process, 1.80 V, 25 C
+Corner ss           slow process, 1.62 V, 0 C, high wire resistance and
+                    capacitance
+Corner ff           fast process, 1.98 V, 70 C, low wire resistance and
+                    capacitance
+Corner sf           slow nfet, fast pfet, 1.62 V, 0 C (the write corner)
+Corner fs           fast nfet, slow pfet, 1.98 V, 70 C (the keeper corner)
+Models              the kit's combined device models
+==================  ==========================================================
+
+5. Timing
 =========
 
 The input setup and hold times are taken at the macro pins. The setup time
 covers the address latch, the predecoder and the NAND2 of the final decoder,
-so that the decoder has settled before the port enable rises. ``qa`` and
-``qb`` are valid from the clock to output time after a rising edge until the
-output hold time after the next one. Between the two they may return to 0,
-because a precharged global bit line reads 0 until it evaluates.
-
-The following table gives the timing of the macro. The setup and hold times
-are the limits at which every march input is applied, with the complement
-of the next value between windows, at every corner. The march applies them
-ahead of the bench's kit buffers, whose delays from source to pin differ by
+so that the decoder has settled before the port enable rises. They are the
+limits at which every march input is applied, with the complement of the
+next value between windows, at every corner. The march applies them ahead
+of the testbench's kit buffers, whose delays from source to pin differ by
 0.09 ns between clk (0.29 ns) and a data input (0.20 ns) at ss.
 
-=====================  =========  =================================================
+The following table gives the timing of the macro.
+
+=====================  =========  ======================================================
 Parameter              Value      Condition
-=====================  =========  =================================================
+=====================  =========  ======================================================
 Clock period           10 ns      100 MHz, 50 % duty cycle
 Input setup            1.0 ns     ra, rb, wa, wd, we, fen before the rising edge
-Input hold             1.0 ns     after the rising edge, covers the clock buffer
-                                  of the control logic (0.35 ns at ss)
+Input hold             1.0 ns     after the rising edge, covers the clock buffer of
+                                  the control logic (0.35 ns at ss)
 Clock to output        3.5 ns     at most, ss, 1.62 V, 0 C and 70 C (specification)
-Clock to output        2.16 ns    ss, 1.62 V, 0 C (2.07 ns at 70 C), access bench
-Output hold            0.91 ns    ss, 1.62 V, 0 C (0.88 ns at 70 C), access bench
-Wake, fen to output    1.85 ns    tt, earliest clock edge that reads correctly,
-                                  42 ps after fen (wake bench)
-=====================  =========  =================================================
+Clock to output        2.160 ns   ss, 1.62 V, 0 C (2.075 ns at 70 C), access bench
+Output hold            0.910 ns   ss, 1.62 V, 0 C (0.876 ns at 70 C), access bench
+Wake, fen to output    3.019 ns   ss, 1.62 V, 0 C, slowest of the five corners
+                                  (section 10)
+=====================  =========  ======================================================
 
-4. Power
-========
+The march scores what the kit flip-flops on ``qa`` and ``qb`` capture at the
+next rising edge, and prints the slowest clock to output of its reads. The
+following table gives that figure at each corner.
 
-The following table gives the supply figures of the macro on its own supply.
-The test conditions are those of the benches named.
+======================  ==================  ==========================================
+Corner                  Clock to output     Bit errors
+======================  ==================  ==========================================
+tt, 1.80 V, 25 C        1.351 ns            0 of 95 reads scored
+ss, 1.62 V, 0 C         2.183 ns            0
+ff, 1.98 V, 70 C        1.019 ns            0
+sf, 1.62 V, 0 C         1.980 ns            0
+fs, 1.98 V, 70 C        1.102 ns            0
+sf, mismatch            2.034, 2.031 ns     0 in each of 2 samples
+fs, mismatch            1.120, 1.123 ns     0 in each of 2 samples
+======================  ==================  ==========================================
 
-=======================  ==========  ===========  ==========================================
-Parameter                Limit       Value        Condition
-=======================  ==========  ===========  ==========================================
-Standby current          1000 nA     69.7 nA      ff, 1.98 V, 70 C, clk low, fen low, the
-                                                  largest of the three entries below
-                                                  (standby)
-Supply power             2.5 mW      1.27 mW      tt, 1.8 V, 25 C, 100 MHz, two reads and a
-                                                  write of alternating data (power)
-=======================  ==========  ===========  ==========================================
-
-5. Standby
+6. Results
 ==========
+
+.. include:: results.rst
+
+7. Standby current
+==================
 
 Standby is the clock stopped low with ``fen`` low. Every bit is retained,
 and ``qa`` and ``qb`` hold the last word read, or 0 under reset. Standby may
 be entered after a read, right after a write whose ``fen`` fell within the
 hold time after its edge, or with ``rst_n`` held low. In the second case the
 write completes and its word line and the write drivers stay on until the
-next rising edge. The following table gives the standby current in each
-case, and the bits lost over all three, at ff, 1.98 V and 70 C.
+next rising edge.
 
-=============================  ===========  =================================================
-Parameter                      Value        Condition
-=============================  ===========  =================================================
-Standby current, under reset   32.4 nA      mean over 120 ns of a 300 ns gap
-Standby current, after a read  57.8 nA      mean over 120 ns of a 300 ns gap
-Standby current, after an      69.7 nA      mean over 120 ns of a 300 ns gap
-armed write
+The following table gives the whole-macro standby current for each entry,
+and the bits lost over all three, at ff, 1.98 V and 70 C. Each current is
+the mean over 120 ns of a 300 ns gap.
+
+=============================  ===========  ==================================================
+Entry                          Value        Condition
+=============================  ===========  ==================================================
+Under reset                    32.4 nA      ff, 1.98 V, 70 C, clk low, fen low
+After a read                   57.8 nA      ff, 1.98 V, 70 C, clk low, fen low
+After an armed write           69.7 nA      ff, 1.98 V, 70 C, clk low, fen low
 Bits lost                      0            every word read back after each of the three
-=============================  ===========  =================================================
+=============================  ===========  ==================================================
 
 The currents after a read and after a write still fall at the end of the
 gap, as nodes left floating by the last cycle settle, so they are upper
-bounds. The sum of the blocks, each in its settled state, is 31.1, 31.5 and
-32.3 nA for the three cases (blockleak). The standby figures come from
-``signoff sim signoff/diereg.toml standby --corner ff --samples 0`` and
-``signoff sim signoff/diereg.toml blockleak --corner ff --samples 0``.
+bounds.
 
-6. Area
+The following table gives the current of each block in each state, from the
+blockleak testbench, which places one instance of each block in each state
+on its own supply and multiplies it by the count in the macro. Each block is
+in its settled state, so the sums lie below the whole-macro figures above.
+
+=============  =====  ===========  ===========  ===========
+Block          Count  Read (nA)    Write (nA)   Reset (nA)
+=============  =====  ===========  ===========  ===========
+diereg_cell    256    10.57        10.57        10.57
+diereg_lbl     64     0.726        0.726        0.726
+diereg_gbl     32     3.229        3.229        3.474
+diereg_wldrv   32     7.677        7.677        7.677
+diereg_wldrvw  16     3.837        3.626        3.837
+diereg_dec     48     0.651        0.744        0.651
+diereg_predec  6      0.329        0.329        0.329
+diereg_wrdrv   16     0.286        0.683        0.532
+diereg_rden    2      0.421        0.421        0.396
+diereg_wren    1      0.144        0.179        0.122
+diereg_ctrl    1      3.139        3.176        3.855
+Total                 31.00        31.35        32.16
+=============  =====  ===========  ===========  ===========
+
+The block currents come from the schematic with the kit's extracted
+standard cells in the control logic. An earlier blockleak run, recorded in
+the leakage document (section 6), gave 31.1, 31.5 and 32.3 nA for the three
+states.
+
+8. Supply power and read energy
+===============================
+
+The following table gives the active supply figures of the macro.
+
+=======================  ==========  ============  ==========================================
+Parameter                Limit       Value         Condition
+=======================  ==========  ============  ==========================================
+Supply power             2.5 mW      1.272 mW      tt, 1.8 V, 25 C, 100 MHz, two reads and a
+                                                   write of alternating data each cycle
+Read energy              none        not measured  the model bench's read_energy_pj
+=======================  ==========  ============  ==========================================
+
+The read energy is not yet measured. It is a parameter of the timed model,
+taken by the model bench from block benches at each corner, and that bench
+is not in the sign-off run named in section 12.
+
+9. Area
 =======
 
 The drawn half-column slice (eight cells and both ports' local bit lines)
-is 3.30 um by 45.20 um, 149.2 um2, at a column pitch of 3.30 um, and the
-bit cell 3.30 um by 4.69 um, 15.5 um2. The rest of the macro is not drawn.
+is 3.30 um by 45.20 um, 149.2 um2 (160.78 um2 as the sign-off tool counts
+it, with implants), at a column pitch of 3.30 um. The bit cell is 3.30 um
+by 4.69 um, 15.5 um2. The slice holds 90 devices and 84.49 fF of extracted
+wiring capacitance. The rest of the macro is not drawn, so no macro area is
+given.
 
-7. Sources
-==========
+10. Wake
+========
 
-The timing, power and standby values come from the array benches with the
-extracted slice in every place and the other blocks from their schematics
-with estimated wire loads: ``signoff sim signoff/diereg.toml access
---corner ss``, ``power --corner tt``, ``standby --corner ff`` and ``wake
---corner tt``, each with ``--samples 0``. The block sums come from the
-schematic (blockleak). None comes from the model.
+Wake is the time from ``fen`` rising to the first read's output crossing
+half the supply, with the clock edge at the earliest position that still
+reads correctly. The following table gives it at each corner, with the
+lead of ``fen`` over that clock edge.
+
+======================  ==========  ===============
+Corner                  Wake        fen lead
+======================  ==========  ===============
+tt, 1.80 V, 25 C        1.850 ns    42 ps
+ss, 1.62 V, 0 C         3.019 ns    35 ps
+ff, 1.98 V, 70 C        1.382 ns    30 ps
+sf, 1.62 V, 0 C         2.801 ns    81 ps
+fs, 1.98 V, 70 C        1.498 ns    25 ps
+======================  ==========  ===============
+
+The stretch goal is 5 ns. The wake testbench simulates the extracted slice
+in the one-column level, with the full footer enable buffer load.
+
+11. Plots
+=========
+
+.. figure:: plots/readpath.png
+
+   Port A read of bit 15 (word 15, FFFF) at ss, 1.62 V and 0 C, from the
+   extracted slice in the array, with each stage end at its half-supply
+   crossing. Made by ``make plot-readpath``, which runs ``signoff sim
+   signoff/diereg.toml readpath --corner ss --at temp=0 --samples 0 -j 1
+   --out build/plots/readpath``.
+
+The following table gives the stages of the plot above, each from the end
+of the one before, in the same run.
+
+==========================================  ==========
+Stage                                       Delay
+==========================================  ==========
+Clock through the port enable buffer        0.308 ns
+NOR2 into the word line driver              0.327 ns
+Word line driver, 16 stacks and the wire    0.322 ns
+Local bit line to half supply               0.229 ns
+NAND2                                       0.297 ns
+Global bit line                             0.096 ns
+Output latch into the flip-flop and 10 fF   0.584 ns
+Path                                        2.163 ns
+==========================================  ==========
+
+.. figure:: plots/wmargin.png
+
+   Write margin of the 50 fixed-seed mismatch samples at ss, 1.62 V and
+   0 C, from the schematic, with the limit of the mean less four sigma
+   (150 mV). Made by ``make plot-wmargin RUN=FOLDER`` from the wmargin runs
+   of the clean-clone CI run of commit 9983510.
+
+.. figure:: plots/standby.png
+
+   Standby current at ff, 1.98 V and 70 C. Left, each block in each state
+   from the schematic (blockleak, ``signoff sim signoff/diereg.toml
+   blockleak --corner ff --samples 0 -j 1 --out build/plots/blockleak``).
+   Right, the whole macro for each entry from the extracted slice in the
+   array (standby, clean-clone CI run of commit 9983510) beside the sum of
+   the blocks. Made by ``make plot-standby RUN=FOLDER``.
+
+The plot of the model against the transistors (``make plot-model
+RUN=FOLDER``, doc/plots/model.png) is not yet made, because the sign-off run
+named in section 12 has no model bench.
+
+12. Sources
+===========
+
+The following table names the run behind each figure and whether the
+figure comes from the model, the schematic or an extracted layout. The
+clean-clone CI run of commit 9983510 is one ``signoff run
+signoff/diereg.toml`` of the same circuits as this datasheet, with the
+slice configuration ``signoff run signoff/diereg_slice.toml`` beside it.
+
+=======================  ======================================================  ==================================
+Figures                  Run                                                     Source
+=======================  ======================================================  ==================================
+March                    clean-clone CI run of commit 9983510 (march)            extracted slice in the array
+Clock to output, hold    clean-clone CI run of commit 9983510 (access)           extracted slice in the array
+Standby by entry         clean-clone CI run of commit 9983510 (standby)          extracted slice in the array
+Supply power             clean-clone CI run of commit 9983510 (power)            extracted slice in the array
+Wake                     clean-clone CI run of commit 9983510 (wake)             extracted slice in the one-column
+                                                                                 level
+Dynamic-node margin      clean-clone CI run of commit 9983510 (dynmargin,        extracted slice
+                         766.8 mV) and its slice configuration (774.2 mV)
+Write margin             clean-clone CI run of commit 9983510 (wmargin)          schematic
+Read path stages         ``signoff sim signoff/diereg.toml readpath``            extracted slice in the array
+                         ``--corner ss --at temp=0 --samples 0``
+Standby by block         ``signoff sim signoff/diereg.toml blockleak``           schematic, kit cells extracted
+                         ``--corner ff --samples 0``
+Input setup and hold     the march at every corner                               extracted slice in the array
+Area                     the drawn slice, its LVS and extraction                 layout
+Model, read energy       not measured                                            model, against the extracted
+                                                                                 slice
+=======================  ======================================================  ==================================
+
+No figure of this datasheet comes from the model, which is not yet in a
+sign-off run. The sign-off tool's own tables label every row of the
+diereg configuration as schematic, including those whose testbenches
+simulate the extracted slice. The sources above follow the netlists that
+the testbenches simulate.

@@ -1,0 +1,37 @@
+..
+   ============================================================================
+   README.rst : datasheet plots and the runs that made them
+   ============================================================================
+
+================
+Datasheet plots
+================
+
+The PNGs in this folder are drawn by gnuplot from bench runs, through
+scripts/plots.tcl and the scripts in scripts/plots/. They are committed, so
+``make plots`` runs by hand and never in CI. RUN is a sign-off run folder
+(build/signoff/diereg by default).
+
+The following table gives each plot with the command that made it and its
+source.
+
+============  ======================================================  ===============================================
+Plot          Command                                                 Source
+============  ======================================================  ===============================================
+readpath.png  ``make plot-readpath``, which runs ``signoff sim        extracted slice in the array, ss, 1.62 V, 0 C
+              signoff/diereg.toml readpath --corner ss --at
+              temp=0 --samples 0 -j 1 --out build/plots/readpath``
+wmargin.png   ``make plot-wmargin RUN=FOLDER`` with the folder of     schematic, ss, 1.62 V, 0 C, 50 samples
+              the clean-clone CI run of commit 9983510
+standby.png   ``make plot-standby RUN=FOLDER``, which runs            blocks from the schematic, whole macro from
+              ``signoff sim signoff/diereg.toml blockleak --corner    the extracted slice in the array, ff, 1.98 V,
+              ff --samples 0 -j 1 --out build/plots/blockleak``       70 C
+              and reads the standby run of the clean-clone CI run
+              of commit 9983510
+model.png     ``make plot-model RUN=FOLDER``                          not made, because that run has no model bench
+============  ======================================================  ===============================================
+
+The readpath run took 4.4 CPU minutes and the blockleak run 0.2. The model
+plot reads model_tcq_ns, tcq_ns and tcq_error_pct from each corner's
+spec/model run, and its reader is tested on a hand-made case
+(tests/cases/plots).

@@ -102,8 +102,9 @@ The design is described in doc/: the control logic (control.rst), the
 wide-domino stack width (wide_domino.rst), device leakage and the standby
 budget (leakage.rst), the read path timing (timing.rst), the block benches
 at the crossings of supply, temperature and wire load (crossings.rst),
-simulation times (simulation_time.rst), the datasheet (datasheet.rst), the
-review findings (design_review.rst) and the design failures met on the way
+simulation times (simulation_time.rst), the datasheet (datasheet.rst) with
+its generated results table (results.rst) and plots (plots/), the review
+findings (design_review.rst) and the design failures met on the way
 (failures.rst).
 
 ## Running
@@ -125,6 +126,14 @@ the drawn slice:
 
 ```sh
 make test
+```
+
+Write the results table of doc/results.rst and of this README from a
+sign-off run folder, and draw the datasheet's plots (by hand, never in CI):
+
+```sh
+make results RUN=build/signoff/diereg RUNNAME="name of the run"
+make plots RUN=build/signoff/diereg
 ```
 
 CI runs `.ci/run`, which installs its packages, builds from source, runs
