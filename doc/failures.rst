@@ -246,3 +246,23 @@ then stopped: the line that prints the sign-off's CPU time passed a
 variable named ``system`` to awk, which is an awk function, so awk refused
 it and the script's ``set -e`` ended the run before the tests. The
 variable is now ``sys``.
+
+23. Read path bench on a moved edge
+===================================
+
+The readpath bench stopped with every stage after the port enable out of
+interval. The access pattern had dropped its idle cycle after reset, so the
+first read of word 15 moved from the clock edge at 35 ns to the one at
+25 ns, and the bench's measures, which start at 34 ns, found the next
+edge, a read of word 0. The measures now start at 24 ns and the run stops
+at 30 ns. At ss, 1.62 V and 0 C on the extracted slice the path is
+2.163 ns.
+
+24. Model parameters file not in the tree
+=========================================
+
+The Icarus run of the logic test (``run-design`` in tests/logic.test) fails
+on the commit that added the timed model, because model/diereg.sv includes
+``diereg_params.svh``, which no file of the tree holds or writes. The
+parameters are to come from the model bench, which is not in the tree yet,
+so the test stays failing until it is.

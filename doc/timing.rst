@@ -34,8 +34,11 @@ The readpath testbench is the whole macro in its harness, with the kit
 clock buffer, the input buffers and the 32 capture flip-flops, driven by
 the access pattern with every cell preloaded. Bit 15 is measured because its
 column is the farthest from the decoders, on the first read of word 15,
-which holds FFFF. The read is on the clock edge at 35 ns and the run stops
-at 40 ns.
+which holds FFFF. The read is on the clock edge at 25 ns and the run stops
+at 30 ns. The stage delays of section 3 were taken on the schematic when
+that read was on the edge at 35 ns, before the access pattern dropped its
+idle cycle after reset. The datasheet gives the stages on the extracted
+slice.
 
 Every stage is taken between half-supply crossings (0.81 V at 1.62 V). The
 local bit line is also taken at half supply rather than at the NAND2
