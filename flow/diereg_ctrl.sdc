@@ -1,0 +1,66 @@
+# ============================================================================
+# diereg_ctrl.sdc : clock, port budgets and derates of the control logic
+# ============================================================================
+
+set period    10.0
+set setup     1.0
+set hold      1.0
+
+# Slowest predecoded line into its four decoders, ss, 1.62 V, 0 C (predec
+# bench, schematic, 0.466 ns)
+set predecode 0.47
+
+# ----------------------------------------------------------------------------
+# Clock
+# ----------------------------------------------------------------------------
+create_clock -name clk -period $period -waveform [list 0 [expr {$period / 2}]] [get_ports clk]
+
+# ----------------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------------
+# Every input, the release of rst_n too, is timed at the macro pin against the
+# rising edge, on which the latches close and the flip-flops load. The clock
+# is not moved to the registers' mean arrival, so the tree's latency counts
+# against the hold time as the datasheet gives it.
+set inputs [get_ports {rst_n fen ra[*] rb[*] wa[*] wd[*] we}]
+set_input_delay -clock clk -max [expr {$period - $setup}] $inputs
+set_input_delay -clock clk -min $hold $inputs
+
+# Drivers as in the testbench harness
+set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_8 -pin X [get_ports clk]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
+
+# ----------------------------------------------------------------------------
+# Outputs
+# ----------------------------------------------------------------------------
+# The predecoded read lines must settle by the rising edge, so ra_l and rb_l
+# must arrive a predecoder delay ahead of it. fen_l enters the port enable's
+# NAND3 beside clk and needs only to be there at the edge. None of the three
+# may change before the latches open at the falling edge.
+set latched [get_ports {ra_l[*] rb_l[*] fen_l}]
+set_output_delay -clock clk -max $predecode [get_ports {ra_l[*] rb_l[*]}]
+set_output_delay -clock clk -max 0 [get_ports fen_l]
+set_output_delay -clock clk -clock_fall -min 0 $latched -add_delay
+
+# The write port decodes and drives in the low phase through the same
+# predecoder, so the write registers must settle a predecoder delay before
+# the falling edge, and may change only after the rising edge.
+set registered [get_ports {wa_q[*] wd_q[*] we_q}]
+set_output_delay -clock clk -clock_fall -max $predecode $registered
+set_output_delay -clock clk -min 0 $registered -add_delay
+
+# Wire of 6 to 10 fF, as estimated in the macro's netlist, and the gates
+set_load 0.015 [all_outputs]
+
+# ----------------------------------------------------------------------------
+# Design rules
+# ----------------------------------------------------------------------------
+# The ports are not buffered, so rst_n would reach all 30 registers from the
+# pin with a 0.9 ns edge. The fanout limit makes the flow buffer it.
+set_max_fanout 16 [current_design]
+
+# ----------------------------------------------------------------------------
+# Derates
+# ----------------------------------------------------------------------------
+set_timing_derate -early 0.95
+set_timing_derate -late  1.05
