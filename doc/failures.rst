@@ -246,3 +246,32 @@ then stopped: the line that prints the sign-off's CPU time passed a
 variable named ``system`` to awk, which is an awk function, so awk refused
 it and the script's ``set -e`` ended the run before the tests. The
 variable is now ``sys``.
+
+23. Port buffers on the latched read address
+============================================
+
+The first run of the control logic through the OpenROAD flow missed setup
+at the slow corner on ``fen_l``. The flow placed a buffer at every port, and
+the input buffer (0.2 ns) and the output buffer (0.2 ns) made the path from
+the pin through the open latch 1.2 ns long, more than the whole 1.0 ns
+input setup time. The flow now leaves the ports unbuffered
+(``DONT_BUFFER_PORTS``), which shortens the path to 0.92 ns.
+
+24. Reset from an unbuffered pin
+================================
+
+Without port buffers, ``rst_n`` reached all 30 registers from its pin with
+a 0.9 ns edge at the slow corner, and its removal slack fell to 0.13 ns.
+The flow sized nothing because the edge stayed inside the Liberty limit.
+The SDC now sets a maximum fanout of 16, so the flow splits the net into
+two buffered branches, and the removal slack is 0.45 ns.
+
+25. Read address setup at the slow Liberty corner
+=================================================
+
+With the predecoder given its 0.47 ns ahead of the rising edge, the read
+address path misses setup at the slow corner (ss, 1.60 V, 100 C, late
+derate 1.05) by 0.395 ns. The latch alone takes 0.885 ns from D to Q there,
+and no other kit latch is faster. This is not fixed. The input setup time
+of 1.0 ns cannot cover the latch and the predecoder at this corner, and the
+row stays open.

@@ -94,9 +94,9 @@ extraction and the dynamic-node margin at ff).
 
 ## Documents
 
-The design is described in doc/: the control logic (control.rst), the
-wide-domino stack width (wide_domino.rst), device leakage and the standby
-budget (leakage.rst), the read path timing (timing.rst), the block benches
+The design is described in doc/: the control logic (control.rst) and its
+layout flow (flow.rst), the wide-domino stack width (wide_domino.rst),
+device leakage and the standby budget (leakage.rst), the read path timing (timing.rst), the block benches
 at the crossings of supply, temperature and wire load (crossings.rst),
 simulation times (simulation_time.rst), the datasheet (datasheet.rst), the
 review findings (design_review.rst) and the design failures met on the way
@@ -114,6 +114,14 @@ Build everything and run the main job, the march at the typical corner:
 
 ```sh
 make all && signoff sim signoff/diereg.toml march --corner tt --samples 0
+```
+
+Take the control logic through the stock OpenROAD flow (OpenROAD-flow-scripts
+at `$FLOW_HOME`, outputs in build/flow/) and time it at the slow and fast
+corners. `make all` does not run it.
+
+```sh
+make flow
 ```
 
 Run the tests of the Tcl measurements and scripts, and the tiling check of
