@@ -96,10 +96,11 @@ extraction and the dynamic-node margin at ff).
 
 The design is described in doc/: the control logic (control.rst) and its
 layout flow (flow.rst), the wide-domino stack width (wide_domino.rst),
-device leakage and the standby budget (leakage.rst), the read path timing (timing.rst), the block benches
-at the crossings of supply, temperature and wire load (crossings.rst),
-simulation times (simulation_time.rst), the datasheet (datasheet.rst), the
-review findings (design_review.rst) and the design failures met on the way
+device leakage and the standby budget (leakage.rst), the read path timing
+(timing.rst), the block benches at the crossings of supply, temperature and
+wire load (crossings.rst), simulation times (simulation_time.rst), the
+datasheet (datasheet.rst), the review findings (design_review.rst) and the
+design failures met on the way
 (failures.rst).
 
 ## Running
