@@ -165,7 +165,16 @@ march reltol=2e-3                      tcq_max +1.0 % at tt, +0.04 % at ss      
 march method=gear (100 ns)             crossings move up to 19 ps                   transient +3 %
 march abstol, vntol (100 ns)           crossings move up to 6 ps                    transient -5 %
 march itl4=40 (100 ns)                 no change                                    no change
+march step bound 0.5 ns                tcq_max 1.3512 to 1.3539 ns (+0.2 %), 0      780 s alone (tt)
+                                       bit errors, extracted slice, tt only
 =====================================  ==========================================  ===================
+
+The 0.5 ns bound was run once at tt on the extracted slice (``signoff sim
+signoff/diereg.toml march --corner tt --samples 0 -j 1`` on a copy with the
+bound changed), and took 780 CPU seconds alone against 873 s for the
+schematic run of section 3.2 and 15 to 18 minutes as one of four in CI. It
+was not run at ss, where 0.2 ns had already moved tcq_max by 1.4 %, and it
+was not kept.
 
 The step bound holds the timing of the outputs, which a larger bound moves
 by up to 90 ps at ss, so the march keeps 0.1 ns and the access and wake
