@@ -79,7 +79,7 @@ proc pattern::cells {pattern} {
 # ----------------------------------------------------------------------------
 
 proc pattern::names {} {
-    return {march access standby power wake}
+    return {march access standby power wake model}
 }
 
 proc pattern::get {name} {
@@ -179,6 +179,14 @@ proc pattern::wake {} {
     set cycles [list [cycle ra 15 rb 14 rst_at -4.0] [cycle ra 15 rb 14 score 0]]
     return [dict create cycles $cycles init [contents] mode plain layout column \
                 search 0 start {rst_n 0 fen 0} op 1]
+}
+
+# Reads of words 15 (FFFF) and 0 on both ports after reset, so that every
+# output rises and then falls. The second read is timed up to the stop time,
+# since no edge follows it.
+proc pattern::model {} {
+    set cycles [list [cycle rst_n 0] [cycle ra 15 rb 15] [cycle ra 0 rb 0 score 0]]
+    return [dict create cycles $cycles init [contents] mode plain]
 }
 
 proc pattern::power {} {

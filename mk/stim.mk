@@ -2,7 +2,7 @@
 # stim.mk : bench stimuli written from the patterns
 # ============================================================================
 
-PATTERNS := march access standby power wake
+PATTERNS := march access standby power wake model
 STIMULI  := $(PATTERNS:%=$(BUILD)/bench/%.spice)
 
 .PHONY: stimuli

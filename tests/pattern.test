@@ -227,7 +227,7 @@ test pattern-4.8.6.1 {an op flag other than 0 or 1 fails} -body {
 
 test pattern-4.8.6.2 {standby and wake find an operating point, the others start from the cells} {
     lmap name [pattern::names] {dict get [pattern::get $name] op}
-} {0 0 1 0 1}
+} {0 0 1 0 1 0}
 
 test pattern-4.8.7 {a start level of another pin fails} -body {
     custom [list [pattern::cycle] [pattern::cycle score 0]] start {we 0}
