@@ -337,7 +337,7 @@ proc model::standby {log} {
                            standby_reset_na total_reset_na} {
         set pattern "^\\s*$name\\s*=\\s*(\\S+)"
         if {![regexp -line -nocase $pattern $log -> value]
-                || ![string is double -strict $value]} {
+                || ![regexp "^$wave::number\$" $value]} {
             error "the block leakage log has no value of $name"
         }
         if {$value <= 0} {

@@ -46,7 +46,7 @@ proc params::load {runs corner} {
         if {![regexp {^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$} $line -> name value]} {
             continue
         }
-        if {![string is double -strict $value]} {
+        if {![regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $value]} {
             error "$path: $name has the value \"$value\""
         }
         if {[dict exists $values $name]} {
@@ -99,7 +99,7 @@ proc params::text {runs corners} {
         "// edit: run make model-params again. The figures come from the model" \
         "// bench (signoff sim signoff/diereg.toml model --corner C --samples 0) at" \
         "// [join $corners {, }], whose block benches simulate the schematic cells and" \
-        "// the extracted slice, from the runs in [file tail [file normalize $runs]]." \
+        "// the extracted slice. Runs read: $runs" \
         "" \
         "// Agreement with the whole-macro read on the extracted slice" \
         "//   corner  model tcq (ns)  macro tcq (ns)  error (%)"]
