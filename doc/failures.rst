@@ -246,3 +246,33 @@ then stopped: the line that prints the sign-off's CPU time passed a
 variable named ``system`` to awk, which is an awk function, so awk refused
 it and the script's ``set -e`` ended the run before the tests. The
 variable is now ``sys``.
+
+23. Latch enable read as an operator
+====================================
+
+The first model bench at tt stopped with no waveform from its port enable
+bench. The bench saved its latch enable as node ``le``, and ngspice parses
+``le`` in a vector expression as the less-or-equal operator, so the
+``wrdata`` line failed with a syntax error that its log called
+``PPerror``. The model bench's log check looked only for lines that start
+with ``Error``, so the missing file was the first sign. The block benches
+now name the port's nodes as the macro does (``lea``, ``lea_b``), and the
+log check matches ``error`` anywhere in a line.
+
+24. Block waveforms written in the project folder
+=================================================
+
+The next model bench run found no waveform either, because ngspice ran in
+the folder that the command started in, the project's root, and wrote
+``enable.dat`` there. The model bench now runs each deck in the run's own
+folder, where it also reads the waveforms back.
+
+25. Model bench over its simulation time
+========================================
+
+The first complete model bench at tt took 5.1 CPU minutes against the 4
+planned. The word line, slice and global bit line benches each carry the 16
+extracted slices of a word line and took 40 to 76 s, of which the operating
+point with the preloaded cells took about 17 s and the transient 23 s at a
+10 ps step bound. With device bypass and a 20 ps step bound the word line
+stage moved by 0.1 ps and the bench took 3.4 CPU minutes at tt.
