@@ -276,3 +276,6 @@ extracted slices of a word line and took 40 to 76 s, of which the operating
 point with the preloaded cells took about 17 s and the transient 23 s at a
 10 ps step bound. With device bypass and a 20 ps step bound the word line
 stage moved by 0.1 ps and the bench took 3.4 CPU minutes at tt.
+The global bit line bench's two cycles were then cut from 10 to 6 ns,
+which moved no stage by more than 0.5 ps, and the five corners took 17.0
+CPU minutes together.

@@ -98,6 +98,7 @@ The design is described in doc/: the control logic (control.rst), the
 wide-domino stack width (wide_domino.rst), device leakage and the standby
 budget (leakage.rst), the read path timing (timing.rst), the block benches
 at the crossings of supply, temperature and wire load (crossings.rst),
+the timed model's parameters and their agreement with the macro (model.rst),
 simulation times (simulation_time.rst), the datasheet (datasheet.rst), the
 review findings (design_review.rst) and the design failures met on the way
 (failures.rst).
