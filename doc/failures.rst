@@ -318,4 +318,7 @@ point with the preloaded cells took about 17 s and the transient 23 s at a
 stage moved by 0.1 ps and the bench took 3.4 CPU minutes at tt.
 The global bit line bench's two cycles were then cut from 10 to 6 ns,
 which moved no stage by more than 0.5 ps, and the five corners took 17.0
-CPU minutes together.
+CPU minutes together. That cut was undone: with a 3 ns high phase the
+bench could not see a read slower than about 3 ns, so the word line driver
+fault ended it with no output edge instead of a slow one. Every block bench
+now runs at the clock of the specification, 10 ns with a 5 ns high phase.

@@ -129,7 +129,7 @@ nand         0.1721  0.2976  0.1137  0.2669  0.1288
 global       0.0597  0.0950  0.0429  0.0755  0.0562
 output       0.3485  0.5632  0.2579  0.5285  0.2738
 latch enab.  0.5712  0.8935  0.4352  0.8084  0.4738
-latch        0.0660  0.1325  0.0245  0.0570  0.0809
+latch        0.0662  0.1322  0.0245  0.0575  0.0810
 ===========  ======  ======  ======  ======  ======
 
 The following table gives the model's clock to data out against the
@@ -143,7 +143,7 @@ TCQ_RISE (ns)                     1.331   2.151   0.9846  1.932   1.088
 TCQ_FALL (ns)                     0.6373  1.026   0.4597  0.8654  0.5548
 Reference clock to output (ns)    1.306   2.088   0.9771  1.883   1.077
 Error (%)                         1.91    3.05    0.77    2.62    1.03
-Read energy, one port (pJ)        5.472   4.438   6.725   4.231   6.979
+Read energy, one port (pJ)        5.476   4.444   6.730   4.237   6.985
 Standby, largest entry (nA)       1.855   0.467   32.16   0.624   16.32
 ================================  ======  ======  ======  ======  ======
 
@@ -163,7 +163,7 @@ sf 1.62 V 0 C, ff and fs 1.98 V 70 C):
    # runs: signoff sim signoff/diereg.toml model --corner tt,ss,ff,sf,fs \
    #           --samples 0 -j 2 --out build/model/runs
 
-That run took 17.0 CPU minutes for the five corners, two corners side by
+That run took 16.9 CPU minutes for the five corners, two corners side by
 side. The slow corner and the typical corner were also run alone
 (``signoff sim signoff/diereg.toml model --corner C --samples 0 -j 1``) to
 time one corner. The following table gives those CPU minutes, of which the

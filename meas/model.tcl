@@ -42,9 +42,9 @@ namespace eval model {
             stages {
                 global_ns        {xga.nd rise gbl fall 0}
                 output_ns        {gbl fall q rise 0}
-                latch_ns         {lea rise q fall 6}
+                latch_ns         {lea rise q fall 10}
             }
-            stop 13.0 charge {0.5 6.5} count 16
+            stop 21.0 charge {0.5 10.5} count 16
         }
     }
 

@@ -72,18 +72,18 @@ localparam real LATCH_ENABLE_NS =
                      0.5712;
 
 localparam real LATCH_NS =
-    CORNER == "ss" ? 0.1325 :
+    CORNER == "ss" ? 0.1322 :
     CORNER == "ff" ? 0.02450 :
-    CORNER == "sf" ? 0.05700 :
-    CORNER == "fs" ? 0.08090 :
-                     0.06600;
+    CORNER == "sf" ? 0.05750 :
+    CORNER == "fs" ? 0.08100 :
+                     0.06620;
 
 localparam real READ_ENERGY_PJ =
-    CORNER == "ss" ? 4.438 :
-    CORNER == "ff" ? 6.725 :
-    CORNER == "sf" ? 4.231 :
-    CORNER == "fs" ? 6.979 :
-                     5.472;
+    CORNER == "ss" ? 4.444 :
+    CORNER == "ff" ? 6.730 :
+    CORNER == "sf" ? 4.237 :
+    CORNER == "fs" ? 6.985 :
+                     5.476;
 
 localparam real STANDBY_NA =
     CORNER == "ss" ? 0.4670 :

@@ -18,7 +18,7 @@ vss   vss   0 0
 * ----------------------------------------------------------------------------
 * A port enable from the clock makes en_b, the precharge, the footer enable
 * and the latch enable, as in the port.
-vclk  s_clk 0 PWL(0 0 0.95n 0 1.05n {vdd} 3.95n {vdd} 4.05n 0 6.95n 0 7.05n {vdd} 9.95n {vdd} 10.05n 0)
+vclk  s_clk 0 PWL(0 0 0.95n 0 1.05n {vdd} 5.95n {vdd} 6.05n 0 10.95n 0 11.05n {vdd} 15.95n {vdd} 16.05n 0)
 xbclk s_clk vss vss vbn vbn clk sky130_fd_sc_hd__clkbuf_8
 cclk  clk vss {15f*wire}
 xen   clk vdd vdd en_b pch_b lea lea_b ftr vdd vss diereg_rden
@@ -33,8 +33,8 @@ cleab lea_b vss 16f
 * ----------------------------------------------------------------------------
 * Word 15 is selected in the first cycle and word 13 in the second. The
 * low predecoded lines of the other decoders stand on the supply rails.
-vpl1  s_pl1 0 PWL(0 0 5.45n 0 5.55n {vdd})
-vpl3  s_pl3 0 PWL(0 {vdd} 5.45n {vdd} 5.55n 0)
+vpl1  s_pl1 0 PWL(0 0 8.45n 0 8.55n {vdd})
+vpl3  s_pl3 0 PWL(0 {vdd} 8.45n {vdd} 8.55n 0)
 xbpl1 s_pl1 vss vss vbn vbn pl1 sky130_fd_sc_hd__buf_2
 xbpl3 s_pl3 vss vss vbn vbn pl3 sky130_fd_sc_hd__buf_2
 cpl1  pl1 vss {8.1f*wire}
@@ -136,12 +136,11 @@ xg14 vdd vdd gbl14 pch_b lea lea_b q14 vdd vss diereg_gbl
 * Run
 * ----------------------------------------------------------------------------
 * A read of word 15 (bit 15 is 1) on the edge at 1 ns, then a read of
-* word 13 (bit 15 is 0) on the edge at 7 ns, which leaves the global bit
-* line high while the latch opens. The cycles are 6 ns to keep the run
-* short, and each high phase still outlasts the slowest read by 0.8 ns.
+* word 13 (bit 15 is 0) on the edge at 11 ns, which leaves the global bit
+* line high while the latch opens.
 * Bypass skips the evaluation of the many devices that stay still.
 .option bypass=1
-.tran 0.02n 13n
+.tran 0.02n 21n
 .save v(lea) v(xga.nd) v(gbl) v(q) i(vdut)
 
 .control
