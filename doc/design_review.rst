@@ -27,16 +27,16 @@ O2     medium    write drivers release the bit lines to the supply before    wri
 O3     medium    dynamic-node margin taken at the inverter, which switches   inverter threshold set no lower than the NAND2's single     dynmargin prints margin_mv, vth_inv_mv and vth_nand_mv; the
                  below the NAND2 that passes the signal                      input threshold                                             extracted slice at ff gives 930.2 mV and 914.6 mV (slice
                                                                                                                                          configuration, dynmargin at ff)
-O4     high      after reset qa, qb, wa_q and wd_q are unknown, so           rst_n clears every control register and holds every word    every transistor bench starts with a reset cycle; the logic
-                 logic_reset cannot pass                                     line low                                                    reset test in Icarus is not built (open, logic_reset)
+O4     high      after reset qa, qb, wa_q and wd_q are unknown, so           rst_n clears every control register and holds every word    every transistor bench starts with a reset cycle; the
+                 logic_reset cannot pass                                     line low                                                    Icarus reset test (logic bench, unknown_outputs 0)
 O5     medium    the march put both ports on one word, left port A without   march defined as MATS+ with a closing read, port B on the   tests/pattern.test; march bench
                  an address and scored power-up contents                     word written before, unwritten words not scored
 L1     high      fen as a direct control cut reads, armed writes in standby  fen passes a latch transparent while clk is low; a write    standby bench (fen falls after a write edge, one more edge
                  and cleared outputs                                         needs we and fen high at its edge                           with we high and fen low, read back after wake)
 L2     high      reset leaves the outputs unknown                            as O4                                                       as O4
 L3     medium    rows meant for the extracted slice could pass on the        those rows carry cell diereg_slice, which is listed as a    diereg_slice is drawn and listed with its layout, so tcq,
-                 schematic                                                   cell only once drawn                                        dyn_margin and dyn_margin_mismatch run on its extraction;
-                                                                                                                                         model_tcq is open until the model is built
+                 schematic                                                   cell only once drawn                                        dyn_margin, dyn_margin_mismatch and model_tcq run on its
+                                                                                                                                         extraction
 L4     medium    the array never ran with mismatch                           march_mismatch at sf and fs with two fixed-seed samples     march_mismatch row; the march prints tcq_max_ns
                                                                              each
 L5     low       the wake figure measured fen setup, not a valid read        wake_ns runs from fen rising to the first read's output at  wake bench
@@ -68,7 +68,8 @@ R2     medium    with fen low and clk running, the output latch opens on     the
                  precharged global bit lines and clears qa and qb            rst_n is low (diereg_rden)                                  must still hold the word read before
 R3     medium    a read address 0.2 ns before the edge passes the latch but  input setup 1.0 ns and hold 1.0 ns, taken at the pins and   the march applies every input at exactly those limits, with
                  reaches the decoder after the port enable, so the old       covering latch, predecoder and NAND2; the datasheet gives   the complement between windows, at every corner; the model
-                 word line starts to rise                                    them                                                        and flow constraints are not built (open)
+                 word line starts to rise                                    them                                                        checks both windows (logic bench); the flow's SDC takes them
+                                                                                                                                         and misses setup at the slow Liberty (open, flow_setup)
 =====  ========  ==========================================================  ==========================================================  ==============================================================
 
 3. Findings on the first cut
@@ -97,4 +98,44 @@ D4     medium    under mismatch the inverter threshold came from a copy      the
 D5     high      a whole-macro run paid about 3 minutes of netlist and       transient from the cell contents (uic), device bypass,      the CPU minutes of every spec run in the simulation time
                  operating point, and the spec runs took about 236 CPU       one-column wake bench, coarser threshold sweep, standby     document, from the clean-clone CI run it names: 197 with
                  minutes, too many for 2 cores in 120 minutes                forcing q only, CI jobs from cores and memory               the extracted slice, against 160; open (sign_off_cpu_minutes)
+=====  ========  ==========================================================  ==========================================================  ==============================================================
+
+4. Review of the model, the logic and the flow
+==============================================
+
+The timed model, its testbench, the control logic's layout flow and the
+last two planted faults were reviewed against their own runs. The table
+below keeps each case with its severity, the fix or the reason for none,
+and the run that covers it. The model figures come from ``make
+model-params`` (the model bench at all five corners, 16.9 CPU minutes), the
+flow figures from ``signoff sim signoff/diereg.toml flow``, and the faults
+from the sign-off's fault check in the clean-clone CI run named in the
+datasheet.
+
+=====  ========  ==========================================================  ==========================================================  ==============================================================
+Item   Severity  Case                                                        Fix or reason                                               Covered by
+=====  ========  ==========================================================  ==========================================================  ==============================================================
+M1     high      the model must agree with the extracted transistors on      tcq is the sum of seven stages from block benches, each     model_tcq: 1.91 (tt), 3.05 (ss), 0.77 (ff), 2.62 (sf) and 1.03
+                 clock to data out within 10 % at every corner               loaded by its next stage; the reference is one whole-macro  % (fs); the model is slower than the macro at every corner
+                                                                             read of a 1 and a 0 on bit 15
+M2     medium    a block bench with a short clock could not see a slow       every block bench runs at the 100 MHz clock with its 5 ns   failure note 29; the word line driver fault gives a model tcq
+                 read, and a fault then ended the bench with no edge         high phase                                                  of 4.398 ns at ss instead of no figure
+M3     medium    only bit 15 and port A are characterised, with no mismatch  the far column is the slowest and port B is the mirror      not covered: the near columns, port B's block path and
+                 and at one supply and temperature a corner                  image of port A; written down in the model document         mismatch are not run by the model bench
+M4     high      a read of the word written in the same cycle, fen low with  the model evaluates while clk and the latched fen are       logic bench: directed tests and 3000 random cycles for each of
+                 the clock running or stopped, and reset must behave as the  high, writes in the low phase from registered we AND fen,   two seeds, five corners side by side, 0 failures
+                 circuit does                                                and clears the outputs under reset
+M5     medium    an input inside the 1.0 ns setup or hold window must not    the model marks the captured word or the written word       logic bench: one setup and one hold violation, each read back
+                 read as valid data                                          unknown and counts the violation                            as unknown bits at every corner
+M6     high      outputs unknown after reset, with the other inputs unknown  reset opens the output latches on precharged global bit     logic reset test: 0 unknown outputs, inputs unknown through
+                 while the controller is itself in reset                     lines, and the store powers up holding levels               two resets, clock running
+F1     high      the read address path through the transparent latch and     no fix found: the ports are unbuffered and no kit latch is  flow_setup: -0.395 ns at the slow Liberty (ss, 1.60 V, 100 C,
+                 the predecoder does not fit the 1.0 ns input setup at the   faster (dlrtn_1, 2, 4 and dlxtn_1, 4 tried); the march at   derate 1.05); open in the pending list
+                 kit's slow Liberty                                          1.0 ns setup passes on the transistors at every corner
+F2     low       router violations, and hold at the fast corner              the flow repairs hold at both corners with a 0.1 ns margin  flow_route: 0 violations; flow_hold: 0.386 ns (fast), 0.453 ns
+                                                                                                                                         (slow)
+P1     high      a logic slip in diereg_ctrl: the latches open on the wrong  planted as a patch, not a switch                            fault ctrl_latch_phase, caught by logic_bench
+                 clock phase
+P2     high      a circuit slip that moves a model figure: the word line     planted as a patch; the model row at the specification's    fault wordline_driver_narrow_pullup, caught by model_tcq_limit
+                 driver's pull-up drawn 0.6 um wide instead of 6.0 um        3.5 ns catches it at ss                                     (4.398 ns at ss, the macro 4.095 ns)
 =====  ========  ==========================================================  ==========================================================  ==============================================================

@@ -110,7 +110,8 @@ powers up under reset, reads word 15 on both ports at 15 ns and word 0 on
 both ports at 25 ns, and stops at 31 ns. Its clock to data out is the worst
 delay from clk at half supply to qa15 or qb15 crossing half supply over the
 four reads, and each output must end its read at the level read. The error
-of the model is 100 |model - reference| / reference.
+of the model is the magnitude of the model less the reference, in per cent
+of the reference.
 
 4. Results
 ==========
