@@ -266,9 +266,11 @@ proc plots::model {run out} {
     set lines [list "# corner model_tcq_ns tcq_ns tcq_error_pct"]
     set rows {}
     foreach corner $corners {
-        set logs [glob -nocomplain -directory [file join $folder $corner] -type f run.log post.log]
+        # A command bench prints into command.log, a deck into run.log
+        set logs [glob -nocomplain -directory [file join $folder $corner] -type f \
+                      run.log post.log command.log]
         if {[llength $logs] == 0} {
-            error "[file join $folder $corner]: no run.log"
+            error "[file join $folder $corner]: no run.log or command.log"
         }
         set logs [lsort -command {apply {{a b} {
             expr {[file tail $a] eq "run.log" ? -1 : 1}

@@ -55,6 +55,18 @@ test plots-1.4 {a garbled figure fails} -body {
     plots::model $run [file join $work model_garbled]
 } -returnCodes error -match glob -result {*run.log: tcq_ns is "fast", not a number}
 
+test plots-1.6 {a command bench's command.log is read} -body {
+    set run [file join $work model_command]
+    spit [file join $run spec model ss command.log] "model_tcq_ns = 2.151\ntcq_ns = 2.087\ntcq_error_pct = 3.05\n"
+    plots::model $run [file join $work model_command]
+} -result {{ss 2.151 2.087 3.05}}
+
+test plots-1.7 {a corner with no log fails} -body {
+    set run [file join $work model_empty]
+    file mkdir [file join $run spec model tt]
+    plots::model $run [file join $work model_empty]
+} -returnCodes error -match glob -result {*tt: no run.log or command.log}
+
 test plots-1.5 {a run without the model bench fails} -body {
     plots::model [file join $work nothing] [file join $work nothing]
 } -returnCodes error -match glob -result {*spec/model: no model run}
