@@ -153,6 +153,25 @@ sf, mismatch            2.034, 2.031 ns     0 in each of 2 samples
 fs, mismatch            1.120, 1.123 ns     0 in each of 2 samples
 ======================  ==================  ==========================================
 
+The timed model (model/diereg.sv) has the macro's pins and follows the same
+window. After a rising edge with ``fen`` latched high, ``qa`` and ``qb`` keep
+the last word until the latch opens (TCQ_FALL), read 0 from then, and the
+bits that read 1 rise at TCQ_RISE, the sum of the seven stages of the read
+path. A change of an input inside its 1.0 ns setup or hold window makes the
+word that the edge captures unknown, and the model counts it as a timing
+violation. The following table gives the model's clock to data out against
+the whole-macro read on the extracted slice, from the model bench at each
+corner (``make model-params``).
+
+======================  =========  =========  =========  =========  =========
+Figure                  tt         ss         ff         sf         fs
+======================  =========  =========  =========  =========  =========
+Model TCQ_RISE          1.331 ns   2.151 ns   0.985 ns   1.932 ns   1.088 ns
+Model TCQ_FALL          0.637 ns   1.026 ns   0.460 ns   0.865 ns   0.555 ns
+Transistor reference    1.306 ns   2.088 ns   0.977 ns   1.883 ns   1.077 ns
+Error                   1.91 %     3.05 %     0.77 %     2.62 %     1.03 %
+======================  =========  =========  =========  =========  =========
+
 6. Results
 ==========
 
@@ -222,12 +241,25 @@ Parameter                Limit       Value         Condition
 =======================  ==========  ============  ==========================================
 Supply power             2.5 mW      1.272 mW      tt, 1.8 V, 25 C, 100 MHz, two reads and a
                                                    write of alternating data each cycle
-Read energy              none        not measured  the model bench's read_energy_pj
+Read energy              none        5.476 pJ      tt, 1.8 V, 25 C, one read of one port, a
+                                                   word of all 1s after all 0s (model bench)
 =======================  ==========  ============  ==========================================
 
-The read energy is not yet measured. It is a parameter of the timed model,
-taken by the model bench from block benches at each corner, and that bench
-is not in the sign-off run named in section 12.
+The read energy is a parameter of the timed model. The model bench takes
+it from the charge that each block bench's own supply delivers over one
+read cycle, counted as often as a read of one port switches that block.
+The predecoders, the address latches and the clock pin's load outside the
+port enable are left out. The following table gives it at each corner.
+
+======================  =========  =========  =========  =========  =========
+Figure                  tt         ss         ff         sf         fs
+======================  =========  =========  =========  =========  =========
+Read energy, one port   5.476 pJ   4.444 pJ   6.730 pJ   4.237 pJ   6.985 pJ
+Standby, block sum      1.855 nA   0.467 nA   32.16 nA   0.624 nA   16.32 nA
+======================  =========  =========  =========  =========  =========
+
+The standby figure of the model is the sum of the blocks in the worst of
+the three standby entries, from the same block benches as section 7.
 
 9. Area
 =======
@@ -303,9 +335,12 @@ Path                                        2.163 ns
    array (standby, clean-clone CI run of commit 9983510) beside the sum of
    the blocks. Made by ``make plot-standby RUN=FOLDER``.
 
-The plot of the model against the transistors (``make plot-model
-RUN=FOLDER``, doc/plots/model.png) is not yet made, because the sign-off run
-named in section 12 has no model bench.
+.. figure:: plots/model.png
+
+   Clock to data out of the timed model (the sum of the block benches'
+   stages) against the whole-macro read on the extracted slice at each
+   corner, with the model's error. Made by ``make plot-model RUN=FOLDER``
+   from the model runs of the sign-off run named in section 12.
 
 12. Sources
 ===========
@@ -334,12 +369,14 @@ Standby by block         ``signoff sim signoff/diereg.toml blockleak``          
                          ``--corner ff --samples 0``
 Input setup and hold     the march at every corner                               extracted slice in the array
 Area                     the drawn slice, its LVS and extraction                 layout
-Model, read energy       not measured                                            model, against the extracted
-                                                                                 slice
+Model clock to output,   ``make model-params`` (the model bench at every         model from block benches on the
+read energy, standby     corner) and the sign-off run's model bench              schematic cells and the extracted
+sum                                                                              slice; reference on the extracted
+                                                                                 slice in the array
 =======================  ======================================================  ==================================
 
-No figure of this datasheet comes from the model, which is not yet in a
-sign-off run. The sign-off tool's own tables label every row of the
+Only the figures of the timed model in sections 5 and 8 come from the
+model. The sign-off tool's own tables label every row of the
 diereg configuration as schematic, including those whose testbenches
 simulate the extracted slice. The sources above follow the netlists that
 the testbenches simulate.

@@ -6,7 +6,7 @@ package require csv
 package require json
 
 namespace eval results {
-    variable usage "usage: results.tcl -run NAME ?-limits FILE? ?-rst FILE? ?-readme FILE? ?FOLDER?"
+    variable usage "usage: results.tcl -run NAME ?-limits FILE? ?-config FILE? ?-rst FILE? ?-readme FILE? ?FOLDER?"
     variable begin "<!-- results: begin -->"
     variable end   "<!-- results: end -->"
     variable counts {bits checks outputs violations}
@@ -20,6 +20,7 @@ namespace eval results {
 proc results::source {name} {
     switch -glob -- $name {
         model_tcq      { return "model, against the extracted slice" }
+        model_tcq_limit { return "model, from block benches" }
         march*         -
         tcq            -
         standby*       -
@@ -46,7 +47,7 @@ proc results::cornerless {name} {
 # Limits file
 # ----------------------------------------------------------------------------
 # Only single-line keys of [[corner]], [[spec]] and [[goal]] are read, which
-# is all the limits file holds.
+# is all that those tables hold in the limits file and the configuration.
 
 proc results::read_limits {path} {
     if {![file isfile $path]} {
@@ -77,7 +78,7 @@ proc results::read_limits {path} {
             set current ""
             continue
         }
-        if {$current eq ""} {
+        if {$current eq "" || [dict get $current kind] ni {corner spec goal}} {
             continue
         }
         if {![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
@@ -551,6 +552,7 @@ proc results::main {argv} {
     variable usage
     set run    ""
     set limits signoff/diereg.limits.toml
+    set config signoff/diereg.toml
     set rst    doc/results.rst
     set readme README.md
     set folder build/signoff/diereg
@@ -558,7 +560,7 @@ proc results::main {argv} {
     for {set i 0} {$i < [llength $argv]} {incr i} {
         set option [lindex $argv $i]
         switch -- $option {
-            -run - -limits - -rst - -readme {
+            -run - -limits - -config - -rst - -readme {
                 if {$i + 1 >= [llength $argv]} {
                     error "option $option has no value\n$usage"
                 }
@@ -585,7 +587,14 @@ proc results::main {argv} {
         error "$folder: no such run folder"
     }
 
-    set rows [rows $folder [read_limits $limits] $run]
+    # The configuration's own rows follow the locked ones, with the same corners
+    set table [read_limits $limits]
+    if {$config ne ""} {
+        foreach row [dict get [read_limits $config] rows] {
+            dict lappend table rows $row
+        }
+    }
+    set rows [rows $folder $table $run]
 
     if {![file isfile $readme]} {
         error "$readme: no such file"

@@ -19,7 +19,7 @@ proc generate {change args} {
     set ::folder $folder
     eval $change
     set command [list [info nameofexecutable] [file join $::root scripts results.tcl] \
-        -limits [file join $::cases limits.toml] \
+        -limits [file join $::cases limits.toml] -config "" \
         -rst [file join $folder results.rst] \
         -readme [file join $folder README.md] {*}$args $folder]
     set code [catch {exec {*}$command 2>@1} output]
@@ -133,7 +133,7 @@ test results-1.11 {a second run gives the same files} {
     generate {} {*}$run
     set first [slurp [file join $::folder README.md]]
     set command [list [info nameofexecutable] [file join $::root scripts results.tcl] \
-        -limits [file join $::cases limits.toml] -rst [file join $::folder results.rst] \
+        -limits [file join $::cases limits.toml] -config "" -rst [file join $::folder results.rst] \
         -readme [file join $::folder README.md] -run "case run" $::folder]
     exec {*}$command
     expr {$first eq [slurp [file join $::folder README.md]]}
@@ -229,5 +229,15 @@ test results-2.18 {a row with no known source} -body {
         edit {spec values.csv} {\Z} "gain,tt,0.5,dB,schematic\n"
     } {*}$run -limits [file join $::work case[expr {$::count + 1}] limits.toml]
 } -result {1 1 {results: row gain has no known source}}
+
+test results-3.1 {a configuration row missing from the run fails, past its bench's array} -body {
+    set config [file join $work config.toml]
+    set channel [open $config w]
+    puts $channel "\[\[bench\]\]\nname = \"model\"\ncell = \[\n    \"a\", \"b\",\n\]\n"
+    puts $channel "\[\[spec\]\]\nname = \"model_tcq_limit\"\nfigure = \"model.model_tcq_ns\"\nmax = 3.5\nunit = \"ns\"\nabout = \"Model clock to data out\""
+    close $channel
+    lassign [generate {} {*}$run -config $config] code output
+    list $code [string match *model_tcq_limit* $output]
+} -result {1 1}
 
 cleanupTests
