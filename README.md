@@ -112,7 +112,9 @@ failures met on the way
 ## Running
 
 The project needs the sign-off tool `signoff`, with xschem, Yosys, ngspice,
-Magic, Netgen and KLayout, and the SKY130 kit under `$PDK_ROOT`. `signoff`
+Magic, Netgen, KLayout, Icarus Verilog and OpenROAD with
+OpenROAD-flow-scripts, and the SKY130 kit under `$PDK_ROOT`. The plots need
+gnuplot (Debian's gnuplot-nox), which CI does not use. `signoff`
 judges what the project builds. Only a run whose last line is SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list.
@@ -121,6 +123,15 @@ Build everything and run the main job, the march at the typical corner:
 
 ```sh
 make all && signoff sim signoff/diereg.toml march --corner tt --samples 0
+```
+
+Run the timed model's testbench and reset test in Icarus, and measure the
+model's parameters at every corner into model/diereg_params.svh (about 17
+CPU minutes, by hand):
+
+```sh
+make logic
+make model-params
 ```
 
 Take the control logic through the stock OpenROAD flow (OpenROAD-flow-scripts
