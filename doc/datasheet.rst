@@ -324,7 +324,7 @@ Path                                        2.163 ns
    Write margin of the 50 fixed-seed mismatch samples at ss, 1.62 V and
    0 C, from the schematic, with the limit of the mean less four sigma
    (150 mV). Made by ``make plot-wmargin RUN=FOLDER`` from the wmargin runs
-   of the clean-clone CI run of commit 9983510.
+   of the clean-clone CI run of commit 2b86629.
 
 .. figure:: plots/standby.png
 
@@ -332,7 +332,7 @@ Path                                        2.163 ns
    from the schematic (blockleak, ``signoff sim signoff/diereg.toml
    blockleak --corner ff --samples 0 -j 1 --out build/plots/blockleak``).
    Right, the whole macro for each entry from the extracted slice in the
-   array (standby, clean-clone CI run of commit 9983510) beside the sum of
+   array (standby, clean-clone CI run of commit 2b86629) beside the sum of
    the blocks. Made by ``make plot-standby RUN=FOLDER``.
 
 .. figure:: plots/model.png
@@ -347,22 +347,22 @@ Path                                        2.163 ns
 
 The following table names the run behind each figure and whether the
 figure comes from the model, the schematic or an extracted layout. The
-clean-clone CI run of commit 9983510 is one ``signoff run
+clean-clone CI run of commit 2b86629 is one ``signoff run
 signoff/diereg.toml`` of the same circuits as this datasheet, with the
 slice configuration ``signoff run signoff/diereg_slice.toml`` beside it.
 
 =======================  ======================================================  ==================================
 Figures                  Run                                                     Source
 =======================  ======================================================  ==================================
-March                    clean-clone CI run of commit 9983510 (march)            extracted slice in the array
-Clock to output, hold    clean-clone CI run of commit 9983510 (access)           extracted slice in the array
-Standby by entry         clean-clone CI run of commit 9983510 (standby)          extracted slice in the array
-Supply power             clean-clone CI run of commit 9983510 (power)            extracted slice in the array
-Wake                     clean-clone CI run of commit 9983510 (wake)             extracted slice in the one-column
+March                    clean-clone CI run of commit 2b86629 (march)            extracted slice in the array
+Clock to output, hold    clean-clone CI run of commit 2b86629 (access)           extracted slice in the array
+Standby by entry         clean-clone CI run of commit 2b86629 (standby)          extracted slice in the array
+Supply power             clean-clone CI run of commit 2b86629 (power)            extracted slice in the array
+Wake                     clean-clone CI run of commit 2b86629 (wake)             extracted slice in the one-column
                                                                                  level
-Dynamic-node margin      clean-clone CI run of commit 9983510 (dynmargin,        extracted slice
+Dynamic-node margin      clean-clone CI run of commit 2b86629 (dynmargin,        extracted slice
                          766.8 mV) and its slice configuration (774.2 mV)
-Write margin             clean-clone CI run of commit 9983510 (wmargin)          schematic
+Write margin             clean-clone CI run of commit 2b86629 (wmargin)          schematic
 Read path stages         ``signoff sim signoff/diereg.toml readpath``            extracted slice in the array
                          ``--corner ss --at temp=0 --samples 0``
 Standby by block         ``signoff sim signoff/diereg.toml blockleak``           schematic, kit cells extracted

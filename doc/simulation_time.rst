@@ -337,3 +337,33 @@ own copy of the binned model, which the kit's combined models and the
 sign-off tool's start-up file set, not the project. The row stays in the
 pending list (sign_off_cpu_minutes) with 184.7 minutes, from the third
 run, as its best figure.
+
+7.1 With the model, the logic and the flow
+-------------------------------------------
+
+The clean-clone CI run of commit 2b86629 added the model bench at five
+corners, the Icarus testbench, the OpenROAD flow and two more planted
+faults. It passed in 4356 s on 8 cores, and the sign-off took 272.9 CPU
+minutes by the time of its command. The following table gives the printed
+run minutes summed by bench.
+
+================================  =======
+Bench                             Minutes
+================================  =======
+march (9 runs)                    183.5
+standby                           16.1
+wake (5 runs)                     13.8
+write driver fault (wmargin)      9.5
+access (2 runs)                   6.9
+wmargin (50 samples)              6.0
+power                             5.9
+dynmargin (21 runs)               2.9
+Sum                               244.6
+================================  =======
+
+The CI print reads each run's deck and log, so the model bench, which is a
+command with its own decks, is not in the table. It took 16.9 CPU minutes
+at the five corners in the ``make model-params`` run, and 4.0 minutes at
+ss under the word line driver fault. The march took 183.5 minutes here
+against 146.5 in the run of 9983510 on the same circuits, so the machine's
+load moves it by about a fifth. The budget row stays open.

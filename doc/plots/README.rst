@@ -22,13 +22,14 @@ readpath.png  ``make plot-readpath``, which runs ``signoff sim        extracted 
               signoff/diereg.toml readpath --corner ss --at
               temp=0 --samples 0 -j 1 --out build/plots/readpath``
 wmargin.png   ``make plot-wmargin RUN=FOLDER`` with the folder of     schematic, ss, 1.62 V, 0 C, 50 samples
-              the clean-clone CI run of commit 9983510
+              the clean-clone CI run of commit 2b86629
 standby.png   ``make plot-standby RUN=FOLDER``, which runs            blocks from the schematic, whole macro from
               ``signoff sim signoff/diereg.toml blockleak --corner    the extracted slice in the array, ff, 1.98 V,
               ff --samples 0 -j 1 --out build/plots/blockleak``       70 C
               and reads the standby run of the clean-clone CI run
               of commit 9983510
-model.png     ``make plot-model RUN=FOLDER``                          not made, because that run has no model bench
+model.png     ``make plot-model RUN=FOLDER`` with the folder of the   model from block benches against the whole
+              clean-clone CI run of commit 2b86629                    macro on the extracted slice, every corner
 ============  ======================================================  ===============================================
 
 The readpath run took 4.4 CPU minutes and the blockleak run 0.2. The model
