@@ -168,15 +168,14 @@ proc stimulus::text {name args} {
     # Run
     lappend lines "" ".param tstop=[ns [pattern::stop $pattern]]"
 
-    # A deck that moves fen's rise before the search edge rebuilds the fen
-    # source from that edge, the clock's fall after it and the ramp.
-    set search [dict get $pattern search]
-    if {$search ne ""} {
-        set edge [lindex $edges $search]
+    # The wake deck stops once the output latch has closed after the wake
+    # edge, and checks both ports against the words that the edge reads.
+    if {[dict get $pattern wake] ne ""} {
+        set edge [lindex $edges [dict get $pattern wake]]
+        lassign [pattern::wakeRead $pattern] wordA wordB
         lappend lines ".control" \
-            "let tedge = [format %.6g [expr {$edge * 1e-9}]]" \
             "let tfall = [format %.6g [expr {($edge + $high) * 1e-9}]]" \
-            "let tramp = [format %.6g [expr {$ramp * 1e-9}]]" ".endc"
+            "let read_a = $wordA" "let read_b = $wordB" ".endc"
     }
 
     # Cell contents, preloaded or at power-up. A run that starts from them

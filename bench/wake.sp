@@ -13,89 +13,94 @@ xdut clk rst_n fen ra0 ra1 ra2 ra3 rb0 rb1 rb2 rb3 wa0 wa1 wa2 wa3
 + qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15
 + vdd vss diereg_onecol
 
-* Each trial starts from the operating point in standby under reset, so
-* the virtual grounds sit where the footers' leakage leaves them. The first
+* The run starts from the operating point in standby under reset, so the
+* virtual grounds sit where the footers' leakage leaves them. The first
 * attempt of the operating point without gmin stepping never converges on
 * this circuit, so it is skipped.
 .option bypass=1 noopiter
-.tran 0.05n {tstop}
-.save v(clk) v(fen) v(qa15) v(qb15)
+.save v(clk) v(fen)
++ v(qa0) v(qa1) v(qa2) v(qa3) v(qa4) v(qa5) v(qa6) v(qa7)
++ v(qa8) v(qa9) v(qa10) v(qa11) v(qa12) v(qa13) v(qa14) v(qa15)
++ v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7)
++ v(qb8) v(qb9) v(qb10) v(qb11) v(qb12) v(qb13) v(qb14) v(qb15)
 
 .control
 set num_threads=1
 
 * ----------------------------------------------------------------------------
-* Search
+* Wake read
 * ----------------------------------------------------------------------------
-* Trial k puts the wake edge (k - 6) steps of 50 ps after fen's rise at the
-* sources, for k from 1 to 16 (-0.25 ns to 0.5 ns). A trial passes when the
-* edge at the clk pin comes after fen's rise at its pin, and both ports'
-* outputs hold the bit of words 15 and 14 (1) once the output latch has
-* closed at the clock's fall. Trial 16 must pass, and bisection finds the
-* first that does.
-let step = 50e-12
+* fen rises one setup time before the wake edge at the sources, as every
+* input does. The run ends 0.2 ns after the outputs are read, since a find
+* at the stop time can miss the last time point.
 let supply = @vdd[dc]
 let half = supply / 2
 let check = tfall + 0.5e-9
 let finish = check + 0.2e-9
-set low = 0
-set high = 0
-set trial = 16
+tran 50p $&finish
 
-while $trial > 0
-  let ramp_start = tedge - ($trial - 6) * step - tramp / 2
-  let ramp_end = ramp_start + tramp
-  alter @vfen[pwl] = [ 0 0 $&ramp_start 0 $&ramp_end $&supply ]
-  tran 50p $&finish
+meas tran fen_rise when v(fen)=$&half rise=1
+meas tran clock_rise when v(clk)=$&half rise=1
+meas tran read_a15 when v(qa15)=$&half rise=1
+meas tran read_b15 when v(qb15)=$&half rise=1
 
-  meas tran fen_rise when v(fen)=$&half rise=1
-  meas tran clock_rise when v(clk)=$&half rise=1
-  meas tran held_a find v(qa15) at=$&check
-  meas tran held_b find v(qb15) at=$&check
-  set pass = 0
-  if clock_rise > fen_rise
-    if held_a > half
-      if held_b > half
-        set pass = 1
-      end
-    end
+* ----------------------------------------------------------------------------
+* Output words
+* ----------------------------------------------------------------------------
+* Every bit of both ports is held against the words of the cells read, once
+* the output latch has closed at the clock's fall. Comparisons are written
+* gt and lt, because ngspice takes > in a let line as output redirection.
+let wrong = 0
+let weight = 1
+set bit = 0
+repeat 16
+  meas tran held_a$bit find v(qa$bit) at=$&check
+  meas tran held_b$bit find v(qb$bit) at=$&check
+  let want_a = floor(read_a / weight) - 2 * floor(read_a / (2 * weight))
+  let want_b = floor(read_b / weight) - 2 * floor(read_b / (2 * weight))
+  let got_a = held_a$bit gt half
+  let got_b = held_b$bit gt half
+  if got_a ne want_a
+    let wrong = wrong + 1
   end
-  echo wake trial $trial: pass $pass
-
-  if $pass = 1
-    meas tran read_a when v(qa15)=$&half rise=1
-    meas tran read_b when v(qb15)=$&half rise=1
-    let later = read_a
-    if read_b > read_a
-      let later = read_b
-    end
-    let delay = (later - fen_rise) * 1e9
-    let ahead = (clock_rise - fen_rise) * 1e9
-    set wake = $&delay
-    set lead = $&ahead
-    set high = $trial
-  else
-    set low = $trial
-    if $trial = 16
-      echo wake: the latest edge of the search does not read correctly
-    end
+  if got_b ne want_b
+    let wrong = wrong + 1
   end
-
-  * Next trial by bisection
-  set trial = 0
-  if $high > 0
-    let gap = $high - $low
-    if gap > 1
-      let middle = floor(($low + $high) / 2)
-      set trial = $&middle
-    end
-  end
+  let weight = 2 * weight
+  let next = $bit + 1
+  set bit = $&next
 end
 
-if $high > 0
-  let wake_ns = $wake
-  let wake_lead_ns = $lead
-  print wake_ns wake_lead_ns
+* ----------------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------------
+* A wrong read or an output that rises before the edge voids the run, and
+* no figure is printed.
+let early = 0
+if read_a15 lt clock_rise
+  let early = 1
+end
+if read_b15 lt clock_rise
+  let early = 1
+end
+if clock_rise lt fen_rise
+  let early = 1
+end
+
+if wrong gt 0
+  echo Error: wake read $&wrong output bits wrong
+else
+  if early gt 0
+    echo Error: wake read out of order, an output or the clock ahead of fen
+  else
+    let later = read_a15
+    if read_b15 gt read_a15
+      let later = read_b15
+    end
+    let wake_ns = (later - fen_rise) * 1e9
+    let wake_lead_ns = (clock_rise - fen_rise) * 1e9
+    print wake_ns wake_lead_ns
+  end
 end
 .endc
 .end

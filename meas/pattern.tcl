@@ -87,7 +87,7 @@ proc pattern::get {name} {
         error "unknown pattern \"$name\", expected one of [join [names] {, }]"
     }
     set result [dict merge [dict create name $name mode "" init {} idle "" layout array \
-                                search "" start {} op 0] [$name]]
+                                wake "" start {} op 0] [$name]]
     check $result
     return $result
 }
@@ -172,13 +172,24 @@ proc pattern::standby {} {
 }
 
 # The run starts in standby under reset with the clock stopped, and the
-# first edge is the wake edge, which reads words 15 and 14. rst_n rises 4 ns
-# before it. The wake deck moves fen's rise before that edge (search) to
-# find the earliest edge that still reads correctly, on the one-column level.
+# first edge is the wake edge, which reads words 15 and 14 on the one-column
+# level. rst_n rises 4 ns before it, and fen one setup time before it, as
+# every other input does.
 proc pattern::wake {} {
     set cycles [list [cycle ra 15 rb 14 rst_at -4.0] [cycle ra 15 rb 14 score 0]]
     return [dict create cycles $cycles init [contents] mode plain layout column \
-                search 0 start {rst_n 0 fen 0} op 1]
+                wake 0 start {rst_n 0 fen 0} op 1]
+}
+
+# Words that the wake edge reads on ports A and B
+proc pattern::wakeRead {pattern} {
+    set index [expr {[dict exists $pattern wake] ? [dict get $pattern wake] : ""}]
+    if {$index eq ""} {
+        error "pattern [dict get $pattern name] has no wake cycle"
+    }
+    set cycle [lindex [dict get $pattern cycles] $index]
+    set words [cells $pattern]
+    return [list [lindex $words [dict get $cycle ra]] [lindex $words [dict get $cycle rb]]]
 }
 
 # Reads of words 15 (FFFF) and 0 on both ports after reset, so that every
@@ -305,20 +316,28 @@ proc pattern::check {pattern} {
         }
     }
 
-    # The searched fen rise needs an edge of its own and a cycle after it
-    set search [expr {[dict exists $pattern search] ? [dict get $pattern search] : ""}]
-    if {$search ne ""} {
-        if {![string is integer -strict $search] || $search < 0
-                || $search >= [llength $cycles] - 1} {
-            error "search cycle $search has no cycle after it"
+    # The wake read is checked against the cells' start, so no write may
+    # come before it, and it must come out of reset.
+    set wake [expr {[dict exists $pattern wake] ? [dict get $pattern wake] : ""}]
+    if {$wake ne ""} {
+        if {![string is integer -strict $wake] || $wake < 0 || $wake >= [llength $cycles]} {
+            error "wake cycle $wake is not a cycle of the pattern"
         }
-        if {$search == 0} {
+        if {$wake == 0} {
             set before [expr {[dict exists $start fen] ? [dict get $start fen] : 1}]
         } else {
-            set before [dict get [lindex $cycles [expr {$search - 1}]] fen]
+            set before [dict get [lindex $cycles [expr {$wake - 1}]] fen]
         }
-        if {$before != 0 || [dict get [lindex $cycles $search] fen] != 1} {
-            error "fen does not rise at search cycle $search"
+        if {$before != 0 || [dict get [lindex $cycles $wake] fen] != 1} {
+            error "fen does not rise at wake cycle $wake"
+        }
+        foreach cycle [lrange $cycles 0 [expr {$wake - 1}]] {
+            if {[dict get $cycle we]} {
+                error "a write comes before wake cycle $wake"
+            }
+        }
+        if {[dict get [lindex $cycles $wake] rst_n] != 1} {
+            error "wake cycle $wake is in reset"
         }
     }
     fenEvents $pattern

@@ -97,7 +97,7 @@ test pattern-2.5.2 {a run starts from the preload, or else from the power-up con
 test pattern-2.5.3 {wake: the first edge reads words 15 and 14 on the one-column level} {
     set wake [pattern::get wake]
     list [field wake ra] [field wake rb] [field wake rst_n] [field wake fen] \
-         [dict get $wake layout] [dict get $wake search] [dict get $wake start]
+         [dict get $wake layout] [dict get $wake wake] [dict get $wake start]
 } {{15 15} {14 14} {1 1} {1 1} column 0 {rst_n 0 fen 0}}
 
 test pattern-2.5.4 {wake: standby under reset until 1 ns, fen rises one setup before the edge} {
@@ -107,6 +107,27 @@ test pattern-2.5.4 {wake: standby under reset until 1 ns, fen rises one setup be
          [pattern::initial $wake fen [pattern::fenEvents $wake]] \
          [pattern::fenLevels $wake] [pattern::edges $wake]
 } {{1.0 1 10.0 1} {4.0 1 14.0 1} 0 0 {1 1} {5.0 15.0}}
+
+test pattern-2.5.4.1 {wake: port A reads word 15 and port B word 14 of the preload} {
+    hex [pattern::wakeRead [pattern::get wake]]
+} {FFFF AAAA}
+
+test pattern-2.5.4.2 {wake: the words follow each port's own address, in both orders} {
+    set init [lreplace [pattern::contents] 2 3 0x1234 0xFEDC]
+    set words {}
+    foreach {a b} {2 3 3 2} {
+        set pattern [dict create name custom cycles [list [pattern::cycle ra $a rb $b] \
+                        [pattern::cycle score 0]] mode plain init $init idle "" \
+                        wake 0 start {fen 0}]
+        pattern::check $pattern
+        lappend words [hex [pattern::wakeRead $pattern]]
+    }
+    set words
+} {{1234 FEDC} {FEDC 1234}}
+
+test pattern-2.5.4.3 {a pattern without a wake cycle has no wake read} -body {
+    pattern::wakeRead [pattern::get march]
+} -returnCodes error -result {pattern march has no wake cycle}
 
 test pattern-2.5.5 {without a start level a pin starts at its first change} {
     set march [pattern::get march]
@@ -233,17 +254,29 @@ test pattern-4.8.7 {a start level of another pin fails} -body {
     custom [list [pattern::cycle] [pattern::cycle score 0]] start {we 0}
 } -returnCodes error -result {start level we 0 is not a level of rst_n or fen}
 
-test pattern-4.8.8 {a search on a cycle where fen does not rise fails} -body {
-    custom [list [pattern::cycle] [pattern::cycle] [pattern::cycle score 0]] search 1
-} -returnCodes error -result {fen does not rise at search cycle 1}
+test pattern-4.8.8 {a wake cycle where fen does not rise fails} -body {
+    custom [list [pattern::cycle] [pattern::cycle] [pattern::cycle score 0]] wake 1
+} -returnCodes error -result {fen does not rise at wake cycle 1}
 
-test pattern-4.8.9 {a search on the last cycle fails} -body {
-    custom [list [pattern::cycle fen 0] [pattern::cycle score 0]] search 1
-} -returnCodes error -result {search cycle 1 has no cycle after it}
+test pattern-4.8.9 {a wake cycle past the pattern fails} -body {
+    custom [list [pattern::cycle fen 0] [pattern::cycle score 0]] wake 2
+} -returnCodes error -result {wake cycle 2 is not a cycle of the pattern}
 
-test pattern-4.8.10 {a search on the first cycle needs fen to start low} -body {
-    custom [list [pattern::cycle] [pattern::cycle score 0]] search 0
-} -returnCodes error -result {fen does not rise at search cycle 0}
+test pattern-4.8.10 {a wake on the first cycle needs fen to start low} -body {
+    custom [list [pattern::cycle] [pattern::cycle score 0]] wake 0
+} -returnCodes error -result {fen does not rise at wake cycle 0}
+
+test pattern-4.8.10.1 {a write before the wake cycle fails} -body {
+    custom [list [pattern::cycle we 1 wa 3 fen 0] [pattern::cycle score 0]] wake 1
+} -returnCodes error -result {a write comes before wake cycle 1}
+
+test pattern-4.8.10.2 {a wake cycle in reset fails} -body {
+    custom [list [pattern::cycle fen 0] [pattern::cycle rst_n 0 score 0]] wake 1
+} -returnCodes error -result {wake cycle 1 is in reset}
+
+test pattern-4.8.10.3 {a wake cycle that is not a whole number fails} -body {
+    custom [list [pattern::cycle fen 0] [pattern::cycle score 0]] wake 0.5
+} -returnCodes error -result {wake cycle 0.5 is not a cycle of the pattern}
 
 test pattern-4.8.11 {rst_n changes out of order fail} -body {
     custom [list [pattern::cycle rst_at -4.0] [pattern::cycle rst_at -14.5 score 0]]

@@ -257,7 +257,7 @@ test stimulus-5.4 {cell names and levels follow word and bit} {
 } {1 1 1 1}
 
 # ----------------------------------------------------------------------------
-# One-column level and the wake search
+# One-column level and the wake read
 # ----------------------------------------------------------------------------
 
 set wake [stimulus::text wake]
@@ -331,12 +331,13 @@ test stimulus-5.7 {every column cell of the stimulus is an instance of the one-c
     set missing
 } {}
 
-test stimulus-5.8 {the wake search gets its edge, the clock's fall and the ramp} {
-    list [regexp -all -line {^let tedge = 5e-09$} $wake] \
-         [regexp -all -line {^let tfall = 1e-08$} $wake] \
-         [regexp -all -line {^let tramp = 1e-10$} $wake] \
-         [regexp -all -line {^let tedge } $march]
-} {1 1 1 0}
+test stimulus-5.8 {the wake deck gets the clock's fall and the words that the edge reads} {
+    list [regexp -all -line {^let tfall = 1e-08$} $wake] \
+         [regexp -all -line {^let read_a = 65535$} $wake] \
+         [regexp -all -line {^let read_b = 43690$} $wake] \
+         [regexp -all -line {^let (tfall|read_a|read_b) } $march] \
+         [regexp -all -line {^let (tedge|tramp) } $wake]
+} {1 1 1 0 0}
 
 test stimulus-5.9 {wake starts in reset with fen low, rst_n rises at 1 ns and fen at 4 ns} {
     list [levelAt [pin $wake rst_n] 0] [edgesOf [pin $wake rst_n] either] \
