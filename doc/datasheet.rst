@@ -133,8 +133,8 @@ Input hold             1.0 ns     after the rising edge, covers the clock buffer
 Clock to output        3.5 ns     at most, ss, 1.62 V, 0 C and 70 C (specification)
 Clock to output        2.160 ns   ss, 1.62 V, 0 C (2.075 ns at 70 C), access bench
 Output hold            0.910 ns   ss, 1.62 V, 0 C (0.876 ns at 70 C), access bench
-Wake, fen to output    3.019 ns   ss, 1.62 V, 0 C, slowest of the five corners
-                                  (section 10)
+Wake, fen to output    3.246 ns   ss, 1.62 V, 0 C, slowest of the five corners, fen
+                                  one input setup before the edge (section 10)
 =====================  =========  ======================================================
 
 The march scores what the kit flip-flops on ``qa`` and ``qb`` capture at the
@@ -274,23 +274,30 @@ given.
 10. Wake
 ========
 
-Wake is the time from ``fen`` rising to the first read's output crossing
-half the supply, with the clock edge at the earliest position that still
-reads correctly. The following table gives it at each corner, with the
-lead of ``fen`` over that clock edge.
+Wake is the time from ``fen`` rising at its pin, with the macro in standby
+under reset, to the later of ``qa15`` and ``qb15`` crossing half the supply
+on the first read. ``fen`` rises one input setup time (1.0 ns) before the
+clock edge, the setup that section 5 gives every input. The first edge reads
+word 15 (FFFF) on port A and word 14 (AAAA) on port B, and the testbench
+fails unless every bit of both ports holds that data once the output latch
+has closed. The following table gives the wake at each corner, with the lead
+of ``fen`` over the clock edge at the pins.
 
 ======================  ==========  ===============
 Corner                  Wake        fen lead
 ======================  ==========  ===============
-tt, 1.80 V, 25 C        1.850 ns    42 ps
-ss, 1.62 V, 0 C         3.019 ns    35 ps
-ff, 1.98 V, 70 C        1.382 ns    30 ps
-sf, 1.62 V, 0 C         2.801 ns    81 ps
-fs, 1.98 V, 70 C        1.498 ns    25 ps
+tt, 1.80 V, 25 C        2.402 ns    1.091 ns
+ss, 1.62 V, 0 C         3.246 ns    1.137 ns
+ff, 1.98 V, 70 C        2.061 ns    1.081 ns
+sf, 1.62 V, 0 C         3.040 ns    1.132 ns
+fs, 1.98 V, 70 C        2.157 ns    1.076 ns
 ======================  ==========  ===============
 
-The stretch goal is 5 ns. The wake testbench simulates the extracted slice
-in the one-column level, with the full footer enable buffer load.
+The setup is applied at the testbench's sources, as in the march, and the
+kit buffer on ``clk`` is slower than the one on ``fen``, so the lead at the
+pins exceeds 1.0 ns. The stretch goal is 5 ns. The wake testbench simulates
+the extracted slice in the one-column level, with the full footer enable
+buffer load.
 
 11. Plots
 =========
@@ -358,8 +365,8 @@ March                    clean-clone CI run of commit 2b86629 (march)           
 Clock to output, hold    clean-clone CI run of commit 2b86629 (access)           extracted slice in the array
 Standby by entry         clean-clone CI run of commit 2b86629 (standby)          extracted slice in the array
 Supply power             clean-clone CI run of commit 2b86629 (power)            extracted slice in the array
-Wake                     clean-clone CI run of commit 2b86629 (wake)             extracted slice in the one-column
-                                                                                 level
+Wake                     ``signoff sim signoff/diereg.toml wake``                extracted slice in the one-column
+                         ``--corner tt,ss,ff,sf,fs --samples 0``                 level
 Dynamic-node margin      clean-clone CI run of commit 2b86629 (dynmargin,        extracted slice
                          766.8 mV) and its slice configuration (774.2 mV)
 Write margin             clean-clone CI run of commit 2b86629 (wmargin)          schematic
@@ -374,6 +381,11 @@ read energy, standby     corner) and the sign-off run's model bench             
 sum                                                                              slice; reference on the extracted
                                                                                  slice in the array
 =======================  ======================================================  ==================================
+
+The wake testbench was changed from a search for the earliest edge to the
+single trial of section 10 after the clean-clone CI run of commit 2b86629,
+so the results table of section 6 still gives that run's search figures
+(3.019 ns at ss).
 
 Only the figures of the timed model in sections 5 and 8 come from the
 model. The sign-off tool's own tables label every row of the
