@@ -322,3 +322,13 @@ CPU minutes together. That cut was undone: with a 3 ns high phase the
 bench could not see a read slower than about 3 ns, so the word line driver
 fault ended it with no output edge instead of a slow one. Every block bench
 now runs at the clock of the specification, 10 ns with a 5 ns high phase.
+
+30. Comparison read as output redirection
+=========================================
+
+The first run of the single wake trial at tt reported all 32 output bits
+wrong and printed no figure, although every output held its bit. ngspice
+takes ``>`` in a ``let`` line as output redirection, so ``let got_a =
+held_a0 > half`` set ``got_a`` to the held voltage and wrote it to a file
+named ``half``, and no voltage equals a bit. The comparisons of the wake
+bench are now written ``gt`` and ``lt``.

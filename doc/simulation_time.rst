@@ -114,28 +114,26 @@ and output latches (the precharge and latch enables) and the cells of words
 the bench's kit buffers, and all 32 outputs drive their capture flip-flops,
 so the clock buffer sees the macro's load. The level holds 4054 devices.
 
-Each trial starts from the operating point in standby under reset, with
-the footers off. rst_n rises at 1 ns, fen at a lead before the edge at 5
-ns, and the trial ends 0.5 ns after the clock's fall, when the output latch
-holds the read. The edge follows fen's source by a whole number of 50 ps
-steps, from -0.25 ns to 0.5 ns. A trial passes when the clk pin rises after
-the fen pin and both ports hold the word 15 and word 14 bit. The last
-position must pass, and bisection over the 16 positions finds the first
-that passes in five trials, all in one ngspice run. ``wake_ns`` is the time
-from fen to the later of the two outputs at that position, and
-``wake_lead_ns`` the time from fen to the clock at the pins.
+The run starts from the operating point in standby under reset, with the
+footers off. rst_n rises at 1 ns, fen at 4 ns and the wake edge at 5 ns,
+all at the sources, and the run ends 0.2 ns after the outputs are read,
+0.5 ns after the clock's fall. The operating point forces only ``q`` of
+the 46 cells, since its cost grows with the number of forced nodes (12 s
+against 21 s with both nodes).
 
-The operating point of each trial forces only ``q`` of the 46 cells, since
-its cost grows with the number of forced nodes (12 s against 21 s with
-both nodes). A trial costs about 12 s of operating point and 14 s of
-transient.
-
-At tt the search ended on the edge 42 ps after fen, with ``wake_ns`` of
-1.827 ns. The fen latch is transparent while the clock is low, so the read
-still works with fen at the edge, and only the footers' late rise slows it
-(1.30 ns from the clk pin to the output with fen 0.5 ns ahead, 1.79 ns with
-fen 42 ps ahead). The first cut measured 2.38 ns with the edge one setup
-time (1.0 ns) after fen.
+The bench first searched for the earliest edge that still read. The edge
+followed fen's source by a whole number of 50 ps steps, from -0.25 ns to
+0.5 ns, and a trial passed when the clk pin rose after the fen pin and both
+ports held the word 15 and word 14 bit. The last position had to pass, and
+bisection over the 16 positions found the first that passed in five
+trials, all in one ngspice run. A trial cost about 12 s of operating point
+and 14 s of transient. At tt the search ended on the edge 42 ps after fen,
+with ``wake_ns`` of 1.827 ns on the schematic. The fen latch is transparent
+while the clock is low, so the read still works with fen at the edge, and
+only the footers' late rise slows it (1.30 ns from the clk pin to the
+output with fen 0.5 ns ahead, 1.79 ns with fen 42 ps ahead). The first cut
+measured 2.38 ns with the edge one setup time (1.0 ns) after fen. The
+search was replaced by one trial a corner (section 3.9).
 
 The one-column level was compared with the whole macro on one trial at tt
 on the schematic, with fen 1.09 ns ahead of the clock edge: wake_ns was
@@ -228,6 +226,76 @@ subcircuit of the combined models with its own parameter expressions
 (mismatch and binning), so the time follows the device count and was not
 changed. The one-column level reads in 13 s.
 
+3.9 One wake trial at the input setup
+-------------------------------------
+
+The datasheet gives fen the same 1.0 ns setup as every other input, so the
+edge where the search ended, 25 to 81 ps after fen, is not one that a user
+may apply. The bench now runs one trial a corner, with fen rising one setup
+time before the edge at the sources, as the stimulus generator applies
+every input. The kit buffer on clk is slower than the one on fen, so fen
+leads the edge by 1.08 to 1.14 ns at the pins. ``wake_ns`` is still the
+time from the fen pin to the later of ``qa15`` and ``qb15`` crossing half
+the supply. The trial holds all 16 bits of both ports against the words
+read (word 15 on port A, word 14 on port B) once the output latch has
+closed. A wrong bit, an output crossing before the edge or a clock edge
+ahead of fen voids the run, and no figure is printed.
+
+The following table gives both at each corner on the extracted slice in the
+one-column level. Both came from ``signoff sim signoff/diereg.toml wake
+--corner tt,ss,ff,sf,fs --samples 0 -j 2``, the search on commit 2bfd33a and
+the single trial on commit 5bcf241, with other whole-macro runs on the
+machine. The minutes are each run's time from its deck being written to
+its log being closed.
+
+======  ==========  ==========  =======  ==========  ==========  =======
+Corner  Search      fen lead    Minutes  One trial   fen lead    Minutes
+======  ==========  ==========  =======  ==========  ==========  =======
+tt      1.850 ns    42 ps       4.3      2.402 ns    1.091 ns    1.3
+ss      3.019 ns    35 ps       4.3      3.246 ns    1.137 ns    1.2
+ff      1.382 ns    30 ps       5.8      2.061 ns    1.081 ns    1.2
+sf      2.801 ns    81 ps       6.0      3.040 ns    1.132 ns    1.3
+fs      1.498 ns    25 ps       4.6      2.157 ns    1.076 ns    1.3
+All                             25.0                             6.2
+======  ==========  ==========  =======  ==========  ==========  =======
+
+The whole command took 24.6 CPU minutes for the search and 6.5 for the
+single trial (user and system time). The search's figures are those of the
+clean-clone CI run of commit 2b86629 to the digits printed, where its five
+runs took 13.8 minutes on a less loaded machine (section 7.1). With fen a
+whole setup ahead, the footers and virtual grounds have settled before the
+edge, and the clock to output of the wake read (0.98 ns at ff to 2.11 ns
+at ss) lies 0.02 to 0.07 ns below the march's slowest read at each corner.
+
+3.10 Write driver fault on the nominal cell
+-------------------------------------------
+
+The planted fault ``write_driver_long_pulldown`` lengthens the four
+pull-down devices of the write driver. It was aimed at the locked row
+write_margin_mean, so the sign-off reran the 50 mismatch samples of the
+wmargin bench at ss for it, 5 to 10 CPU minutes. It is now aimed at the
+project row write_margin_nominal, the write margin of the nominal cell at
+ss, 1.62 V and 0 C, held to the specification's 150 mV. The samples spread
+about the nominal cell (mean 513.4 mV in the clean-clone CI run of commit
+2b86629, nominal 503.7 mV), so the specification's mean less four sigma
+needs a nominal margin well above 150 mV, and the row holds the nominal
+cell to the 150 mV itself. The row adds one wmargin run to the sign-off,
+and the fault now takes one run instead of 50.
+
+The following table gives the row's figure with and without the fault,
+from ``signoff sim signoff/diereg.toml wmargin --corner ss --samples 0 -j
+1``, run in the project and in a copy with the patch applied (``patch -p1``
+and ``make netlists``). Both come from the schematic.
+
+=================  ==========  ===========
+Design             Margin      CPU (s)
+=================  ==========  ===========
+Without the fault  503.68 mV   32
+With the fault     106.16 mV   21
+=================  ==========  ===========
+
+The design meets the row by 354 mV, and the fault misses it by 44 mV.
+
 4. Before and after
 ===================
 
@@ -253,7 +321,8 @@ The first cut's figures marked as recorded are those that its README gave,
 to the digits given there; its runs were not repeated. Device bypass alone
 moved no output or capture crossing of the access bench by more than 0.09
 ps (section 3.2). The wake figure changed meaning with the search (section
-3.3), so it has no before and after.
+3.3) and again with the single trial (section 3.9), which gives its own
+figures before and after.
 
 5. Sign-off runs
 ================
