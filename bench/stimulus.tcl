@@ -107,7 +107,6 @@ proc stimulus::synchronous {values edges mode tsu th} {
 
 proc stimulus::text {name args} {
     variable fields
-    variable ramp
     variable high
     # The hold time covers the clock buffer inside the control logic, which
     # puts the register clock 0.35 ns behind the clk pin at ss.
