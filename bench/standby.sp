@@ -5,19 +5,22 @@
 .include harness.sp
 .include ../build/bench/standby.spice
 
-* The idle gaps move slowly, so the step may grow to 1 ns there. With
-* trapezoidal integration the supply current then rings by 200 uA from one
-* step to the next, far above the standby current, so the bench integrates
-* with Gear's method, which damps it. The current of each gap and the
-* read-back are measured by the post script.
+* The run starts from the cell contents of the stimulus (uic), with every
+* other node at 0 V, and the macro powers up under reset before the first
+* edge. Each entry is made from operation, so no node needs a settled start.
 *
-* The run starts from an operating point in which every cell holds its
-* preload, so that the floating nodes of the reset entry start settled. Its
-* preload forces q only, and the first, failing Newton attempt is skipped
-* (noopiter). At ff that took the run from 1537 s to 927 s of CPU, with the
-* same currents and read-back.
-.options method=gear noopiter
-.tran 0.1n {tstop} 0 1n
+* gmin is 1 fS, as in the other leakage benches. The default of 1 pS puts
+* about 2 pA across every junction, about 5 nA over the macro.
+*
+* Trapezoidal integration rings in the quiet gaps by up to 200 uA from one
+* step to the next, far above the standby current, so the bench integrates
+* with Gear's method, which damps it. The step in the gaps follows the
+* breakpoints that the stimulus marks on the clock, not the 1 us bound.
+* Device bypass is left off: it reuses a device's last evaluation while its
+* terminals move less than the tolerances, which held the slowly falling
+* leakage of the floating nodes a few % high.
+.options method=gear gmin=1e-15
+.tran 0.1n {tstop} 0 1u uic
 .save v(clk)
 .save v(qa0) v(qa1) v(qa2) v(qa3) v(qa4) v(qa5) v(qa6) v(qa7) v(qa8) v(qa9) v(qa10) v(qa11) v(qa12) v(qa13) v(qa14) v(qa15)
 .save v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(qb8) v(qb9) v(qb10) v(qb11) v(qb12) v(qb13) v(qb14) v(qb15)
@@ -31,6 +34,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata standby.dat v(clk) v(qa0) v(qa1) v(qa2) v(qa3) v(qa4) v(qa5) v(qa6) v(qa7) v(qa8) v(qa9) v(qa10) v(qa11) v(qa12) v(qa13) v(qa14) v(qa15) v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(qb8) v(qb9) v(qb10) v(qb11) v(qb12) v(qb13) v(qb14) v(qb15) v(fa0) v(fa1) v(fa2) v(fa3) v(fa4) v(fa5) v(fa6) v(fa7) v(fa8) v(fa9) v(fa10) v(fa11) v(fa12) v(fa13) v(fa14) v(fa15) v(fb0) v(fb1) v(fb2) v(fb3) v(fb4) v(fb5) v(fb6) v(fb7) v(fb8) v(fb9) v(fb10) v(fb11) v(fb12) v(fb13) v(fb14) v(fb15) i(vdd)
-rusage time
+rusage all
 .endc
 .end

@@ -52,9 +52,30 @@ proc stimulus::points {pin initial changes} {
     return $points
 }
 
-proc stimulus::pwl {pin initial changes} {
+# A mark repeats the level that a pin holds at that time, which gives
+# ngspice a breakpoint there and nothing else.
+proc stimulus::marked {pin points marks} {
+    set pairs [lmap {time level} $points {list $time $level}]
+    foreach mark $marks {
+        set index 0
+        while {$index < [llength $pairs] && [lindex $pairs $index 0] < $mark} {
+            incr index
+        }
+        if {$index < [llength $pairs] && [lindex $pairs $index 0] == $mark} {
+            continue
+        }
+        set level [lindex $pairs [expr {$index - 1}] 1]
+        if {$index < [llength $pairs] && [lindex $pairs $index 1] != $level} {
+            error "pin $pin: mark at [format %.3f $mark] ns falls within an edge"
+        }
+        set pairs [linsert $pairs $index [list $mark $level]]
+    }
+    return [concat {*}$pairs]
+}
+
+proc stimulus::pwl {pin initial changes {marks {}}} {
     set pairs {}
-    foreach {time value} [points $pin $initial $changes] {
+    foreach {time value} [marked $pin [points $pin $initial $changes] $marks] {
         lappend pairs "[ns $time] [level $value]"
     }
     set lines {}
@@ -152,7 +173,7 @@ proc stimulus::text {name args} {
         ""]
 
     # Sources
-    lappend lines [pwl clk {*}[clock $edges]]
+    lappend lines [pwl clk {*}[clock $edges] [pattern::marks $pattern]]
     foreach {pin events} [list rst_n [pattern::resetEvents $pattern] \
                               fen [pattern::fenEvents $pattern $tsu]] {
         lappend lines [pwl $pin [pattern::initial $pattern $pin $events] $events]

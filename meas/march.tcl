@@ -100,13 +100,22 @@ proc march::main {arguments} {
     set idle [dict get $result idle]
     if {$idle ne ""} {
         set largest ""
-        foreach {name current} $idle {
+        set settledLargest ""
+        foreach {name figures} $idle {
+            set current [dict get $figures at]
+            set settled [dict get $figures settled]
             puts [format "idd_%s_na = %.3f" $name $current]
+            puts [format "idd_%s_settled_na = %.3f" $name $settled]
+            puts [format "idd_%s_drift_pct = %.3f" $name [dict get $figures drift]]
             if {$largest eq "" || $current > $largest} {
                 set largest $current
             }
+            if {$settledLargest eq "" || $settled > $settledLargest} {
+                set settledLargest $settled
+            }
         }
         puts [format "idd_na = %.3f" $largest]
+        puts [format "idd_settled_na = %.3f" $settledLargest]
     }
     return 0
 }

@@ -8,8 +8,13 @@ namespace eval pattern {
     variable resetLead   5.0
     variable stopLead    6.0
     variable defaultTsu  1.0
-    variable idleShare   0.4
+    variable standbyGap  10000.0
+    variable idleAt      1000.0
+    variable idleSpan    100.0
+    variable idleDrift   1000.0
     variable idleGuard   50.0
+    variable markFirst   10.0
+    variable markRatio   1.5
     variable zero        0x5555
     variable one         0xAAAA
     variable required    {ra rb wa wd we fen rst_n}
@@ -137,38 +142,39 @@ proc pattern::access {} {
     return [dict create cycles $cycles init [contents] mode plain]
 }
 
-# Standby is entered three ways, each with the clock stopped low for a gap
-# and followed by a read of every word: under reset from edge 0, after the
-# read of edge 8 and right after the armed write of word 5 at edge 17, with
-# fen falling 1 ns after those two edges. Edge 9 ends the second gap with fen
-# still low and we high, so it must neither write word 3 nor move the
-# outputs.
+# Standby is entered three ways from operation, each with the clock stopped
+# low for a gap: after the read of edge 0, right after the armed write of
+# word 5 at edge 2 (fen falling 1 ns after those two edges), and under the
+# reset of edge 4. Edge 1 ends the first gap with fen still low and we high,
+# so it must neither write word 3 nor move the outputs, and fen rises 2 ns
+# after it, while the clock is high. Every word is read back after the
+# third wake. The run starts under reset, which is released 2 ns before
+# edge 0.
+#
+# The read of edge 3 is not scored, because the reset before edge 4 clears
+# the outputs before that edge can capture it.
 proc pattern::standby {} {
     variable one
-    set gap 300.0
-    set cycles [list [cycle rst_n 0 fen 0]]
+    variable standbyGap
+    set gap $standbyGap
 
-    for {set block 0} {$block < 3} {incr block} {
-        if {$block == 1} {
-            lappend cycles [cycle ra 0 rb 3 wa 3 wd 0xFFFF we 1 fen 0 gap $gap]
+    set cycles [list [cycle ra 14 rb 15 fen 0 fen_at 1.0 rst_at -2.0]]
+    lappend cycles [cycle ra 0 rb 3 wa 3 wd 0xFFFF we 1 fen_at 2.0 gap $gap]
+    lappend cycles [cycle ra 4 rb 5 wa 5 wd $one we 1 fen 0 fen_at 1.0]
+    lappend cycles [cycle ra 5 rb 3 fen_at -20.0 gap $gap score 0]
+    lappend cycles [cycle rst_n 0 fen 0]
+
+    for {set i 0} {$i < 8} {incr i} {
+        set read [list ra [expr {2 * $i}] rb [expr {2 * $i + 1}]]
+        if {$i == 0} {
+            lappend read gap $gap fen_at -20.0
         }
-        for {set i 0} {$i < 8} {incr i} {
-            set read [list ra [expr {2 * $i}] rb [expr {2 * $i + 1}]]
-            if {$i == 0 && $block != 1} {
-                lappend read gap $gap fen_at -20.0
-            }
-            if {$i == 7 && $block == 0} {
-                lappend read fen 0 fen_at 1.0
-            }
-            if {$i == 7 && $block == 1} {
-                lappend read wa 5 wd $one we 1 fen 0 fen_at 1.0
-            }
-            lappend cycles [cycle {*}$read]
-        }
+        lappend cycles [cycle {*}$read]
     }
 
     lappend cycles [closing]
-    return [dict create cycles $cycles init [contents] idle {reset 1 read 9 write 18} op 1]
+    return [dict create cycles $cycles init [contents] mode plain start {rst_n 0 fen 1} \
+                idle {read 1 write 3 reset 5}]
 }
 
 # The run starts in standby under reset with the clock stopped, and the
@@ -323,6 +329,7 @@ proc pattern::check {pattern} {
     }
     fenEvents $pattern
     resetEvents $pattern
+    idle $pattern
     return
 }
 
@@ -425,20 +432,59 @@ proc pattern::resetEvents {pattern} {
     return $events
 }
 
-# Each averaging window covers the last share of its idle gap, up to a
-# guard time before the edge that ends the gap, so the wake transient (fen
-# rising 20 ns and rst_n 5 ns before that edge) stays out of it. The result
-# is a list of window name, start and end.
+# Each idle gap gives three averaging windows of idleSpan. The first is
+# centred idleAt after the edge before the gap, where the standby current
+# is stated. The last ends a guard time before the edge that ends the gap,
+# so the wake transient (fen rising 20 ns and rst_n 5 ns before that edge)
+# stays out of it, and the one before it ends idleDrift earlier, to show
+# how far the current still moves. The result is a list of window name and
+# a dict of the three windows (at, earlier, settled), each a start and an
+# end.
 proc pattern::idle {pattern} {
-    variable idleShare
+    variable idleAt
+    variable idleSpan
+    variable idleDrift
     variable idleGuard
     set cycles [dict get $pattern cycles]
     set edges  [edges $pattern]
     set result {}
     foreach {name index} [dict get $pattern idle] {
-        set gap [dict get [lindex $cycles $index] gap]
-        set end [expr {[lindex $edges $index] - $idleGuard}]
-        lappend result $name [expr {$end - $idleShare * $gap}] $end
+        set entry [lindex $edges [expr {$index - 1}]]
+        set end   [expr {[lindex $edges $index] - $idleGuard}]
+        set at    [expr {$entry + $idleAt}]
+        set windows [dict create \
+            at      [list [expr {$at - $idleSpan / 2}] [expr {$at + $idleSpan / 2}]] \
+            earlier [list [expr {$end - $idleDrift - $idleSpan}] [expr {$end - $idleDrift}]] \
+            settled [list [expr {$end - $idleSpan}] $end]]
+        if {[lindex [dict get $windows at] 1] > [lindex [dict get $windows earlier] 0]} {
+            error [format "idle cycle %d: a gap of %.1f ns is too short for its windows" \
+                       $index [dict get [lindex $cycles $index] gap]]
+        }
+        lappend result $name $windows
     }
     return $result
+}
+
+# Step marks in each idle gap, from markFirst after the edge before the gap
+# and spaced by markRatio, rounded to 1 ns, up to the guard time before the
+# edge that ends it. The stimulus repeats the clock's level at each mark.
+# ngspice restarts its step at every breakpoint at a tenth of the way to
+# the next, so the step stays a fraction of the time since entry, which
+# the leakage tail needs: a fixed step bound of 200 ns put the current
+# 1 us after entry several % low.
+proc pattern::marks {pattern} {
+    variable markFirst
+    variable markRatio
+    variable idleGuard
+    set edges [edges $pattern]
+    set marks {}
+    foreach {name index} [dict get $pattern idle] {
+        set entry [lindex $edges [expr {$index - 1}]]
+        set end   [expr {[lindex $edges $index] - $idleGuard}]
+        for {set offset $markFirst} {$entry + round($offset) < $end} {
+                set offset [expr {$offset * $markRatio}]} {
+            lappend marks [expr {$entry + round($offset)}]
+        }
+    }
+    return $marks
 }

@@ -208,24 +208,33 @@ proc readout::mean {times values from to} {
     return [expr {$area / ($to - $from)}]
 }
 
-# Supply current in nA of each idle window of the pattern, as a list of
-# window name and current. ngspice gives the current into the source's
-# positive node, so a supply that delivers current reads negative.
+# Supply current in nA of each idle gap of the pattern, as a list of gap
+# name and a dict of the current at the stated time (at), the settled
+# current at the end of the gap (settled) and how far the current moved
+# over the last idleDrift, in % of the settled current (drift, positive
+# when it falls). ngspice gives the current into the source's positive
+# node, so a supply that delivers current reads negative.
 proc readout::idle {run} {
-    set windows [pattern::idle [dict get $run pattern]]
-    if {$windows eq ""} {
+    set gaps [pattern::idle [dict get $run pattern]]
+    if {$gaps eq ""} {
         return {}
     }
     set times   [dict get $run times]
     set current [signal $run i(vdd)]
     set result  {}
-    foreach {name from to} $windows {
-        set idd [expr {-1e9 * [mean $times $current $from $to]}]
-        if {$idd <= 0} {
-            error [format "%s: the supply delivers no current in the %s window (%.4g nA)" \
-                       [dict get $run path] $name $idd]
+    foreach {name windows} $gaps {
+        set figures {}
+        foreach window {at earlier settled} {
+            set idd [expr {-1e9 * [mean $times $current {*}[dict get $windows $window]]}]
+            if {$idd <= 0} {
+                error [format "%s: the supply delivers no current in the %s window of the %s gap (%.4g nA)" \
+                           [dict get $run path] $window $name $idd]
+            }
+            dict set figures $window $idd
         }
-        lappend result $name $idd
+        set settled [dict get $figures settled]
+        dict set figures drift [expr {100.0 * ([dict get $figures earlier] - $settled) / $settled}]
+        lappend result $name [dict remove $figures earlier]
     }
     return $result
 }

@@ -104,11 +104,12 @@ test march-2.4 {a late output in an unscored read gives no figure} {
 
 test march-3.1 {-figure names the error count} {
     figures [check standby {} -figure retention_errors]
-} {code 0 retention_errors 0 tcq_max_ns 1.2500 reads_scored 50 idd_reset_na 41.500 idd_read_na 43.750 idd_write_na 52.250 idd_na 52.250}
+} {code 0 retention_errors 0 tcq_max_ns 1.2500 reads_scored 22 idd_read_na 43.750 idd_read_settled_na 43.750 idd_read_drift_pct 0.000 idd_write_na 52.250 idd_write_settled_na 52.250 idd_write_drift_pct 0.000 idd_reset_na 41.500 idd_reset_settled_na 41.500 idd_reset_drift_pct 0.000 idd_na 52.250 idd_settled_na 52.250}
 
-test march-3.2 {reads and a write made with fen low are caught} {
-    dict get [figures [check standby {-ignore_fen 1} -figure retention_errors]] retention_errors
-} 32
+test march-3.2 {a read and a write made with fen low are caught} {
+    lassign [check standby {-ignore_fen 1} -figure retention_errors] code output
+    list $code [lrange [split $output \n] 0 3]
+} {0 {{march: edge 1 port A: expected AAAA, captured 0000} {march: edge 1 port B: expected FFFF, captured 5555} {march: edge 6 port B: expected 5555, captured FFFF} {retention_errors = 24}}}
 
 test march-3.3 {SIGNOFF_VDD sets the thresholds} -setup {
     set ::env(SIGNOFF_VDD) 1.8
@@ -225,10 +226,22 @@ test march-5.1 {a pattern that scores no read fails} -setup {
 # The synthetic supply draws 100 uA while the clock runs, so a window that
 # strays out of its idle gap is far off.
 
-test march-6.1 {each entry's current is the mean over its own window} {
-    set result [figures [check standby {-idd {reset 20.0 read 640.0 write 7.5}}]]
-    list [dict get $result idd_reset_na] [dict get $result idd_read_na] [dict get $result idd_write_na]
-} {20.000 640.000 7.500}
+test march-6.1 {each entry's current is the mean over its own windows} {
+    set result [figures [check standby {-idd {reset 20.0 read {640.0 100.0 80.0} write 7.5}}]]
+    lmap name {idd_reset_na idd_reset_settled_na idd_read_na idd_read_settled_na
+               idd_read_drift_pct idd_write_na idd_write_settled_na} {dict get $result $name}
+} {20.000 20.000 640.000 80.000 25.000 7.500 7.500}
+
+test march-6.1.1 {a current that falls over the last microsecond drifts by its share of the settled current} {
+    dict get [figures [check standby {-idd {reset {20.0 50.0 40.0} read 640.0 write 7.5}}]] \
+        idd_reset_drift_pct
+} 25.000
+
+test march-6.1.2 {a current that rises over the last microsecond drifts by a negative share} {
+    set result [figures [check standby {-idd {reset {20.0 30.0 40.0} read 640.0 write 7.5}}]]
+    list [dict get $result idd_reset_na] [dict get $result idd_reset_settled_na] \
+         [dict get $result idd_reset_drift_pct]
+} {20.000 40.000 -25.000}
 
 test march-6.2 {the largest entry is idd_na, read largest} {
     dict get [figures [check standby {-idd {reset 20.0 read 640.0 write 7.5}}]] idd_na
@@ -242,9 +255,24 @@ test march-6.4 {the largest entry is idd_na, write largest} {
     dict get [figures [check standby {-idd {reset 20.0 read 7.5 write 640.0}}]] idd_na
 } 640.000
 
+test march-6.4.1 {idd_na takes the stated time, idd_settled_na the end of the gap} {
+    set result [figures [check standby {-idd {reset {20.0 30.0 90.0} read {640.0 80.0 60.0} write 7.5}}]]
+    list [dict get $result idd_na] [dict get $result idd_settled_na]
+} {640.000 90.000}
+
+test march-6.4.2 {the largest settled entry wins, in the other order} {
+    set result [figures [check standby {-idd {reset {900.0 30.0 10.0} read {40.0 80.0 60.0} write 7.5}}]]
+    list [dict get $result idd_na] [dict get $result idd_settled_na]
+} {900.000 60.000}
+
 test march-6.5 {a supply that takes current in a window fails} {
     lassign [check standby {-idd {reset 20.0 read -640.0 write 7.5}}] code output
-    list $code [string match "*the supply delivers no current in the read window (-640 nA)" $output]
+    list $code [string match "*the supply delivers no current in the at window of the read gap (-640 nA)" $output]
+} {1 1}
+
+test march-6.5.1 {a supply that takes current only at the end of a gap fails} {
+    lassign [check standby {-idd {reset 20.0 read 640.0 write {7.5 7.5 -2.0}}}] code output
+    list $code [string match "*no current in the settled window of the write gap (-2 nA)" $output]
 } {1 1}
 
 test march-6.6 {a standby run without the supply current fails} {
@@ -259,6 +287,11 @@ test march-6.6 {a standby run without the supply current fails} {
     close $channel
     lassign [run standby $path] code output
     list $code [string match "*no column i(vdd)" $output]
+} {1 1}
+
+test march-6.6.1 {a standby run cut in its last gap fails} {
+    lassign [check standby {-stop 14000}] code output
+    list $code [string match "*truncated at time 1.4*" $output]
 } {1 1}
 
 test march-6.7 {the march pattern prints no standby current} {

@@ -76,24 +76,26 @@ test memory-1.8 {march scores 95 reads} {
 # ----------------------------------------------------------------------------
 
 test memory-2.1 {preloaded words count as written, and the reset edge is not scored} {
-    list [expected standby 0 a] [expected standby 1 a] [expected standby 1 b] [expected standby 8 b]
-} {{0000 0} {0000 1} {5555 1} {FFFF 1}}
+    list [expected standby 0 a] [expected standby 0 b] [expected standby 4 a] \
+         [expected standby 5 b]
+} {{AAAA 1} {FFFF 1} {0000 0} {5555 1}}
 
 test memory-2.2 {reads hold at the edge with fen latched low} {
-    list [expected standby 9 a] [expected standby 9 b]
+    list [expected standby 1 a] [expected standby 1 b]
 } {{AAAA 1} {FFFF 1}}
 
 test memory-2.3 {the write with fen low does not land, the armed one does} {
-    list [expected standby 11 b] [expected standby 12 b] [expected standby 20 b]
-} {{5555 1} {5555 1} {AAAA 1}}
+    list [expected standby 2 b] [expected standby 3 a] [expected standby 3 b] \
+         [expected standby 6 b] [expected standby 7 b]
+} {{5555 1} {AAAA 0} {5555 0} {5555 1} {AAAA 1}}
 
-test memory-2.4 {standby scores every read but the reset edge and the closing edge} {
+test memory-2.4 {standby scores every read but those of the reset entry and the closing edge} {
     set count 0
     foreach expect [memory::expect [pattern::get standby]] {
         incr count [expr {[dict get $expect scored_a] + [dict get $expect scored_b]}]
     }
     set count
-} 50
+} 22
 
 # ----------------------------------------------------------------------------
 # Special cases

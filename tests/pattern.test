@@ -67,21 +67,34 @@ test pattern-2.3 {power writes alternating data and reads the two words before} 
          [lrange [field power ra] 2 4] [lrange [field power rb] 2 4]
 } {{0 1 2 3 4 5 6 7 8 9} {5555 AAAA 5555 AAAA} {15 0 1} {14 15 0}}
 
-test pattern-2.4 {standby writes word 5 at edge 17 and tries word 3 with fen low at edge 9} {
-    list [lsearch -all [field standby we] 1] [lindex [field standby wa] 9] \
-         [lindex [field standby wa] 17] [hex [lindex [field standby wd] 9]] \
-         [hex [lindex [field standby wd] 17]] [lrange [field standby fen] 8 10]
-} {{9 17} 3 5 FFFF AAAA {0 0 1}}
+test pattern-2.4 {standby writes word 5 at edge 2 and tries word 3 with fen low at edge 1} {
+    list [lsearch -all [field standby we] 1] [lindex [field standby wa] 1] \
+         [lindex [field standby wa] 2] [hex [lindex [field standby wd] 1]] \
+         [hex [lindex [field standby wd] 2]] [lrange [pattern::fenLevels [pattern::get standby]] 0 2]
+} {{1 2} 3 5 FFFF AAAA {1 0 1}}
 
-test pattern-2.5 {standby reads every word after each wake} {
-    list [lrange [field standby ra] 1 8] [lrange [field standby rb] 1 8] \
-         [lrange [field standby ra] 10 17] [lrange [field standby ra] 18 25]
-} {{0 2 4 6 8 10 12 14} {1 3 5 7 9 11 13 15} {0 2 4 6 8 10 12 14} {0 2 4 6 8 10 12 14}}
+test pattern-2.5 {standby reads every word after the last wake} {
+    list [lrange [field standby ra] 5 12] [lrange [field standby rb] 5 12] \
+         [lrange [field standby ra] 0 3] [lrange [field standby rb] 0 3]
+} {{0 2 4 6 8 10 12 14} {1 3 5 7 9 11 13 15} {14 0 4 5} {15 3 5 3}}
 
-test pattern-2.5.1 {standby starts in reset with fen low} {
-    list [lrange [field standby rst_n] 0 1] [lsort -unique [lrange [field standby rst_n] 1 end]] \
-         [lindex [field standby fen] 0]
-} {{0 1} 1 0}
+test pattern-2.5.1 {standby starts under reset and resets at the reset entry, with fen low there} {
+    set standby [pattern::get standby]
+    list [lsearch -all [field standby rst_n] 0] [dict get $standby start] \
+         [lrange [pattern::resetEvents $standby] 0 1] \
+         [lsearch -all [pattern::fenLevels $standby] 0]
+} {4 {rst_n 0 fen 1} {3.0 1} {1 4}}
+
+test pattern-2.5.1.1 {standby gaps end the read, write and reset entries} {
+    set standby [pattern::get standby]
+    list [dict get $standby idle] \
+         [lmap cycle [dict get $standby cycles] {expr {[dict exists $cycle gap] ? [dict get $cycle gap] : 0}}]
+} {{read 1 write 3 reset 5} {0 10000.0 0 10000.0 0 10000.0 0 0 0 0 0 0 0 0}}
+
+test pattern-2.5.1.2 {standby scores every read but those of the reset entry and the closing edge} {
+    list [lmap cycle [dict get [pattern::get standby] cycles] {pattern::score $cycle}] \
+         [dict get [pattern::get standby] mode]
+} {{1 1 1 0 1 1 1 1 1 1 1 1 1 0} plain}
 
 test pattern-2.5.6 {power-up contents alternate AAAA and 5555 from word 0} {
     list [llength [pattern::powerup]] [hex [lrange [pattern::powerup] 0 3]] \
@@ -127,34 +140,52 @@ test pattern-3.1 {edges every 10 ns from 5 ns} {
 } {5.0 15.0 25.0 35.0}
 
 test pattern-3.2 {a gap delays its own edge and every later one} {
-    set edges [pattern::edges [pattern::get standby]]
-    list [lrange $edges 0 2] [lrange $edges 8 10] [lrange $edges 17 18]
-} {{5.0 315.0 325.0} {385.0 695.0 705.0} {775.0 1085.0}}
+    lrange [pattern::edges [pattern::get standby]] 0 7
+} {5.0 10015.0 10025.0 20035.0 20045.0 30055.0 30065.0 30075.0}
 
 test pattern-3.3 {the run stops 6 ns after the last edge} {
     list [pattern::stop [pattern::get march]] [pattern::stop [pattern::get standby]]
-} {591.0 1171.0}
+} {591.0 30141.0}
 
-test pattern-3.4 {fen falls 1 ns after the entry edges and rises 20 ns before a wake from a gap} {
-    set events [pattern::fenEvents [pattern::get standby]]
-    list [lrange $events 0 3] [lrange $events 16 21] [lrange $events 34 37]
-} {{4.0 0 295.0 1} {386.0 0 694.0 0 704.0 1} {776.0 0 1065.0 1}}
+test pattern-3.4 {fen falls after the entry edges, rises after the standby edge and before each wake} {
+    lrange [pattern::fenEvents [pattern::get standby]] 0 13
+} {6.0 0 10017.0 1 10026.0 0 20015.0 1 20044.0 0 30035.0 1 30064.0 1}
 
-test pattern-3.5 {fen is low at the reset edge and at the edge after the read entry} {
+test pattern-3.5 {fen is low at the standby edge and at the reset entry} {
     pattern::fenLevels [pattern::get standby]
-} {0 1 1 1 1 1 1 1 1 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+} {1 0 1 1 0 1 1 1 1 1 1 1 1 1}
 
 test pattern-3.6 {a setup time moves fen only where fen_at is not given} {
-    lrange [pattern::fenEvents [pattern::get standby] 2.5] 0 5
-} {2.5 0 295.0 1 322.5 1}
+    set events [pattern::fenEvents [pattern::get standby] 2.5]
+    list [lrange $events 0 5] [lrange $events 8 11]
+} {{6.0 0 10017.0 1 10026.0 0} {20042.5 0 30035.0 1}}
 
 test pattern-3.7 {rst_n changes in the middle of the low phase} {
     lrange [pattern::resetEvents [pattern::get march]] 0 3
 } {0.0 0 10.0 1}
 
-test pattern-3.8 {each idle window is 120 ns ending 50 ns before the edge after its gap} {
+test pattern-3.8 {each gap states its current 1 us after its first edge and settles at its end} {
     pattern::idle [pattern::get standby]
-} {reset 145.0 265.0 read 525.0 645.0 write 915.0 1035.0}
+} {read {at {955.0 1055.0} earlier {8865.0 8965.0} settled {9865.0 9965.0}} write {at {10975.0 11075.0} earlier {18885.0 18985.0} settled {19885.0 19985.0}} reset {at {20995.0 21095.0} earlier {28905.0 29005.0} settled {29905.0 30005.0}}}
+
+test pattern-3.8.1 {windows follow the gap of their own cycle} {
+    pattern::idle [dict create idle {quiet 1 still 2} cycles [list [pattern::cycle] \
+        [pattern::cycle gap 3000] [pattern::cycle gap 2500] [pattern::cycle score 0]]]
+} {quiet {at {955.0 1055.0} earlier {1865.0 1965.0} settled {2865.0 2965.0}} still {at {3965.0 4065.0} earlier {4375.0 4475.0} settled {5375.0 5475.0}}}
+
+test pattern-3.8.3 {step marks grow by half from 10 ns after the entry edge and stop at the guard} {
+    set marks [pattern::marks [pattern::get standby]]
+    list [llength $marks] [lrange $marks 0 5] [lrange $marks 16 19] [lindex $marks end]
+} {54 {15.0 20.0 28.0 39.0 56.0 81.0} {6573.0 9858.0 10035.0 10040.0} 29898.0}
+
+test pattern-3.8.4 {a short gap gets marks only before its guard} {
+    pattern::marks [dict create idle {quiet 1} cycles [list [pattern::cycle] \
+        [pattern::cycle gap 100] [pattern::cycle score 0]]]
+} {15.0 20.0 28.0 39.0 56.0}
+
+test pattern-3.8.5 {patterns without an idle window get no marks} {
+    pattern::marks [pattern::get march]
+} {}
 
 test pattern-3.9 {patterns without an idle window give none} {
     pattern::idle [pattern::get march]
@@ -217,6 +248,10 @@ test pattern-4.8.4 {an idle cycle past the pattern fails} -body {
     custom [list [pattern::cycle] [pattern::cycle gap 100 score 0]] idle {quiet 2}
 } -returnCodes error -result {idle cycle 2 is not a cycle of the pattern}
 
+test pattern-4.8.5.1 {a gap too short for its windows fails} -body {
+    custom [list [pattern::cycle] [pattern::cycle gap 2100] [pattern::cycle score 0]] idle {quiet 1}
+} -returnCodes error -result {idle cycle 1: a gap of 2100.0 ns is too short for its windows}
+
 test pattern-4.8.6 {an unknown layout fails} -body {
     custom [list [pattern::cycle] [pattern::cycle score 0]] layout slice
 } -returnCodes error -result {layout "slice" is neither array nor column}
@@ -225,9 +260,9 @@ test pattern-4.8.6.1 {an op flag other than 0 or 1 fails} -body {
     custom [list [pattern::cycle] [pattern::cycle score 0]] op yes
 } -returnCodes error -result {op "yes" is neither 0 nor 1}
 
-test pattern-4.8.6.2 {standby and wake find an operating point, the others start from the cells} {
+test pattern-4.8.6.2 {wake finds an operating point, the others start from the cells} {
     lmap name [pattern::names] {dict get [pattern::get $name] op}
-} {0 0 1 0 1 0}
+} {0 0 0 0 1 0}
 
 test pattern-4.8.7 {a start level of another pin fails} -body {
     custom [list [pattern::cycle] [pattern::cycle score 0]] start {we 0}

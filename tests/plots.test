@@ -140,16 +140,27 @@ test plots-3.2 {blocks that disagree with the bench's total fail} -body {
 
 test plots-3.3 {entries in the bench's order, beside the block sums} -body {
     set standby [file join $work standby post.log]
-    spit $standby "idd_reset_na = 32.391\nidd_read_na = 57.805\nidd_write_na = 69.668\nidd_na = 69.668\n"
-    lassign [plots::standby [blockleak bl_entries 474] [list $standby] [file join $work standby]] table entries
-    list $entries [lrange [split [slurp [file join $work standby standby_entries.dat]] \n] 1 3]
-} -result {{32.391 57.805 69.668} {{reset 32.391 730.000} {read 57.805 730.000} {write 69.668 730.000}}}
+    spit $standby [join {
+        "idd_read_na = 57.805" "idd_read_settled_na = 30.125" "idd_read_drift_pct = 1.200"
+        "idd_write_na = 69.668" "idd_write_settled_na = 31.500" "idd_write_drift_pct = 1.900"
+        "idd_reset_na = 32.391" "idd_reset_settled_na = 32.250" "idd_reset_drift_pct = 0.100"
+        "idd_na = 69.668" "idd_settled_na = 32.250"} \n]\n
+    lassign [plots::standby [blockleak bl_entries 474] [list $standby] [file join $work standby]] \
+        table entries settled
+    list $entries $settled [lrange [split [slurp [file join $work standby standby_entries.dat]] \n] 1 3]
+} -result {{32.391 57.805 69.668} {32.250 30.125 31.500} {{reset 32.391 32.250 730.000} {read 57.805 30.125 730.000} {write 69.668 31.500 730.000}}}
 
 test plots-3.4 {a standby log without an entry fails} -body {
     set standby [file join $work standby_cut post.log]
     spit $standby "idd_reset_na = 32.391\nidd_read_na = 57.805\n"
     plots::standby [blockleak bl_cut 474] [list $standby] [file join $work standby_cut]
 } -returnCodes error -match glob -result {*post.log: no figure idd_write_na}
+
+test plots-3.5 {a standby log without a settled current fails} -body {
+    set standby [file join $work standby_unsettled post.log]
+    spit $standby "idd_reset_na = 32.391\nidd_read_na = 57.805\nidd_write_na = 69.668\nidd_reset_settled_na = 32.250\nidd_read_settled_na = 30.125\n"
+    plots::standby [blockleak bl_unsettled 474] [list $standby] [file join $work standby_unsettled]
+} -returnCodes error -match glob -result {*post.log: no figure idd_write_settled_na}
 
 # ----------------------------------------------------------------------------
 # Read path

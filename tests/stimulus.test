@@ -112,6 +112,31 @@ test stimulus-1.2 {every change is a 0.1 ns ramp} {
     set bad
 } {}
 
+test stimulus-1.2.1 {a mark repeats the level of its flat stretch} {
+    stimulus::marked clk {0 0 4.95 0 5.05 1 9.95 1 10.05 0} {2.0 7.5 12.0}
+} {0 0 2.0 0 4.95 0 5.05 1 7.5 1 9.95 1 10.05 0 12.0 0}
+
+test stimulus-1.2.2 {a mark on a point of its own is written once} {
+    stimulus::marked clk {0 0 4.95 0 5.05 1} {4.95 6.0}
+} {0 0 4.95 0 5.05 1 6.0 1}
+
+test stimulus-1.2.3 {a mark within an edge fails} -body {
+    stimulus::marked clk {0 0 4.95 0 5.05 1} {5.0}
+} -returnCodes error -result {pin clk: mark at 5.000 ns falls within an edge}
+
+test stimulus-1.2.4 {the standby clock holds its level at the step marks and nowhere else} {
+    set points [pin $standby clk]
+    set flat {}
+    set levels [lmap {time level} $points {set level}]
+    set times  [lmap {time level} $points {set time}]
+    for {set i 1} {$i < [llength $levels] - 1} {incr i} {
+        if {[lindex $levels $i-1] == [lindex $levels $i] && [lindex $levels $i] == [lindex $levels $i+1]} {
+            lappend flat [lindex $times $i]
+        }
+    }
+    list [lrange $flat 0 3] [llength $flat] [llength [edgesOf $points rise]]
+} {{15 20 28 39} 54 14}
+
 test stimulus-1.3 {levels are written as {vdd} and 0, times in ns} {
     regexp {\nVclk s_clk 0 PWL\(0 0 4\.95n 0 5\.05n \{vdd\} 9\.95n \{vdd\} 10\.05n 0 } $march
 } 1
@@ -130,8 +155,8 @@ test stimulus-2.2 {clock falls 5 ns after each rise} {
 } {10.0000 20.0000}
 
 test stimulus-2.3 {a gap holds the clock low before its edge} {
-    list [edgesOf [pin $standby clk] either 386 696] [levelAt [pin $standby clk] 500]
-} {{390.0000 695.0000} 0.0}
+    list [edgesOf [pin $standby clk] either 6 10016] [expr {double([levelAt [pin $standby clk] 5000])}]
+} {{10.0000 10015.0000} 0.0}
 
 # ----------------------------------------------------------------------------
 # Synchronous inputs
@@ -207,14 +232,14 @@ test stimulus-3.7 {access is plain unless told} {
 # Levels
 # ----------------------------------------------------------------------------
 
-test stimulus-4.1 {fen falls 1 ns after the standby entry edges and rises before each wake} {
+test stimulus-4.1 {fen falls after the entry edges and before the reset edge, and rises after the standby edge and before each wake} {
     list [levelAt [pin $standby fen] 0] [edgesOf [pin $standby fen] fall] \
          [edgesOf [pin $standby fen] rise]
-} {0.0 {386.0000 776.0000} {295.0000 704.0000 1065.0000}}
+} {1.0 {6.0000 10026.0000 20044.0000} {10017.0000 20015.0000 30035.0000}}
 
 test stimulus-4.2 {fen ignores tsu where fen_at is given} {
     edgesOf [pin [stimulus::text standby -tsu 2.0] fen] either
-} {295.0000 386.0000 703.0000 776.0000 1065.0000}
+} {6.0000 10017.0000 10026.0000 20015.0000 20043.0000 30035.0000}
 
 test stimulus-4.3 {rst_n rises in the low phase before edge 1} {
     list [levelAt [pin $march rst_n] 0] [edgesOf [pin $march rst_n] either]
@@ -226,11 +251,12 @@ test stimulus-4.3 {rst_n rises in the low phase before edge 1} {
 
 test stimulus-5.1 {stop times} {
     list [params $march] [params $standby]
-} {{tstop 591n} {tstop 1171n}}
+} {{tstop 591n} {tstop 30141n}}
 
-test stimulus-5.2 {rst_n stays low through the first gap} {
-    list [levelAt [pin $standby rst_n] 200] [edgesOf [pin $standby rst_n] either]
-} {0.0 310.0000}
+test stimulus-5.2 {rst_n starts low, falls before the reset entry edge and stays low through its gap} {
+    list [levelAt [pin $standby rst_n] 0] [levelAt [pin $standby rst_n] 25000] \
+         [edgesOf [pin $standby rst_n] either]
+} {0.0 0.0 {3.0000 20040.0000 30050.0000}}
 
 test stimulus-5.3 {every cell gets both nodes, preloaded or at power-up} {
     list [regexp -all -line {^\.ic v\(\S+_q\)=\S+ v\(\S+_qb\)=\S+$} $access] \
@@ -245,8 +271,9 @@ test stimulus-5.3.1 {power-up cells hold the parity of word and bit} {
          [regexp -line {^\.ic v\(xdut\.xarray\.xcol6\.xs1\.xc6_q\)=0 } $march]
 } {1 1 1 1 1}
 
-test stimulus-5.3.2 {a run from an operating point gets q only, of every cell} {
-    list [regexp -all -line {^\.ic v\(\S+_q\)=\S+$} $standby] [regexp {qb\)} $standby]
+test stimulus-5.3.2 {standby starts from the cells, with both nodes of every cell} {
+    list [regexp -all -line {^\.ic v\(\S+_q\)=\S+ v\(\S+_qb\)=\S+$} $standby] \
+         [regexp -all -line {^\.ic v\(\S+_q\)=\S+$} $standby]
 } {256 0}
 
 test stimulus-5.4 {cell names and levels follow word and bit} {

@@ -98,7 +98,8 @@ proc synthetic::sample {points grid} {
 #   -missing k                                no clock pulse at edge k
 #   -invert clock|outputs                     swap rising and falling edges
 #   -ignore_fen 1                             reads and writes ignore fen
-#   -idd {name NA ...}                        supply current in each idle gap
+#   -idd {name NA ...}                        supply current in each idle gap, one level
+#                                             or three (at, earlier, settled window)
 #   -stop NS                                  end of the file
 
 proc synthetic::write {name path args} {
@@ -199,14 +200,25 @@ proc synthetic::write {name path args} {
         set signal($name) $scaled
     }
 
-    # Supply current, 100 uA while the clock runs. Each idle gap settles 20 ns
-    # after the clock stops and leaves its level 25 ns before its edge.
+    # Supply current, 100 uA while the clock runs. Each idle gap draws its
+    # first level from 20 ns after the edge before it, and leaves its last
+    # level 25 ns before its own edge. A gap given three levels steps from
+    # one to the next half way between the pattern's windows.
     set idle [dict get $pattern idle]
     if {$idle ne ""} {
+        set windows [pattern::idle $pattern]
         set changes {}
         foreach {name k} $idle {
-            set level [dict get $option(-idd) $name]
-            lappend changes [expr {[lindex $edges [expr {$k - 1}]] + 20.0}] $level \
+            set levels [dict get $option(-idd) $name]
+            if {[llength $levels] == 1} {
+                set levels [lrepeat 3 $levels]
+            }
+            set at      [dict get $windows $name at]
+            set earlier [dict get $windows $name earlier]
+            set settled [dict get $windows $name settled]
+            lappend changes [expr {[lindex $edges [expr {$k - 1}]] + 20.0}] [lindex $levels 0] \
+                            [expr {([lindex $at 1] + [lindex $earlier 0]) / 2}] [lindex $levels 1] \
+                            [expr {([lindex $earlier 1] + [lindex $settled 0]) / 2}] [lindex $levels 2] \
                             [expr {[lindex $edges $k] - 25.0}] 100e3
         }
         set current {}
