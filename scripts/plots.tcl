@@ -224,18 +224,20 @@ proc plots::standby {blockleak standby out} {
     write [file join $out standby_blocks.dat] $lines
 
     set figures [figures {*}$standby]
-    set entries [need $figures {idd_reset_na idd_read_na idd_write_na} [lindex $standby end]]
+    set where   [lindex $standby end]
+    set entries [need $figures {idd_reset_na idd_read_na idd_write_na} $where]
+    set settled [need $figures {idd_reset_settled_na idd_read_settled_na idd_write_settled_na} $where]
     set sums {}
     foreach state {reset read write} {
         set index [lsearch {read write reset} $state]
         lappend sums [tcl::mathop::+ {*}[lmap row $table {lindex $row [expr {$index + 1}]}]]
     }
-    set lines [list "# entry macro_na block_sum_na"]
-    foreach entry {reset read write} macro $entries sum $sums {
-        lappend lines [format "%s %.3f %.3f" $entry $macro $sum]
+    set lines [list "# entry macro_na settled_na block_sum_na"]
+    foreach entry {reset read write} macro $entries end $settled sum $sums {
+        lappend lines [format "%s %.3f %.3f %.3f" $entry $macro $end $sum]
     }
     write [file join $out standby_entries.dat] $lines
-    return [list $table $entries]
+    return [list $table $entries $settled]
 }
 
 # ----------------------------------------------------------------------------

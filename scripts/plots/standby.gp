@@ -27,7 +27,8 @@ set title "Whole macro (standby) and block sum" font "sans,9"
 set ylabel ""
 set xtics norotate font "sans,9"
 set key top left font "sans,8"
-plot entries using 2:xtic(1) title "macro" lc rgb "#c0504d", \
-     '' using 3 title "block sum" lc rgb "#4f81bd"
+plot entries using 2:xtic(1) title "macro, 1 us" lc rgb "#c0504d", \
+     '' using 3 title "macro, settled" lc rgb "#9bbb59", \
+     '' using 4 title "block sum" lc rgb "#4f81bd"
 
 unset multiplot
