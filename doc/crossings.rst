@@ -155,8 +155,10 @@ ff        32.5        58.4       74.6        0          ``standby --corner ff --
 ff low    21.5        44.0       58.4        0          ``standby --corner ff --samples 0 -j 2 --at vdd=1.62``  12.1
 ========  ==========  =========  ==========  =========  ======================================================  =========
 
-The read and write figures are upper bounds of the settled current, for the
-reason that the leakage document gives.
+These runs used the first standby bench, with 300 ns gaps at a gmin of
+1 pS, so the read and write figures lie in the tail that follows each
+entry. The present bench and its figures at ff are in the leakage
+document (section 8). It was not run at 1.62 V.
 
 3.5 Local bit line
 ------------------

@@ -187,27 +187,37 @@ hold time after its edge, or with ``rst_n`` held low. In the second case the
 write completes and its word line and the write drivers stay on until the
 next rising edge.
 
-The following table gives the whole-macro standby current for each entry,
-and the bits lost over all three, at ff, 1.98 V and 70 C. Each current is
-the mean over 120 ns of a 300 ns gap.
+The following table gives the whole-macro standby current for each entry
+at ff, 1.98 V and 70 C, beside the block sum of the same state, and the bits
+lost over all three. Each current is the mean over 100 ns, centred 1 us
+after the entry edge (the last rising edge of ``clk`` before standby), or
+ending at the end of a 10 us standby, where it moves by less than 2 % per
+microsecond.
 
-=============================  ===========  ==================================================
-Entry                          Value        Condition
-=============================  ===========  ==================================================
-Under reset                    32.4 nA      ff, 1.98 V, 70 C, clk low, fen low
-After a read                   57.8 nA      ff, 1.98 V, 70 C, clk low, fen low
-After an armed write           69.7 nA      ff, 1.98 V, 70 C, clk low, fen low
-Bits lost                      0            every word read back after each of the three
-=============================  ===========  ==================================================
+===============  ============  =============  ==============  ===========================
+Entry            At 1 us       After 10 us    Block sum       Condition
+===============  ============  =============  ==============  ===========================
+After a read     41.50 nA      30.11 nA       31.00 nA        clk low, fen low
+After a write    38.00 nA      29.78 nA       31.35 nA        clk low, fen low, write armed
+Under reset      41.53 nA      29.87 nA       32.16 nA        clk low, fen low, rst_n low
+Bits lost        0                                            every word read back after
+                                                              all three
+===============  ============  =============  ==============  ===========================
 
-The currents after a read and after a write still fall at the end of the
-gap, as nodes left floating by the last cycle settle, so they are upper
-bounds.
+The current falls after each entry, because the falling clock and footer
+enable couple the nodes that float in standby below ground and the nfets
+beside them conduct until those nodes recharge (the leakage document,
+section 8.3). Over a standby of a millisecond or more the mean current is
+the settled one. Every standby figure is taken at a simulator gmin of 1 fS
+with the kit's combined models.
 
 The following table gives the current of each block in each state, from the
 blockleak testbench, which places one instance of each block in each state
-on its own supply and multiplies it by the count in the macro. Each block is
-in its settled state, so the sums lie below the whole-macro figures above.
+on its own supply and multiplies it by the count in the macro. Each block
+starts with its floating nodes at 0 V and has no entry tail, so the sums
+lie below the whole-macro figures 1 us after entry. They lie 0.9 to 2.3 nA
+above those after 10 us, by which time the virtual grounds of the read
+stacks have risen above ground.
 
 =============  =====  ===========  ===========  ===========
 Block          Count  Read (nA)    Write (nA)   Reset (nA)
@@ -331,9 +341,11 @@ Path                                        2.163 ns
    Standby current at ff, 1.98 V and 70 C. Left, each block in each state
    from the schematic (blockleak, ``signoff sim signoff/diereg.toml
    blockleak --corner ff --samples 0 -j 1 --out build/plots/blockleak``).
-   Right, the whole macro for each entry from the extracted slice in the
-   array (standby, clean-clone CI run of commit 2b86629) beside the sum of
-   the blocks. Made by ``make plot-standby RUN=FOLDER``.
+   Right, the whole macro for each entry 1 us after entry and after 10 us
+   from the extracted slice in the array (``signoff sim
+   signoff/diereg.toml standby --corner ff --samples 0 -j 1``) beside the
+   sum of the blocks. Made by ``make plot-standby RUN=FOLDER`` with the
+   folder of that standby run.
 
 .. figure:: plots/model.png
 
@@ -356,7 +368,8 @@ Figures                  Run                                                    
 =======================  ======================================================  ==================================
 March                    clean-clone CI run of commit 2b86629 (march)            extracted slice in the array
 Clock to output, hold    clean-clone CI run of commit 2b86629 (access)           extracted slice in the array
-Standby by entry         clean-clone CI run of commit 2b86629 (standby)          extracted slice in the array
+Standby by entry         ``signoff sim signoff/diereg.toml standby``             extracted slice in the array
+                         ``--corner ff --samples 0 -j 1``
 Supply power             clean-clone CI run of commit 2b86629 (power)            extracted slice in the array
 Wake                     clean-clone CI run of commit 2b86629 (wake)             extracted slice in the one-column
                                                                                  level

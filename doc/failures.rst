@@ -322,3 +322,48 @@ CPU minutes together. That cut was undone: with a 3 ns high phase the
 bench could not see a read slower than about 3 ns, so the word line driver
 fault ended it with no output edge instead of a slow one. Every block bench
 now runs at the clock of the specification, 10 ns with a 5 ns high phase.
+
+30. Standby current taken in its tail
+=====================================
+
+The standby bench gave each entry as the mean over 120 ns near the end of a
+300 ns gap, at ngspice's default gmin of 1 pS: 32.4, 57.8 and 69.7 nA under
+reset, after a read and after an armed write at ff, 1.98 V and 70 C, against
+a block sum of about 31 nA. The falling clock and footer enable couple the
+nodes that float in standby below ground (stack nodes of the decoders and
+port enables to about -0.17 V, the virtual grounds to -0.03 V), and the
+nfets whose sources they are conduct until leakage has charged them back,
+which takes microseconds. A gmin of 1 pS also adds about 5 nA, against
+1 fS in the block benches. The bench now runs at 1 fS, enters each state
+from operation, states the current 1 us after the entry edge and gives the
+current at the end of a 10 us gap with its movement over the last
+microsecond.
+
+31. Read before the reset entry scored
+======================================
+
+The first run of the new standby pattern lost 16 bits at edge 4. The read
+of the cycle before the reset entry was scored, but rst_n falls 5 ns before
+the next edge and clears the outputs before that edge can capture them.
+That read is now unscored, and every word is still read back after the
+reset entry.
+
+32. Leakage tail under device bypass and a fixed step bound
+===========================================================
+
+With device bypass and a 200 ns step bound, the current 1 us after a read
+entry came out at 40.1 nA, and at 41.5 and 42.1 nA with bounds of 50 and
+20 ns, with no sign of settling. A deck of the read port enable, two
+predecoders and six decoders, run outside the project, showed both causes.
+Without bypass its current 1 us after entry converged (0.770, 0.902, 0.927
+and 0.934 nA with bounds of 200, 50, 20 and 5 ns). With bypass it drifted
+up as the bound was tightened, to 10 % above that at 5 ns, because bypass
+keeps a device's last evaluation while its terminals move by less than the
+tolerances, as those of the floating nodes do.
+Tighter abstol and chgtol did not help and cost more points. The bench now
+runs without bypass, and the stimulus repeats the clock's level at marks
+spaced by a factor of 1.5 from 10 ns after each entry edge. Each mark is a
+breakpoint, after which ngspice restarts the step at a tenth of the way to
+the next, so the step stays a fraction of the time since entry. On the
+small deck the marks gave 0.932 nA with 286 points against 0.934 nA with
+2189 points at a 5 ns bound, and bypass still put 3 % on it.

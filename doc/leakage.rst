@@ -225,9 +225,12 @@ figure is high for a long standby. Current that leaves a floating bit line
 through an off access device comes from the line's charge, not from a
 supply, and is not in the figures (below 0.01 nA a cell, section 2).
 
-The following table sets the largest state beside the standby budget. The
-macro uses 32.3 nA of the 900 nA budget, against a limit of 1000 nA and a
-stretch goal of 400 nA.
+The following table sets the largest state beside the standby budget, with
+the entry tail that the whole macro adds 1 us after entry (section 8.3),
+taken as its largest entry less the block sum. The blocks use 32.3 nA of
+the 900 nA budget. The plan gave the tail no line, so it is held against
+the 100 nA between the block budgets and the limit. With it the macro
+draws 41.5 nA against a limit of 1000 nA and a stretch goal of 400 nA.
 
 ======================================  ===================================================  =======  ===========
 Budget line                             Blocks                                               ff (nA)  Budget (nA)
@@ -239,7 +242,8 @@ Decoders and port enables               diereg_dec, diereg_predec, diereg_rden, 
 Local and global bit lines and latches  diereg_lbl, diereg_gbl                               4.20     80
 Write drivers                           diereg_wrdrv                                         0.532    10
 Control logic and buffers               diereg_ctrl                                          3.85     150
-Total                                                                                        32.3     900
+Entry tail, 1 us after entry            floating stack nodes and virtual grounds             9.2      100
+Total                                                                                        41.5     1000
 ======================================  ===================================================  =======  ===========
 
 At the typical corner (tt, 1.8 V, 25 C) the same bench gives 1.86 nA after
@@ -299,57 +303,123 @@ than 0.9 V across it is among the devices above.
 8. Whole-macro standby current
 ==============================
 
+8.1 Testbench
+-------------
+
 The standby bench runs the whole macro, with its control logic and the
 bench's drivers and capture flip-flops on their own supply, and enters
-standby in all three ways in one run. Edge 0 is under reset with fen low,
-and rst_n stays low through a 300 ns gap with the clock stopped. After the
-wake, eight cycles read every word on the two ports. The read at edge 8 is
-followed by fen falling 1 ns after the edge and a second 300 ns gap. Edge 9
-ends that gap with fen still latched low and a write of FFFF to word 3
-presented, which must neither write nor move the outputs, and the next
-eight cycles read every word. Edge 17 writes AAAA to word 5 with fen falling
-1 ns after the edge, so the write stays armed through the third gap, and
-eight more cycles read every word. Every read is scored against what was
-written, so retention_errors counts the bits lost over all three entries.
+standby in all three ways in one run, each from operation. The run starts
+from the cell contents under reset, which is released 2 ns before edge 0.
+Edge 0 reads words 14 and 15, fen falls 1 ns after it and the clock stops
+low for a 10 us gap. Edge 1 ends that gap with fen still latched low and a
+write of FFFF to word 3 presented, which must neither write nor move the
+outputs, and fen rises 2 ns after it. Edge 2 writes AAAA to word 5 with fen
+falling 1 ns after the edge, so the write stays armed through the second
+10 us gap. Edge 3 wakes and reads, rst_n and fen fall before edge 4, and
+the third 10 us gap is under reset. After the third wake, eight cycles
+read every word on the two ports. Every scored read is checked against
+what was written, so retention_errors counts the bits lost over all three
+entries. The read of edge 3 is not scored, because the reset clears the
+outputs before edge 4 can capture it.
 
-The supply current of each entry is the mean over 120 ns of its gap, ending
-50 ns before the edge that ends the gap, where fen rises 20 ns and rst_n
-5 ns before that edge. The post script prints it as idd_reset_na,
-idd_read_na and idd_write_na, and the largest of them as idd_na, which the
-standby row and its stretch row hold.
+Each entry is timed from its entry edge, the last rising edge of the clock
+before its gap. The post script prints three figures for each, each the
+mean supply current over 100 ns:
 
-The following table gives the figures at the standby corner with the
-schematic and estimated wire loads, before and after the fix of section 6.
+* idd_read_na, idd_write_na and idd_reset_na, centred 1 us after the entry
+  edge, and the largest of them as idd_na, which the standby row and its
+  stretch row hold;
+* idd_read_settled_na and the like, ending 50 ns before the edge that ends
+  the gap, where fen rises 20 ns and rst_n 5 ns before that edge, and the
+  largest of them as idd_settled_na;
+* idd_read_drift_pct and the like, the fall of the current over the last
+  microsecond of the gap in % of the settled figure. The gap is long
+  enough when it is below 2 %.
 
-=============================  =================  =================
-Figure                         First cut (nA)     Now (nA)
-=============================  =================  =================
-Under reset (idd_reset_na)     161                32.5
-After a read (idd_read_na)     121                58.4
-After an armed write           256                74.6
-(idd_write_na)
-Largest (idd_na)               256                74.6
-Bits lost (retention_errors)   0                  0
-=============================  =================  =================
+Every leakage bench (devleak, blockleak and standby) runs at a gmin of
+1 fS. The default of 1 pS adds about 2 pA at every node: a copy of the
+blockleak deck at 1 pS, run outside the project, gave 35.8 nA after a read
+against 31.0 nA. The whole macro converges
+at 1 fS: the run starts from the cell contents and solves no operating
+point, and its transient finished with 442 rejected steps of 2443.
 
-The first-cut figures of this table were taken with trapezoidal integration,
-under which the supply current rang by about 200 uA from one 1 ns step to
-the next in the gaps, so they are not exact. The bench now integrates with
-Gear's method, which does not ring.
+8.2 Figures
+-----------
 
-Under reset the current is flat through the window and equals the block sum
-(32.3 nA). After a read and after a write it still falls as the window
-ends: after a read from 190 nA 20 ns into the gap to 52 nA at its end, and
-after a write from 326 nA to 65 nA. A copy of the deck with the control
-logic, each port and the array on supplies of their own, run once outside
-the project, put the falling part in the read ports (57 nA falling to
-10 nA after a read, against 4.6 nA under reset), in the array and in the
-control logic, and none in the write port after a read. Nodes left floating
-by the last cycle, such as the virtual grounds that the footers held at 0 V,
-charge through off devices, so the current falls roughly as the inverse of
-the time. The settled current is therefore near the block sum, and
-idd_read_na and idd_write_na are upper bounds of it. A gap long enough to
-settle would cost several times the run.
+The following table gives each entry at the standby corner (ff, 1.98 V,
+70 C) from the extracted slice in the array, beside the block sum of the
+same state from the blockleak run of section 9.
+
+==============  ==============  =============  ===============  ==============
+Entry           At 1 us (nA)    Settled (nA)   Drift (%/us)     Block sum (nA)
+==============  ==============  =============  ===============  ==============
+After a read    41.50           30.11          1.15             31.00
+After a write   38.00           29.78          0.68             31.35
+Under reset     41.53           29.87          1.10             32.16
+==============  ==============  =============  ===============  ==============
+
+No bit was lost (retention_errors 0, 22 reads scored). The settled current
+lies 0.9 to 2.3 nA below the block sum, because the virtual grounds rise
+above ground in a long standby, which the block bench does not let them
+do (section 6).
+
+8.3 Entry tail
+--------------
+
+The current after each entry falls for microseconds. After a read it is
+90.9 nA 100 ns after the entry edge, 55.2 nA at 300 ns, 41.5 nA at 1 us,
+35.0 nA at 3 us, 32.7 nA at 5 us and 30.1 nA at 10 us. The falling edges
+of the clock and of the footer enable couple the nodes beside them that
+float in standby below ground. A copy of the deck that saved those nodes,
+run outside the project with device bypass and a 200 ns step bound, showed
+the following voltages 20 ns and 10 us after entry:
+
+==================================================  ===============  ===============
+Node                                                20 ns (V)        10 us (V)
+==================================================  ===============  ===============
+Stack node of a port enable (n1 of diereg_rden)     -0.169           0.049
+Stack node of a final decoder (x of diereg_dec)     -0.168           0.042
+Virtual ground of a read port (vga of a slice)      -0.032           0.014
+Stack node of a decoder pull-up (m of diereg_dec)   2.168            1.980
+==================================================  ===============  ===============
+
+An nfet whose source is such a node conducts with its gate at ground, and
+its current charges the node back until the devices above and below it
+leak alike. A node of capacitance C charges so that its leakage falls as
+C n Vt / t, with n Vt about 45 mV at 70 C, whatever the devices, so the
+tail follows the capacitance of the nodes left floating. By that law the
+11 nA above the settled current 1 us after entry is about 0.25 pF. The
+macro's tail falls somewhat more slowly than 1 / t, as its nodes start
+from different voltages. It costs about C n Vt ln(t) of charge, which is
+negligible over any real standby. The budget of section 6 holds it as the
+entry tail line.
+
+8.4 Earlier figures
+-------------------
+
+The first bench entered standby under reset from an operating point, and
+after a read and an armed write with a read of every word after each, and
+averaged 120 ns near the end of 300 ns gaps at a gmin of 1 pS. The
+following table gives its figures at the standby corner, on the schematic
+with estimated wire loads and later on the extracted slice. The first-cut
+figures were taken with trapezoidal integration, under which the supply
+current rang by about 200 uA from one 1 ns step to the next, so they are
+not exact.
+
+=============================  ================  ===============  ================
+Figure                         First cut (nA)    Schematic (nA)   Extracted (nA)
+=============================  ================  ===============  ================
+Under reset                    161               32.5             32.4
+After a read                   121               58.4             57.8
+After an armed write           256               74.6             69.7
+Bits lost                      0                 0                0
+=============================  ================  ===============  ================
+
+Those read and write figures lie in the tail of section 8.3. The falling
+part was found in the read ports (57 nA falling to 10 nA after a read,
+against 4.6 nA under reset), in the array and in the control logic, by a
+copy of the deck with each block on its own supply, run outside the
+project.
 
 9. What was run
 ===============
@@ -360,12 +430,14 @@ The currents are read at the end of a 2 ns transient from the operating
 point, and neither run's log shows a fallback to a transient operating
 point.
 
-The block and macro figures come from the schematic of the diereg cells
-with estimated wire loads. The kit cells of the control logic are simulated
-from their extracted netlists, as the sign-off configuration sets for every
-kit cell. No figure comes from an extracted layout or from the model. The
-figures were made by the following runs, whose CPU time is that of the whole
-command.
+The block figures and those of the first cut and the schematic in section
+8.4 come from the schematic of the diereg cells with estimated wire loads.
+The whole-macro figures of sections 8.1 to 8.3 and the extracted column of
+section 8.4 come from the extracted slice in all 32 of its places, with
+the other blocks from their schematics. The kit cells of the control logic
+are simulated from their extracted netlists, as the sign-off configuration
+sets for every kit cell. No figure comes from the model. The figures were
+made by the following runs, whose CPU time is that of the whole command.
 
 =========================================================================================  ===========
 Command                                                                                    CPU (min)
@@ -377,14 +449,18 @@ Command                                                                         
 ``signoff sim signoff/diereg.toml standby --corner ff --samples 0 -j 2``                   10.9
 ``signoff sim signoff/diereg.toml march --corner ss --samples 0 -j 2``                     28.0
 ``signoff sim signoff/diereg.toml march --corner ff --samples 0 -j 2``                     22.9
+``signoff sim signoff/diereg.toml blockleak --corner ff --samples 0 -j 1`` (section 8.2)   0.6
+``signoff sim signoff/diereg.toml standby --corner ff --samples 0 -j 1`` (section 8.4)     24.5
+``signoff sim signoff/diereg.toml standby --corner ff --samples 0 -j 1`` (section 8)       9.6
 =========================================================================================  ===========
 
 The first-cut runs used the present benches on the cells before the fix of
 section 6. The march gave 0 bit errors in 95 scored reads at both corners,
 with the slowest clock to output at 2.10 ns at ss and 0.97 ns at ff. The blockleak bench lowers gmin to 1 fS, and its logs show no
-gmin or source stepping at ff and tt. The standby run at ff takes 10.9
-CPU minutes, over the 6 minutes planned for it, because its 27 clock edges
-cost about 20 s each. It stays one run, since three runs would each repeat
-the minute of model reading and operating point. Its figures were not run
-at the other corners, and no mismatch was applied. The runs at the crossings
+gmin or source stepping at ff and tt. The standby run at ff takes
+8.2 to 9.6 CPU minutes, over the 6 minutes planned for it. Its 14 clock
+edges cost about 30 s each, and its three 10 us gaps about 15 s each
+(simulation time document, section 3.9). It stays one run, since three runs
+would each repeat the minute of model reading. Its figures were not run at
+the other corners, and no mismatch was applied. The runs at the crossings
 of the supply and temperature ranges are in the crossings document.

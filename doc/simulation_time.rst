@@ -206,9 +206,9 @@ C, 2.0752 to 2.0746 ns and 0.8764 ns at 70 C.
 3.7 Standby from an operating point
 -----------------------------------
 
-The standby bench keeps its operating point, so that the nodes left
-floating under reset start settled, and integrates with Gear's method (the
-leakage document gives why). On the extracted slice at ff, with one other
+The standby bench kept its operating point, so that the nodes left
+floating under reset started settled, and integrated with Gear's method (the
+leakage document gives why). Section 3.9 replaces this start. On the extracted slice at ff, with one other
 whole-macro run beside it, its profile gave 57 s of netlist, 639 s of
 operating point and 863 s of transient (4419 accepted and 869 rejected
 points), 1543 s in all. The operating point forced both nodes of all 256
@@ -227,6 +227,72 @@ of it in subcircuit and parameter expansion. Every kit device is a
 subcircuit of the combined models with its own parameter expressions
 (mismatch and binning), so the time follows the device count and was not
 changed. The one-column level reads in 13 s.
+
+3.9 Standby from the cell contents
+----------------------------------
+
+The standby bench now starts from the cell contents (``uic``) as the march
+does, enters each of its three states from operation and reads every word
+back once, after the third entry, in 14 clock edges against 27. Each gap
+is 10 us long, so that the current at its end moves by less than 2 % per
+microsecond, and the bench runs at a gmin of 1 fS without device bypass
+(the leakage document, section 8, gives the pattern and the figures).
+
+Every run below was made by ``signoff sim signoff/diereg.toml standby
+--corner ff --samples 0 -j 1`` on the extracted slice in the array, on a
+working copy with the change of its row, and each was the only whole-macro
+run of this bench, with one to three whole-macro runs of other benches on
+the machine (load average 1 to 7). Minutes are the CPU time of the whole
+command, seconds the elapsed time that ngspice reports for itself, and the
+current is idd_read_na, 1 us after the read entry.
+
+====================================  ============  ========  =======  ==========
+Deck                                  Steps         ngspice   CPU      Read, 1 us
+                                      acc., rej.    (s)       (min)    (nA)
+====================================  ============  ========  =======  ==========
+First bench (1)                       4419, 869     1389      24.5     57.8
+15 edges, windowed inputs (2)         2146, 457     574       9.8      39.93
+15 edges, inputs once a cycle (2)     1956, 454     535       9.1      40.12
+14 edges (2)                          1895, 442     431       7.4      40.12
+14 edges, 1 us bound (2)              1782, 442     430       7.3      39.36
+14 edges, 50 ns bound (2)             2338, 442     485       8.3      41.51
+14 edges, 20 ns bound (2)             3234, 442     534       9.1      42.13
+abstol 1e-14, chgtol 1e-18 (2)        unfinished              69
+No bypass, marks by 1.5               2001, 442     485       8.2      41.50
+No bypass, marks by 1.25              2175, 442     465       7.9      41.52
+No bypass, marks by 1.5 (kept)        2001, 442     566       9.6      41.50
+====================================  ============  ========  =======  ==========
+
+(1) The bench of section 3.7, with its operating point, 300 ns gaps, a
+1 ns step bound and a gmin of 1 pS, run at load average 7. Its current is
+the mean over 120 ns near the end of its gap, and its steps are those of
+section 3.7, since its deck printed only its analysis time. Its figures
+were the same to the digits printed as there (32.391, 57.805 and 69.668
+nA, 0 bits lost).
+
+(2) With device bypass and, where no other bound is named, a 200 ns step
+bound. The abstol and chgtol run was stopped after 69 CPU minutes.
+
+The first trial ran the 15-edge pattern with the inputs held only in their
+setup and hold windows, as the march holds them, and lost 16 bits to a
+scored read before the reset entry (failure note 31). Changing the inputs
+once a cycle saved 7 % of the steps, and releasing reset before the first
+read saved an edge. With device bypass, the current 1 us after entry moved
+by 5 % as the step bound went from 200 to 20 ns and did not settle. A
+small deck, run outside the project, traced that to bypass (failure note
+32). The kept deck runs without bypass and marks breakpoints on the clock
+at 10 ns after each entry edge and then at intervals growing by 1.5. A
+ratio of 1.25 moved no current by more than 0.05 %, and the marks cost
+about 80 steps a gap against 53 with a 200 ns bound.
+
+The kept run spends 98 s reading the netlist and 496 s in its transient,
+of which device evaluation is 356 s. Each active clock cycle takes about
+115 steps and the three quiet gaps about 80 steps each, so the 14 edges
+carry nearly all of the cost. The run takes 8.2 to 9.6 CPU minutes with
+other runs on the machine, against 6 planned and 24.5 for the first bench
+on the same day. The runs with bypass were about a tenth cheaper, but it
+is left off, because it held the leakage tail high. The bench's 32 capture flip-flops, which every
+whole-macro run carries, remain a lever.
 
 4. Before and after
 ===================

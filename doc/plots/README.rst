@@ -26,8 +26,9 @@ wmargin.png   ``make plot-wmargin RUN=FOLDER`` with the folder of     schematic,
 standby.png   ``make plot-standby RUN=FOLDER``, which runs            blocks from the schematic, whole macro from
               ``signoff sim signoff/diereg.toml blockleak --corner    the extracted slice in the array, ff, 1.98 V,
               ff --samples 0 -j 1 --out build/plots/blockleak``       70 C
-              and reads the standby run of the clean-clone CI run
-              of commit 9983510
+              and reads the standby run of ``signoff sim
+              signoff/diereg.toml standby --corner ff --samples 0
+              -j 1``
 model.png     ``make plot-model RUN=FOLDER`` with the folder of the   model from block benches against the whole
               clean-clone CI run of commit 2b86629                    macro on the extracted slice, every corner
 ============  ======================================================  ===============================================

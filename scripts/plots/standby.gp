@@ -27,6 +27,7 @@ set title "Whole macro (standby) and block sum" font "sans,9"
 set ylabel ""
 set xtics norotate font "sans,9"
 set key top left font "sans,8"
+set offsets 0, 0, graph 0.3, 0
 plot entries using 2:xtic(1) title "macro, 1 us" lc rgb "#c0504d", \
      '' using 3 title "macro, settled" lc rgb "#9bbb59", \
      '' using 4 title "block sum" lc rgb "#4f81bd"
