@@ -337,11 +337,13 @@ mean supply current over 100 ns:
   enough when it is below 2 %.
 
 Every leakage bench (devleak, blockleak and standby) runs at a gmin of
-1 fS. The default of 1 pS adds about 2 pA at every node: a copy of the
-blockleak deck at 1 pS, run outside the project, gave 35.8 nA after a read
-against 31.0 nA. The whole macro converges
-at 1 fS: the run starts from the cell contents and solves no operating
-point, and its transient finished with 442 rejected steps of 2443.
+1 fS. The default of 1 pS adds about 2 pA at every node. Copies of the
+decks at 1 pS, run outside the project, gave 35.8 nA after a read against
+31.0 nA for the block sum, and 4.7 to 5.4 nA more for every figure of the
+whole macro (46.2, 43.3 and 46.3 nA 1 us after the read, write and reset
+entries). The whole macro converges at 1 fS: the run starts from the cell
+contents and solves no operating point, and its transient took 442
+rejected steps of 2443, against 443 of 2444 at 1 pS.
 
 8.2 Figures
 -----------
