@@ -93,17 +93,14 @@ proc pattern::get {name} {
 }
 
 # MATS+ with a closing read. Port A reads the word being written, port B
-# the word written in the cycle before.
+# the word written in the cycle before. Every cell starts at 0 (the
+# preload), which stands for the first element's ascending write of 0, so
+# the first cycle of the next element reads word 15 on port B from the
+# preload. The idle cycle out of reset reads the same two words.
 proc pattern::march {} {
     variable zero
     variable one
-    set cycles [reset]
-
-    # Write 0 ascending
-    for {set word 0} {$word < 16} {incr word} {
-        set before [expr {$word == 0 ? 15 : $word - 1}]
-        lappend cycles [cycle ra $word rb $before wa $word wd $zero we 1]
-    }
+    set cycles [list [cycle rst_n 0] [cycle ra 0 rb 15]]
 
     # Read 0, write 1 ascending
     for {set word 0} {$word < 16} {incr word} {
@@ -123,7 +120,7 @@ proc pattern::march {} {
     }
 
     lappend cycles [closing]
-    return [dict create cycles $cycles mode limits]
+    return [dict create cycles $cycles init [lrepeat 16 [expr {$zero}]] mode limits]
 }
 
 # The reads follow the reset edge at once: the idle cycle of the other

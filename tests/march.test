@@ -36,27 +36,26 @@ proc figures {result} {
 # Synthetic march
 # ----------------------------------------------------------------------------
 # Outputs rise 1.2 ns after the edge on a 0.1 ns ramp, so the half-supply
-# crossing is 1.25 ns after the clock's. Words never written read a
-# power-up value that must go unscored.
+# crossing is 1.25 ns after the clock's.
 
 test march-1.1 {a clean run has no error} {
     figures [check march {}]
-} {code 0 bit_errors 0 tcq_max_ns 1.2500 reads_scored 95}
+} {code 0 bit_errors 0 tcq_max_ns 1.2500 reads_scored 82}
 
 test march-1.2 {one flipped bit is one error} {
     figures [check march {-flip {20 a 3}}]
-} {code 0 bit_errors 1 tcq_max_ns 1.2500 reads_scored 95}
+} {code 0 bit_errors 1 tcq_max_ns 1.2500 reads_scored 82}
 
 test march-1.3 {the wrong read is named} {
     lindex [check march {-flip {20 a 3}}] 1
-} {march: edge 20 port A: expected 5555, captured 555D
+} {march: edge 20 port A: expected AAAA, captured AAA2
 bit_errors = 1
 tcq_max_ns = 1.2500
-reads_scored = 95}
+reads_scored = 82}
 
 test march-1.4 {a missing clock edge fails} {
     lassign [check march {-missing 30}] code output
-    list $code [string match "*clk has 58 rising edges, the march pattern 59" $output]
+    list $code [string match "*clk has 42 rising edges, the march pattern 43" $output]
 } {1 1}
 
 test march-1.5 {a clock with swapped edges fails} {
@@ -75,7 +74,7 @@ test march-1.7 {a truncated run fails} {
 } {1 1}
 
 test march-1.8 {a flipped bit in the last scored read is caught} {
-    dict get [figures [check march {-flip {57 b 15}}]] bit_errors
+    dict get [figures [check march {-flip {41 b 15}}]] bit_errors
 } 1
 
 # ----------------------------------------------------------------------------
@@ -83,19 +82,19 @@ test march-1.8 {a flipped bit in the last scored read is caught} {
 # ----------------------------------------------------------------------------
 
 test march-2.1 {the slower of two late outputs wins, first one slower} {
-    dict get [figures [check march {-rises {20 a 0 2.0 40 b 0 1.6}}]] tcq_max_ns
+    dict get [figures [check march {-rises {5 a 0 2.0 36 b 0 1.6}}]] tcq_max_ns
 } 2.0500
 
 test march-2.2 {the slower of two late outputs wins, second one slower} {
-    dict get [figures [check march {-rises {20 a 0 1.6 40 b 0 2.3}}]] tcq_max_ns
+    dict get [figures [check march {-rises {5 a 0 1.6 36 b 0 2.3}}]] tcq_max_ns
 } 2.3500
 
 test march-2.3 {a late fall counts like a late rise} {
-    dict get [figures [check march {-drops {34 a 0 2.6}}]] tcq_max_ns
+    dict get [figures [check march {-drops {18 a 0 2.6}}]] tcq_max_ns
 } 2.6500
 
 test march-2.4 {a late output in an unscored read gives no figure} {
-    dict get [figures [check march {-rises {2 a 1 3.0}}]] tcq_max_ns
+    dict get [figures [check march {-rises {42 a 0 3.0}}]] tcq_max_ns
 } 1.2500
 
 # ----------------------------------------------------------------------------
@@ -116,7 +115,7 @@ test march-3.3 {SIGNOFF_VDD sets the thresholds} -setup {
     figures [check march {}]
 } -cleanup {
     unset ::env(SIGNOFF_VDD)
-} -result {code 0 bit_errors 0 tcq_max_ns 1.2500 reads_scored 95}
+} -result {code 0 bit_errors 0 tcq_max_ns 1.2500 reads_scored 82}
 
 test march-3.4 {a supply well above the clock level finds no edge} -setup {
     set ::env(SIGNOFF_VDD) 4.0
@@ -137,7 +136,7 @@ test march-3.5 {a supply that is not a number fails} -setup {
 
 test march-3.6 {a lower supply level moves every threshold} {
     figures [check march {-vdd 1.62}]
-} {code 0 bit_errors 0 tcq_max_ns 1.2500 reads_scored 95}
+} {code 0 bit_errors 0 tcq_max_ns 1.2500 reads_scored 82}
 
 # ----------------------------------------------------------------------------
 # Bad input

@@ -20,35 +20,61 @@ proc hex {values} {
 # March
 # ----------------------------------------------------------------------------
 
-test pattern-1.1 {march has two reset cycles, 56 march cycles and a closing edge} {
+test pattern-1.1 {march has two reset cycles, 40 march cycles and a closing edge} {
     list [llength [field march rst_n]] [lrange [field march rst_n] 0 2] \
          [llength [lsearch -all [field march we] 1]]
-} {59 {0 1 1} 48}
+} {43 {0 1 1} 32}
 
-test pattern-1.2 {march writes 0 up, 1 up, 0 down} {
-    list [lrange [field march wa] 2 17] [lrange [field march wa] 34 49] \
+test pattern-1.2 {march starts from 0 everywhere, then writes 1 up and 0 down} {
+    list [lsort -unique [hex [dict get [pattern::get march] init]]] \
+         [llength [dict get [pattern::get march] init]] \
+         [lrange [field march wa] 2 17] [lrange [field march wa] 18 33] \
          [lsort -unique [hex [lrange [field march wd] 2 17]]] \
-         [lsort -unique [hex [lrange [field march wd] 18 33]]] \
-         [lsort -unique [hex [lrange [field march wd] 34 49]]]
-} {{0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0} 5555 AAAA 5555}
+         [lsort -unique [hex [lrange [field march wd] 18 33]]]
+} {5555 16 {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0} AAAA 5555}
 
 test pattern-1.3 {port A reads the word being written} {
-    expr {[lrange [field march ra] 2 49] eq [lrange [field march wa] 2 49]}
+    expr {[lrange [field march ra] 2 33] eq [lrange [field march wa] 2 33]}
 } 1
 
 test pattern-1.4 {port B reads the word written before, or the element's last} {
-    list [lrange [field march rb] 2 5] [lrange [field march rb] 18 20] \
-         [lrange [field march rb] 34 37] [lindex [field march rb] 49]
-} {{15 0 1 2} {15 0 1} {0 15 14 13} 1}
+    list [lrange [field march rb] 2 5] [lrange [field march rb] 18 20] [lindex [field march rb] 33]
+} {{15 0 1 2} {0 15 14} 1}
 
 test pattern-1.5 {the closing element reads different words on the ports} {
-    list [lrange [field march ra] 50 57] [lrange [field march rb] 50 57] \
-         [lsort -unique [lrange [field march we] 50 58]]
+    list [lrange [field march ra] 34 41] [lrange [field march rb] 34 41] \
+         [lsort -unique [lrange [field march we] 34 42]]
 } {{0 2 4 6 8 10 12 14} {1 3 5 7 9 11 13 15} 0}
 
 test pattern-1.6 {only the closing edge goes unscored} {
     lmap cycle [dict get [pattern::get march] cycles] {pattern::score $cycle}
-} [concat [lrepeat 58 1] 0]
+} [concat [lrepeat 42 1] 0]
+
+test pattern-1.7 {out of reset the ports read different words in every cycle} {
+    set same {}
+    set k 0
+    foreach cycle [dict get [pattern::get march] cycles] {
+        if {[dict get $cycle rst_n] && [dict get $cycle ra] == [dict get $cycle rb]} {
+            lappend same $k
+        }
+        incr k
+    }
+    list $same [lindex [field march ra] 1] [lindex [field march rb] 1]
+} {42 0 15}
+
+test pattern-1.8 {every word is written to both values} {
+    set values {}
+    for {set word 0} {$word < 16} {incr word} {
+        set written {}
+        foreach cycle [dict get [pattern::get march] cycles] {
+            if {[dict get $cycle we] && [dict get $cycle wa] == $word} {
+                lappend written [format %04X [dict get $cycle wd]]
+            }
+        }
+        lappend values $written
+    }
+    lsort -unique $values
+} {{AAAA 5555}}
 
 # ----------------------------------------------------------------------------
 # Other patterns
@@ -91,8 +117,9 @@ test pattern-2.5.6 {power-up contents alternate AAAA and 5555 from word 0} {
 test pattern-2.5.2 {a run starts from the preload, or else from the power-up contents} {
     list [hex [lrange [pattern::cells [pattern::get access]] 14 15]] \
          [hex [lrange [pattern::cells [pattern::get march]] 14 15]] \
-         [dict get [pattern::get march] init]
-} {{AAAA FFFF} {AAAA 5555} {}}
+         [hex [lrange [pattern::cells [pattern::get power]] 14 15]] \
+         [dict get [pattern::get power] init]
+} {{AAAA FFFF} {5555 5555} {AAAA 5555} {}}
 
 test pattern-2.5.3 {wake: the first edge reads words 15 and 14 on the one-column level} {
     set wake [pattern::get wake]
@@ -133,7 +160,7 @@ test pattern-3.2 {a gap delays its own edge and every later one} {
 
 test pattern-3.3 {the run stops 6 ns after the last edge} {
     list [pattern::stop [pattern::get march]] [pattern::stop [pattern::get standby]]
-} {591.0 1171.0}
+} {431.0 1171.0}
 
 test pattern-3.4 {fen falls 1 ns after the entry edges and rises 20 ns before a wake from a gap} {
     set events [pattern::fenEvents [pattern::get standby]]

@@ -123,7 +123,7 @@ test stimulus-1.3 {levels are written as {vdd} and 0, times in ns} {
 test stimulus-2.1 {clock rises at 5 ns and every 10 ns after} {
     set rises [edgesOf [pin $march clk] rise]
     list [llength $rises] [lrange $rises 0 2] [lindex $rises end]
-} {59 {5.0000 15.0000 25.0000} 585.0000}
+} {43 {5.0000 15.0000 25.0000} 425.0000}
 
 test stimulus-2.2 {clock falls 5 ns after each rise} {
     lrange [edgesOf [pin $march clk] fall] 0 1
@@ -136,16 +136,16 @@ test stimulus-2.3 {a gap holds the clock low before its edge} {
 # ----------------------------------------------------------------------------
 # Synchronous inputs
 # ----------------------------------------------------------------------------
-# In the march, cycle 20 reads word 2 and cycle 21 word 3 on port A.
+# In the march, cycle 4 reads word 2 and cycle 5 word 3 on port A.
 
 test stimulus-3.1 {limits mode holds the value from tsu before to th after the edge} {
-    list [edgesOf [pin $march ra1] rise 200 215] [edgesOf [pin $march ra1] fall 200 215]
-} {{204.0000 214.0000} 206.0000}
+    list [edgesOf [pin $march ra1] rise 40 55] [edgesOf [pin $march ra1] fall 40 55]
+} {{44.0000 54.0000} 46.0000}
 
 test stimulus-3.2 {tsu and th move the window} {
     set text [stimulus::text march -tsu 2.0 -th 0.5]
-    list [edgesOf [pin $text ra1] rise 200 215] [edgesOf [pin $text ra1] fall 200 215]
-} {{203.0000 213.0000} 205.5000}
+    list [edgesOf [pin $text ra1] rise 40 55] [edgesOf [pin $text ra1] fall 40 55]
+} {{43.0000 53.0000} 45.5000}
 
 # Every synchronous pin of a pattern, against its cycles
 proc windows {name mode tsu th} {
@@ -226,7 +226,7 @@ test stimulus-4.3 {rst_n rises in the low phase before edge 1} {
 
 test stimulus-5.1 {stop times} {
     list [params $march] [params $standby]
-} {{tstop 591n} {tstop 1171n}}
+} {{tstop 431n} {tstop 1171n}}
 
 test stimulus-5.2 {rst_n stays low through the first gap} {
     list [levelAt [pin $standby rst_n] 200] [edgesOf [pin $standby rst_n] either]
@@ -238,12 +238,18 @@ test stimulus-5.3 {every cell gets both nodes, preloaded or at power-up} {
 } {256 256}
 
 test stimulus-5.3.1 {power-up cells hold the parity of word and bit} {
-    list [regexp -line {^\.ic v\(xdut\.xarray\.xcol0\.xs0\.xc0_q\)=0 v\(xdut\.xarray\.xcol0\.xs0\.xc0_qb\)=\{vdd\}$} $march] \
-         [regexp -line {^\.ic v\(xdut\.xarray\.xcol1\.xs0\.xc0_q\)=\{vdd\} } $march] \
-         [regexp -line {^\.ic v\(xdut\.xarray\.xcol0\.xs0\.xc1_q\)=\{vdd\} } $march] \
-         [regexp -line {^\.ic v\(xdut\.xarray\.xcol3\.xs1\.xc6_q\)=\{vdd\} } $march] \
-         [regexp -line {^\.ic v\(xdut\.xarray\.xcol6\.xs1\.xc6_q\)=0 } $march]
+    set power [stimulus::text power]
+    list [regexp -line {^\.ic v\(xdut\.xarray\.xcol0\.xs0\.xc0_q\)=0 v\(xdut\.xarray\.xcol0\.xs0\.xc0_qb\)=\{vdd\}$} $power] \
+         [regexp -line {^\.ic v\(xdut\.xarray\.xcol1\.xs0\.xc0_q\)=\{vdd\} } $power] \
+         [regexp -line {^\.ic v\(xdut\.xarray\.xcol0\.xs0\.xc1_q\)=\{vdd\} } $power] \
+         [regexp -line {^\.ic v\(xdut\.xarray\.xcol3\.xs1\.xc6_q\)=\{vdd\} } $power] \
+         [regexp -line {^\.ic v\(xdut\.xarray\.xcol6\.xs1\.xc6_q\)=0 } $power]
 } {1 1 1 1 1}
+
+test stimulus-5.3.3 {the march starts with 5555 in every word} {
+    list [regexp -all -line {^\.ic v\(xdut\.xarray\.xcol(?:0|2|4|6|8|10|12|14)\.\S+_q\)=\{vdd\} \S+_qb\)=0$} $march] \
+         [regexp -all -line {^\.ic v\(xdut\.xarray\.xcol(?:1|3|5|7|9|11|13|15)\.\S+_q\)=0 \S+_qb\)=\{vdd\}$} $march]
+} {128 128}
 
 test stimulus-5.3.2 {a run from an operating point gets q only, of every cell} {
     list [regexp -all -line {^\.ic v\(\S+_q\)=\S+$} $standby] [regexp {qb\)} $standby]
