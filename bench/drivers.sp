@@ -1,12 +1,12 @@
 * ============================================================================
-* drivers.sp : bench supplies, input drivers, output capture and loads
+* drivers.sp : bench supplies, input drivers and loads
 * ============================================================================
 
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
 * The macro has its own supply so that its current is measured alone. The
-* drivers and capture flip-flops run from the bench supply.
+* drivers and loads run from the bench supply.
 vdd   vdd   0 {vdd}
 vbn   vbn   0 {vdd}
 vss   vss   0 0
@@ -14,8 +14,6 @@ vss   vss   0 0
 * ----------------------------------------------------------------------------
 * Input drivers
 * ----------------------------------------------------------------------------
-* The clock buffer also clocks the 32 capture flip-flops, so the macro and
-* its load see one edge.
 xbclk s_clk vss vss vbn vbn clk sky130_fd_sc_hd__clkbuf_8
 xbrst_n  s_rst_n  vss vss vbn vbn rst_n  sky130_fd_sc_hd__buf_2
 xbfen    s_fen    vss vss vbn vbn fen    sky130_fd_sc_hd__buf_2
@@ -50,40 +48,75 @@ xbwd15   s_wd15   vss vss vbn vbn wd15   sky130_fd_sc_hd__buf_2
 xbwe     s_we     vss vss vbn vbn we     sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------------
-* Output capture and load
+* Clock load
 * ----------------------------------------------------------------------------
-xfa0  clk qa0  vss vss vbn vbn fa0  sky130_fd_sc_hd__dfxtp_1
-xfa1  clk qa1  vss vss vbn vbn fa1  sky130_fd_sc_hd__dfxtp_1
-xfa2  clk qa2  vss vss vbn vbn fa2  sky130_fd_sc_hd__dfxtp_1
-xfa3  clk qa3  vss vss vbn vbn fa3  sky130_fd_sc_hd__dfxtp_1
-xfa4  clk qa4  vss vss vbn vbn fa4  sky130_fd_sc_hd__dfxtp_1
-xfa5  clk qa5  vss vss vbn vbn fa5  sky130_fd_sc_hd__dfxtp_1
-xfa6  clk qa6  vss vss vbn vbn fa6  sky130_fd_sc_hd__dfxtp_1
-xfa7  clk qa7  vss vss vbn vbn fa7  sky130_fd_sc_hd__dfxtp_1
-xfa8  clk qa8  vss vss vbn vbn fa8  sky130_fd_sc_hd__dfxtp_1
-xfa9  clk qa9  vss vss vbn vbn fa9  sky130_fd_sc_hd__dfxtp_1
-xfa10 clk qa10 vss vss vbn vbn fa10 sky130_fd_sc_hd__dfxtp_1
-xfa11 clk qa11 vss vss vbn vbn fa11 sky130_fd_sc_hd__dfxtp_1
-xfa12 clk qa12 vss vss vbn vbn fa12 sky130_fd_sc_hd__dfxtp_1
-xfa13 clk qa13 vss vss vbn vbn fa13 sky130_fd_sc_hd__dfxtp_1
-xfa14 clk qa14 vss vss vbn vbn fa14 sky130_fd_sc_hd__dfxtp_1
-xfa15 clk qa15 vss vss vbn vbn fa15 sky130_fd_sc_hd__dfxtp_1
-xfb0  clk qb0  vss vss vbn vbn fb0  sky130_fd_sc_hd__dfxtp_1
-xfb1  clk qb1  vss vss vbn vbn fb1  sky130_fd_sc_hd__dfxtp_1
-xfb2  clk qb2  vss vss vbn vbn fb2  sky130_fd_sc_hd__dfxtp_1
-xfb3  clk qb3  vss vss vbn vbn fb3  sky130_fd_sc_hd__dfxtp_1
-xfb4  clk qb4  vss vss vbn vbn fb4  sky130_fd_sc_hd__dfxtp_1
-xfb5  clk qb5  vss vss vbn vbn fb5  sky130_fd_sc_hd__dfxtp_1
-xfb6  clk qb6  vss vss vbn vbn fb6  sky130_fd_sc_hd__dfxtp_1
-xfb7  clk qb7  vss vss vbn vbn fb7  sky130_fd_sc_hd__dfxtp_1
-xfb8  clk qb8  vss vss vbn vbn fb8  sky130_fd_sc_hd__dfxtp_1
-xfb9  clk qb9  vss vss vbn vbn fb9  sky130_fd_sc_hd__dfxtp_1
-xfb10 clk qb10 vss vss vbn vbn fb10 sky130_fd_sc_hd__dfxtp_1
-xfb11 clk qb11 vss vss vbn vbn fb11 sky130_fd_sc_hd__dfxtp_1
-xfb12 clk qb12 vss vss vbn vbn fb12 sky130_fd_sc_hd__dfxtp_1
-xfb13 clk qb13 vss vss vbn vbn fb13 sky130_fd_sc_hd__dfxtp_1
-xfb14 clk qb14 vss vss vbn vbn fb14 sky130_fd_sc_hd__dfxtp_1
-xfb15 clk qb15 vss vss vbn vbn fb15 sky130_fd_sc_hd__dfxtp_1
+* The clock pins of the 32 flip-flops that capture qa and qb are stood for
+* by 25 inverter inputs, 57.6 fF against 57.4 fF in the kit's tt Liberty.
+* They hold the edge at the clk pin within 3 ps and its slew within 12 ps of
+* the flip-flops' at tt and ss (clockload bench).
+xlclk0  clk vss vss vbn vbn nclk0  sky130_fd_sc_hd__inv_1
+xlclk1  clk vss vss vbn vbn nclk1  sky130_fd_sc_hd__inv_1
+xlclk2  clk vss vss vbn vbn nclk2  sky130_fd_sc_hd__inv_1
+xlclk3  clk vss vss vbn vbn nclk3  sky130_fd_sc_hd__inv_1
+xlclk4  clk vss vss vbn vbn nclk4  sky130_fd_sc_hd__inv_1
+xlclk5  clk vss vss vbn vbn nclk5  sky130_fd_sc_hd__inv_1
+xlclk6  clk vss vss vbn vbn nclk6  sky130_fd_sc_hd__inv_1
+xlclk7  clk vss vss vbn vbn nclk7  sky130_fd_sc_hd__inv_1
+xlclk8  clk vss vss vbn vbn nclk8  sky130_fd_sc_hd__inv_1
+xlclk9  clk vss vss vbn vbn nclk9  sky130_fd_sc_hd__inv_1
+xlclk10 clk vss vss vbn vbn nclk10 sky130_fd_sc_hd__inv_1
+xlclk11 clk vss vss vbn vbn nclk11 sky130_fd_sc_hd__inv_1
+xlclk12 clk vss vss vbn vbn nclk12 sky130_fd_sc_hd__inv_1
+xlclk13 clk vss vss vbn vbn nclk13 sky130_fd_sc_hd__inv_1
+xlclk14 clk vss vss vbn vbn nclk14 sky130_fd_sc_hd__inv_1
+xlclk15 clk vss vss vbn vbn nclk15 sky130_fd_sc_hd__inv_1
+xlclk16 clk vss vss vbn vbn nclk16 sky130_fd_sc_hd__inv_1
+xlclk17 clk vss vss vbn vbn nclk17 sky130_fd_sc_hd__inv_1
+xlclk18 clk vss vss vbn vbn nclk18 sky130_fd_sc_hd__inv_1
+xlclk19 clk vss vss vbn vbn nclk19 sky130_fd_sc_hd__inv_1
+xlclk20 clk vss vss vbn vbn nclk20 sky130_fd_sc_hd__inv_1
+xlclk21 clk vss vss vbn vbn nclk21 sky130_fd_sc_hd__inv_1
+xlclk22 clk vss vss vbn vbn nclk22 sky130_fd_sc_hd__inv_1
+xlclk23 clk vss vss vbn vbn nclk23 sky130_fd_sc_hd__inv_1
+xlclk24 clk vss vss vbn vbn nclk24 sky130_fd_sc_hd__inv_1
+
+* ----------------------------------------------------------------------------
+* Output load
+* ----------------------------------------------------------------------------
+* Each output drives an inverter input in place of a flip-flop's D pin
+* (2.30 fF against 1.68 fF) and 10 fF of wire.
+xlqa0  qa0  vss vss vbn vbn nqa0  sky130_fd_sc_hd__inv_1
+xlqa1  qa1  vss vss vbn vbn nqa1  sky130_fd_sc_hd__inv_1
+xlqa2  qa2  vss vss vbn vbn nqa2  sky130_fd_sc_hd__inv_1
+xlqa3  qa3  vss vss vbn vbn nqa3  sky130_fd_sc_hd__inv_1
+xlqa4  qa4  vss vss vbn vbn nqa4  sky130_fd_sc_hd__inv_1
+xlqa5  qa5  vss vss vbn vbn nqa5  sky130_fd_sc_hd__inv_1
+xlqa6  qa6  vss vss vbn vbn nqa6  sky130_fd_sc_hd__inv_1
+xlqa7  qa7  vss vss vbn vbn nqa7  sky130_fd_sc_hd__inv_1
+xlqa8  qa8  vss vss vbn vbn nqa8  sky130_fd_sc_hd__inv_1
+xlqa9  qa9  vss vss vbn vbn nqa9  sky130_fd_sc_hd__inv_1
+xlqa10 qa10 vss vss vbn vbn nqa10 sky130_fd_sc_hd__inv_1
+xlqa11 qa11 vss vss vbn vbn nqa11 sky130_fd_sc_hd__inv_1
+xlqa12 qa12 vss vss vbn vbn nqa12 sky130_fd_sc_hd__inv_1
+xlqa13 qa13 vss vss vbn vbn nqa13 sky130_fd_sc_hd__inv_1
+xlqa14 qa14 vss vss vbn vbn nqa14 sky130_fd_sc_hd__inv_1
+xlqa15 qa15 vss vss vbn vbn nqa15 sky130_fd_sc_hd__inv_1
+xlqb0  qb0  vss vss vbn vbn nqb0  sky130_fd_sc_hd__inv_1
+xlqb1  qb1  vss vss vbn vbn nqb1  sky130_fd_sc_hd__inv_1
+xlqb2  qb2  vss vss vbn vbn nqb2  sky130_fd_sc_hd__inv_1
+xlqb3  qb3  vss vss vbn vbn nqb3  sky130_fd_sc_hd__inv_1
+xlqb4  qb4  vss vss vbn vbn nqb4  sky130_fd_sc_hd__inv_1
+xlqb5  qb5  vss vss vbn vbn nqb5  sky130_fd_sc_hd__inv_1
+xlqb6  qb6  vss vss vbn vbn nqb6  sky130_fd_sc_hd__inv_1
+xlqb7  qb7  vss vss vbn vbn nqb7  sky130_fd_sc_hd__inv_1
+xlqb8  qb8  vss vss vbn vbn nqb8  sky130_fd_sc_hd__inv_1
+xlqb9  qb9  vss vss vbn vbn nqb9  sky130_fd_sc_hd__inv_1
+xlqb10 qb10 vss vss vbn vbn nqb10 sky130_fd_sc_hd__inv_1
+xlqb11 qb11 vss vss vbn vbn nqb11 sky130_fd_sc_hd__inv_1
+xlqb12 qb12 vss vss vbn vbn nqb12 sky130_fd_sc_hd__inv_1
+xlqb13 qb13 vss vss vbn vbn nqb13 sky130_fd_sc_hd__inv_1
+xlqb14 qb14 vss vss vbn vbn nqb14 sky130_fd_sc_hd__inv_1
+xlqb15 qb15 vss vss vbn vbn nqb15 sky130_fd_sc_hd__inv_1
 cqa0   qa0   vss 10f
 cqa1   qa1   vss 10f
 cqa2   qa2   vss 10f

@@ -29,7 +29,11 @@ proc access::measure {name path} {
                 continue
             }
             set expected [dict get $expect $port]
-            set captured [readout::captured $run $k $port]
+            lassign [readout::captured $run $k $port] captured unresolved
+            if {$unresolved} {
+                error [format "%s: edge %d port %s has no valid level on bits %04X" \
+                           [dict get $run path] $k [string toupper $port] $unresolved]
+            }
             if {$captured != $expected} {
                 error [format "%s: edge %d port %s read %04X, expected %04X" \
                            [dict get $run path] $k [string toupper $port] $captured $expected]

@@ -30,12 +30,16 @@ proc march::measure {name path} {
             }
             incr scored
             set expected [dict get $expect $port]
-            set captured [readout::captured $run $k $port]
-            set wrong    [readout::bitCount [expr {$expected ^ $captured}]]
+            lassign [readout::captured $run $k $port] captured unresolved
+            set wrong [readout::bitCount [expr {($expected ^ $captured) | $unresolved}]]
             if {$wrong} {
                 incr errors $wrong
-                lappend misses [format "edge %d port %s: expected %04X, captured %04X" \
-                                    $k [string toupper $port] $expected $captured]
+                set miss [format "edge %d port %s: expected %04X, captured %04X" \
+                              $k [string toupper $port] $expected $captured]
+                if {$unresolved} {
+                    append miss [format ", no valid level on bits %04X" $unresolved]
+                }
+                lappend misses $miss
             }
             for {set bit 0} {$bit < 16} {incr bit} {
                 set delay [readout::settle $run $k $port $bit [expr {($expected >> $bit) & 1}]]

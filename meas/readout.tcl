@@ -3,10 +3,12 @@
 # ============================================================================
 
 namespace eval readout {
-    variable here         [file dirname [file normalize [info script]]]
-    variable alignment    2.0
-    variable captureDelay 5.0
-    variable holdLevel    0.9
+    variable here       [file dirname [file normalize [info script]]]
+    variable alignment  2.0
+    variable holdLevel  0.9
+    variable validLevel 0.8
+    variable setup      0.836
+    variable hold       0.211
 }
 
 source [file join $readout::here wave.tcl]
@@ -20,7 +22,7 @@ source [file join $readout::here memory.tcl]
 
 proc readout::columns {} {
     set names clk
-    foreach prefix {qa qb fa fb} {
+    foreach prefix {qa qb} {
         for {set bit 0} {$bit < 16} {incr bit} {
             lappend names $prefix$bit
         }
@@ -103,21 +105,66 @@ proc readout::edge {run k} {
 # ----------------------------------------------------------------------------
 # Captured words
 # ----------------------------------------------------------------------------
-# The flip-flops on fa and fb capture the read of edge k at edge k+1, and
-# are sampled well after that edge.
+# The read of edge k is scored at edge k+1 over the capture window of a kit
+# dfxtp_1: from its setup time before that edge to its hold time after it.
+# Both are the largest of sky130_fd_sc_hd__ss_n40C_1v60.lib (dfxtp_1 pin D,
+# setup_rising and hold_rising, fall_constraint) over that file and the
+# tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95 files, for clock
+# transitions up to 0.224 ns and data transitions up to 0.292 ns rising and
+# 0.181 ns falling, the slowest of the access bench at ss.
+#
+# A bit is captured only if its output stays beyond the valid level (80 %
+# of the supply for a 1, 20 % for a 0) over the whole window. Those are
+# the kit's slew thresholds, so the output has finished its edge by the
+# Liberty's own measure. A flip-flop would resolve any level either side of
+# its switching point near half supply, and might capture a marginal or
+# moving output correctly by chance.
 
-proc readout::captured {run k port} {
-    variable captureDelay
-    set time  [expr {[edge $run [expr {$k + 1}]] + $captureDelay}]
-    set half  [expr {[dict get $run vdd] / 2}]
-    set times [dict get $run times]
-    set word  0
-    for {set bit 0} {$bit < 16} {incr bit} {
-        if {[crossing::value $times [signal $run f$port$bit] $time] > $half} {
-            set word [expr {$word | (1 << $bit)}]
+proc readout::window {run k} {
+    variable setup
+    variable hold
+    set edge [edge $run [expr {$k + 1}]]
+    return [list [expr {$edge - $setup}] [expr {$edge + $hold}]]
+}
+
+# Lowest and highest value of a sampled waveform from one time to another,
+# with the values at both ends interpolated
+proc readout::extremes {times values from to} {
+    set low  [crossing::value $times $values $from]
+    set high $low
+    set last [crossing::value $times $values $to]
+    foreach value [list $last {*}[lrange $values \
+            [expr {[crossing::index $times $from] + 1}] [crossing::index $times $to]]] {
+        if {$value < $low} {
+            set low $value
+        }
+        if {$value > $high} {
+            set high $value
         }
     }
-    return $word
+    return [list $low $high]
+}
+
+# Word captured from the read of edge k, and the mask of the bits that sat
+# at no valid level somewhere in the window. Those bits read 0 in the word.
+proc readout::captured {run k port} {
+    variable validLevel
+    lassign [window $run $k] from to
+    set vdd   [dict get $run vdd]
+    set high  [expr {$validLevel * $vdd}]
+    set low   [expr {(1.0 - $validLevel) * $vdd}]
+    set times [dict get $run times]
+    set word  0
+    set unresolved 0
+    for {set bit 0} {$bit < 16} {incr bit} {
+        lassign [extremes $times [signal $run q$port$bit] $from $to] lowest highest
+        if {$lowest >= $high} {
+            set word [expr {$word | (1 << $bit)}]
+        } elseif {$highest > $low} {
+            set unresolved [expr {$unresolved | (1 << $bit)}]
+        }
+    }
+    return [list $word $unresolved]
 }
 
 proc readout::bitCount {word} {

@@ -57,12 +57,15 @@ test access-1.3 {a late fall sets the access time} {
 } 2.5500
 
 test access-1.4 {an early fall sets the hold time} {
-    dict get [figures [check {-drops {2 b 5 0.2}}]] hold_ns
-} 0.2100
+    dict get [figures [check {-drops {2 b 5 0.3}}]] hold_ns
+} 0.3100
 
-test access-1.5 {a fall just before the edge gives a negative hold time} {
-    figures [check {-drops {3 a 2 -0.03}}]
-} {code 0 tcq_ns 1.2500 hold_ns -0.0200}
+test access-1.5 {a fall just before the edge gives a negative hold time} -setup {
+    source [file join $root meas access.tcl]
+    set path [synthetic::write access [file join $work early.txt] -drops {3 a 2 -0.03}]
+} -body {
+    readout::release [readout::load access $path] 3 a 2
+} -match glob -result -0.0200*
 
 test access-1.6 {another supply level keeps the times} {
     figures [check {-vdd 1.62}]
@@ -81,12 +84,12 @@ test access-2.2 {slowest output, second one slower} {
 } 2.3500
 
 test access-2.3 {earliest hold, first one earlier} {
-    dict get [figures [check {-drops {3 a 2 0.2 4 b 2 0.3}}]] hold_ns
-} 0.2100
+    dict get [figures [check {-drops {3 a 2 0.3 4 b 2 0.4}}]] hold_ns
+} 0.3100
 
 test access-2.4 {earliest hold, second one earlier} {
-    dict get [figures [check {-drops {3 a 2 0.3 4 b 2 0.15}}]] hold_ns
-} 0.1600
+    dict get [figures [check {-drops {3 a 2 0.4 4 b 2 0.35}}]] hold_ns
+} 0.3600
 
 test access-2.5 {a late fall and a late rise, the later one wins either way} {
     list [dict get [figures [check {-rises {2 a 1 2.2} -drops {3 a 7 2.0}}]] tcq_ns] \
@@ -110,6 +113,21 @@ test access-3.2 {a clock with swapped edges fails} {
 test access-3.3 {a wrong captured bit fails} {
     lassign [check {-flip {3 b 9}}] code output
     list $code [string match "*edge 3 port B read FDFF, expected FFFF" $output]
+} {1 1}
+
+test access-3.5 {an output that falls inside the capture hold time fails} {
+    lassign [check {-drops {2 b 5 0.15}}] code output
+    list $code [string match "*edge 1 port B has no valid level on bits 0020" $output]
+} {1 1}
+
+test access-3.6 {an output at a marginal level fails} {
+    lassign [check {-level {2 a 3 0.7}}] code output
+    list $code [string match "*edge 2 port A has no valid level on bits 0008" $output]
+} {1 1}
+
+test access-3.7 {a fall just before the next edge fails} {
+    lassign [check {-drops {3 a 2 -0.03}}] code output
+    list $code [string match "*edge 2 port A has no valid level on bits 0004" $output]
 } {1 1}
 
 test access-3.4 {a missing clock edge fails} {

@@ -278,4 +278,64 @@ test march-6.10 {an empty window fails} -body {
     readout::mean {0 1 2} {1 1 1} 1.5 1.5
 } -returnCodes error -result {empty window from 1.5 to 1.5}
 
+# ----------------------------------------------------------------------------
+# Capture window
+# ----------------------------------------------------------------------------
+# The read of edge k must stay beyond 80 % or 20 % of the supply from
+# 0.836 ns before edge k+1 to 0.211 ns after it. Outputs move on 0.1 ns
+# ramps, so a ramp starting at t reaches the valid level at t + 0.08 ns.
+
+test march-7.1 {a 1 at 78 % of the supply is an error, though above half} {
+    lindex [check march {-level {5 a 0 0.78}}] 1
+} {march: edge 5 port A: expected 5555, captured 5554, no valid level on bits 0001
+bit_errors = 1
+tcq_max_ns = 1.2641
+reads_scored = 82}
+
+test march-7.2 {a 0 at 22 % of the supply is an error, though below half} {
+    dict get [figures [check march {-level {5 b 1 0.22}}]] bit_errors
+} 1
+
+test march-7.3 {levels at 82 % and 18 % of the supply pass} {
+    dict get [figures [check march {-level {5 a 0 0.82 6 a 1 0.18}}]] bit_errors
+} 0
+
+test march-7.4 {an output that falls inside the hold time is an error} {
+    lindex [check march {-drops {6 a 0 0.15}}] 1
+} {march: edge 5 port A: expected 5555, captured 5554, no valid level on bits 0001
+bit_errors = 1
+tcq_max_ns = 1.2500
+reads_scored = 82}
+
+test march-7.5 {an output that falls after the hold time passes} {
+    dict get [figures [check march {-drops {6 a 0 0.25}}]] bit_errors
+} 0
+
+test march-7.6 {an output that settles inside the setup time is an error} {
+    figures [check march {-rises {5 a 0 9.1}}]
+} {code 0 bit_errors 1 tcq_max_ns 9.1500 reads_scored 82}
+
+test march-7.7 {an output that settles before the setup time passes} {
+    figures [check march {-rises {5 a 0 8.9}}]
+} {code 0 bit_errors 0 tcq_max_ns 8.9500 reads_scored 82}
+
+test march-7.8 {an output that falls before the edge is an error} {
+    dict get [figures [check march {-drops {6 a 0 -0.15}}]] bit_errors
+} 1
+
+test march-7.9 {a window takes the lowest and highest samples inside it} -setup {
+    source [file join $root meas march.tcl]
+} -body {
+    list [readout::extremes {0 1 2 3 4} {1.0 0.2 1.5 1.0 1.0} 0.5 3.5] \
+         [readout::extremes {0 1 2 3 4} {1.0 1.5 0.2 1.0 1.0} 0.5 3.5]
+} -result {{0.2 1.5} {0.2 1.5}}
+
+test march-7.10 {a window interpolates its ends} -body {
+    readout::extremes {0 1 2} {0.0 1.0 0.0} 0.25 0.5
+} -result {0.25 0.5}
+
+test march-7.11 {a window beyond the waveform fails} -body {
+    readout::extremes {0 1 2} {0.0 1.0 0.0} 1.5 2.5
+} -returnCodes error -result {time 2.5 lies outside the waveform (0 to 2)}
+
 cleanupTests

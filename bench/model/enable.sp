@@ -16,7 +16,8 @@ vss   vss   0 0
 * Clock and its load
 * ----------------------------------------------------------------------------
 * The clock pin carries both read enables, the write enable, the control
-* logic's two clock buffers and the 32 capture flip-flops of the harness.
+* logic's two clock buffers and the harness's 25 inverter inputs, which
+* stand for the clock pins of 32 capture flip-flops.
 vclk  s_clk 0 PWL(0 0 0.95n 0 1.05n {vdd} 5.95n {vdd} 6.05n 0)
 xbclk s_clk vss vss vbn vbn clk sky130_fd_sc_hd__clkbuf_8
 xenb  clk vdd vdd enb_b pchb_b leb leb_b ftrb vdd vss diereg_rden
@@ -24,38 +25,31 @@ xenw  clk vss vdd enw_b wen wen_b vdd vss diereg_wren
 xck0  clk vss vss vdd vdd ck0 sky130_fd_sc_hd__clkbuf_4
 xck1  clk vss vss vdd vdd ck1 sky130_fd_sc_hd__clkbuf_4
 cclk  clk vss {15f*wire}
-xf0  clk vss vss vss vbn vbn f0 sky130_fd_sc_hd__dfxtp_1
-xf1  clk vss vss vss vbn vbn f1 sky130_fd_sc_hd__dfxtp_1
-xf2  clk vss vss vss vbn vbn f2 sky130_fd_sc_hd__dfxtp_1
-xf3  clk vss vss vss vbn vbn f3 sky130_fd_sc_hd__dfxtp_1
-xf4  clk vss vss vss vbn vbn f4 sky130_fd_sc_hd__dfxtp_1
-xf5  clk vss vss vss vbn vbn f5 sky130_fd_sc_hd__dfxtp_1
-xf6  clk vss vss vss vbn vbn f6 sky130_fd_sc_hd__dfxtp_1
-xf7  clk vss vss vss vbn vbn f7 sky130_fd_sc_hd__dfxtp_1
-xf8  clk vss vss vss vbn vbn f8 sky130_fd_sc_hd__dfxtp_1
-xf9  clk vss vss vss vbn vbn f9 sky130_fd_sc_hd__dfxtp_1
-xf10 clk vss vss vss vbn vbn f10 sky130_fd_sc_hd__dfxtp_1
-xf11 clk vss vss vss vbn vbn f11 sky130_fd_sc_hd__dfxtp_1
-xf12 clk vss vss vss vbn vbn f12 sky130_fd_sc_hd__dfxtp_1
-xf13 clk vss vss vss vbn vbn f13 sky130_fd_sc_hd__dfxtp_1
-xf14 clk vss vss vss vbn vbn f14 sky130_fd_sc_hd__dfxtp_1
-xf15 clk vss vss vss vbn vbn f15 sky130_fd_sc_hd__dfxtp_1
-xf16 clk vss vss vss vbn vbn f16 sky130_fd_sc_hd__dfxtp_1
-xf17 clk vss vss vss vbn vbn f17 sky130_fd_sc_hd__dfxtp_1
-xf18 clk vss vss vss vbn vbn f18 sky130_fd_sc_hd__dfxtp_1
-xf19 clk vss vss vss vbn vbn f19 sky130_fd_sc_hd__dfxtp_1
-xf20 clk vss vss vss vbn vbn f20 sky130_fd_sc_hd__dfxtp_1
-xf21 clk vss vss vss vbn vbn f21 sky130_fd_sc_hd__dfxtp_1
-xf22 clk vss vss vss vbn vbn f22 sky130_fd_sc_hd__dfxtp_1
-xf23 clk vss vss vss vbn vbn f23 sky130_fd_sc_hd__dfxtp_1
-xf24 clk vss vss vss vbn vbn f24 sky130_fd_sc_hd__dfxtp_1
-xf25 clk vss vss vss vbn vbn f25 sky130_fd_sc_hd__dfxtp_1
-xf26 clk vss vss vss vbn vbn f26 sky130_fd_sc_hd__dfxtp_1
-xf27 clk vss vss vss vbn vbn f27 sky130_fd_sc_hd__dfxtp_1
-xf28 clk vss vss vss vbn vbn f28 sky130_fd_sc_hd__dfxtp_1
-xf29 clk vss vss vss vbn vbn f29 sky130_fd_sc_hd__dfxtp_1
-xf30 clk vss vss vss vbn vbn f30 sky130_fd_sc_hd__dfxtp_1
-xf31 clk vss vss vss vbn vbn f31 sky130_fd_sc_hd__dfxtp_1
+xlclk0  clk vss vss vbn vbn nclk0  sky130_fd_sc_hd__inv_1
+xlclk1  clk vss vss vbn vbn nclk1  sky130_fd_sc_hd__inv_1
+xlclk2  clk vss vss vbn vbn nclk2  sky130_fd_sc_hd__inv_1
+xlclk3  clk vss vss vbn vbn nclk3  sky130_fd_sc_hd__inv_1
+xlclk4  clk vss vss vbn vbn nclk4  sky130_fd_sc_hd__inv_1
+xlclk5  clk vss vss vbn vbn nclk5  sky130_fd_sc_hd__inv_1
+xlclk6  clk vss vss vbn vbn nclk6  sky130_fd_sc_hd__inv_1
+xlclk7  clk vss vss vbn vbn nclk7  sky130_fd_sc_hd__inv_1
+xlclk8  clk vss vss vbn vbn nclk8  sky130_fd_sc_hd__inv_1
+xlclk9  clk vss vss vbn vbn nclk9  sky130_fd_sc_hd__inv_1
+xlclk10 clk vss vss vbn vbn nclk10 sky130_fd_sc_hd__inv_1
+xlclk11 clk vss vss vbn vbn nclk11 sky130_fd_sc_hd__inv_1
+xlclk12 clk vss vss vbn vbn nclk12 sky130_fd_sc_hd__inv_1
+xlclk13 clk vss vss vbn vbn nclk13 sky130_fd_sc_hd__inv_1
+xlclk14 clk vss vss vbn vbn nclk14 sky130_fd_sc_hd__inv_1
+xlclk15 clk vss vss vbn vbn nclk15 sky130_fd_sc_hd__inv_1
+xlclk16 clk vss vss vbn vbn nclk16 sky130_fd_sc_hd__inv_1
+xlclk17 clk vss vss vbn vbn nclk17 sky130_fd_sc_hd__inv_1
+xlclk18 clk vss vss vbn vbn nclk18 sky130_fd_sc_hd__inv_1
+xlclk19 clk vss vss vbn vbn nclk19 sky130_fd_sc_hd__inv_1
+xlclk20 clk vss vss vbn vbn nclk20 sky130_fd_sc_hd__inv_1
+xlclk21 clk vss vss vbn vbn nclk21 sky130_fd_sc_hd__inv_1
+xlclk22 clk vss vss vbn vbn nclk22 sky130_fd_sc_hd__inv_1
+xlclk23 clk vss vss vbn vbn nclk23 sky130_fd_sc_hd__inv_1
+xlclk24 clk vss vss vbn vbn nclk24 sky130_fd_sc_hd__inv_1
 
 * ----------------------------------------------------------------------------
 * Port enable under test

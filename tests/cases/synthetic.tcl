@@ -91,10 +91,11 @@ proc synthetic::sample {points grid} {
 # Waveform file
 # ----------------------------------------------------------------------------
 # Options, times in ns from the edge:
-#   -vdd V, -rise NS, -drop NS, -capture NS   levels and default timing
+#   -vdd V, -rise NS, -drop NS                levels and default timing
 #   -rises {k port bit NS ...}                later or earlier rise of one output
 #   -drops {k port bit NS ...}                later or earlier fall of one output
-#   -flip {k port bit}                        flip-flop captures the wrong bit
+#   -flip {k port bit}                        read of edge k settles at the wrong level
+#   -level {k port bit SHARE ...}             read of edge k settles at SHARE of vdd
 #   -missing k                                no clock pulse at edge k
 #   -invert clock|outputs                     swap rising and falling edges
 #   -ignore_fen 1                             reads and writes ignore fen
@@ -104,8 +105,8 @@ proc synthetic::sample {points grid} {
 proc synthetic::write {name path args} {
     variable ramp
     array set option {
-        -vdd 1.8 -rise 1.2 -drop 0.4 -capture 0.3 -rises {} -drops {}
-        -flip {} -missing {} -invert {} -ignore_fen 0 -stop {}
+        -vdd 1.8 -rise 1.2 -drop 0.4 -rises {} -drops {}
+        -flip {} -level {} -missing {} -invert {} -ignore_fen 0 -stop {}
         -idd {reset 41.5 read 43.75 write 52.25}
     }
     foreach {key value} $args {
@@ -119,6 +120,9 @@ proc synthetic::write {name path args} {
     }
     foreach {k port bit delay} $option(-drops) {
         set drop($k,$port,$bit) $delay
+    }
+    foreach {k port bit value} $option(-level) {
+        set share($k,$port,$bit) $value
     }
 
     set pattern [pattern::get $name]
@@ -138,22 +142,19 @@ proc synthetic::write {name path args} {
     }
     set signal(clk) [points 0 $changes]
 
-    # Outputs and the flip-flops behind them
-    foreach port {a b} offset {0 1} {
+    # Outputs
+    foreach port {a b} {
         for {set bit 0} {$bit < 16} {incr bit} {
-            set output  {}
-            set capture {}
-            set level   0
-            set held    0
+            set output {}
             set k 0
             foreach edge $edges {a b active} $reads {
                 set word  [expr {$port eq "a" ? $a : $b}]
                 set value [expr {($word >> $bit) & 1}]
-                if {$k > 0} {
-                    if {$option(-flip) eq [list [expr {$k - 1}] $port $bit]} {
-                        set held [expr {!$held}]
-                    }
-                    lappend capture [expr {$edge + $option(-capture)}] $held
+                if {$option(-flip) eq [list $k $port $bit]} {
+                    set value [expr {!$value}]
+                }
+                if {[info exists share($k,$port,$bit)]} {
+                    set value $share($k,$port,$bit)
                 }
                 set delay $option(-rise)
                 if {[info exists rise($k,$port,$bit)]} {
@@ -165,23 +166,21 @@ proc synthetic::write {name path args} {
                         set fall $drop($k,$port,$bit)
                     }
                     lappend output [expr {$edge + $fall}] 0
-                    if {$value} {
-                        lappend output [expr {$edge + $delay}] 1
+                    if {$value != 0} {
+                        lappend output [expr {$edge + $delay}] $value
                     }
                 } else {
                     lappend output [expr {$edge + $delay}] $value
                 }
-                set held $value
                 incr k
             }
             set signal(q$port$bit) [points 0 $output]
-            set signal(f$port$bit) [points 0 $capture]
         }
     }
 
     # Swapped edges
     set names [list clk]
-    foreach prefix {qa qb fa fb} {
+    foreach prefix {qa qb} {
         for {set bit 0} {$bit < 16} {incr bit} {
             lappend names $prefix$bit
         }
