@@ -50,73 +50,80 @@ xbwe     s_we     vss vss vbn vbn we     sky130_fd_sc_hd__buf_2
 * ----------------------------------------------------------------------------
 * Clock load
 * ----------------------------------------------------------------------------
-* The clock pins of the 32 flip-flops that capture qa and qb are stood for
-* by 25 inverter inputs, 57.6 fF against 57.4 fF in the kit's tt Liberty.
-* They hold the edge at the clk pin within 3 ps and its slew within 12 ps of
-* the flip-flops' at tt and ss (clockload bench).
-xlclk0  clk vss vss vbn vbn nclk0  sky130_fd_sc_hd__inv_1
-xlclk1  clk vss vss vbn vbn nclk1  sky130_fd_sc_hd__inv_1
-xlclk2  clk vss vss vbn vbn nclk2  sky130_fd_sc_hd__inv_1
-xlclk3  clk vss vss vbn vbn nclk3  sky130_fd_sc_hd__inv_1
-xlclk4  clk vss vss vbn vbn nclk4  sky130_fd_sc_hd__inv_1
-xlclk5  clk vss vss vbn vbn nclk5  sky130_fd_sc_hd__inv_1
-xlclk6  clk vss vss vbn vbn nclk6  sky130_fd_sc_hd__inv_1
-xlclk7  clk vss vss vbn vbn nclk7  sky130_fd_sc_hd__inv_1
-xlclk8  clk vss vss vbn vbn nclk8  sky130_fd_sc_hd__inv_1
-xlclk9  clk vss vss vbn vbn nclk9  sky130_fd_sc_hd__inv_1
-xlclk10 clk vss vss vbn vbn nclk10 sky130_fd_sc_hd__inv_1
-xlclk11 clk vss vss vbn vbn nclk11 sky130_fd_sc_hd__inv_1
-xlclk12 clk vss vss vbn vbn nclk12 sky130_fd_sc_hd__inv_1
-xlclk13 clk vss vss vbn vbn nclk13 sky130_fd_sc_hd__inv_1
-xlclk14 clk vss vss vbn vbn nclk14 sky130_fd_sc_hd__inv_1
-xlclk15 clk vss vss vbn vbn nclk15 sky130_fd_sc_hd__inv_1
-xlclk16 clk vss vss vbn vbn nclk16 sky130_fd_sc_hd__inv_1
-xlclk17 clk vss vss vbn vbn nclk17 sky130_fd_sc_hd__inv_1
-xlclk18 clk vss vss vbn vbn nclk18 sky130_fd_sc_hd__inv_1
-xlclk19 clk vss vss vbn vbn nclk19 sky130_fd_sc_hd__inv_1
-xlclk20 clk vss vss vbn vbn nclk20 sky130_fd_sc_hd__inv_1
-xlclk21 clk vss vss vbn vbn nclk21 sky130_fd_sc_hd__inv_1
-xlclk22 clk vss vss vbn vbn nclk22 sky130_fd_sc_hd__inv_1
-xlclk23 clk vss vss vbn vbn nclk23 sky130_fd_sc_hd__inv_1
-xlclk24 clk vss vss vbn vbn nclk24 sky130_fd_sc_hd__inv_1
+* A buffer input stands for the clock pin of each of the 32 flip-flops that
+* capture qa and qb (1.73 fF against 1.79 fF in the kit's tt Liberty). It
+* holds the edge at the clk pin within 3 ps and its slew within 13 ps of
+* the flip-flops' at every corner (clockload bench).
+xlclk0  clk vss vss vbn vbn nclk0  sky130_fd_sc_hd__buf_2
+xlclk1  clk vss vss vbn vbn nclk1  sky130_fd_sc_hd__buf_2
+xlclk2  clk vss vss vbn vbn nclk2  sky130_fd_sc_hd__buf_2
+xlclk3  clk vss vss vbn vbn nclk3  sky130_fd_sc_hd__buf_2
+xlclk4  clk vss vss vbn vbn nclk4  sky130_fd_sc_hd__buf_2
+xlclk5  clk vss vss vbn vbn nclk5  sky130_fd_sc_hd__buf_2
+xlclk6  clk vss vss vbn vbn nclk6  sky130_fd_sc_hd__buf_2
+xlclk7  clk vss vss vbn vbn nclk7  sky130_fd_sc_hd__buf_2
+xlclk8  clk vss vss vbn vbn nclk8  sky130_fd_sc_hd__buf_2
+xlclk9  clk vss vss vbn vbn nclk9  sky130_fd_sc_hd__buf_2
+xlclk10 clk vss vss vbn vbn nclk10 sky130_fd_sc_hd__buf_2
+xlclk11 clk vss vss vbn vbn nclk11 sky130_fd_sc_hd__buf_2
+xlclk12 clk vss vss vbn vbn nclk12 sky130_fd_sc_hd__buf_2
+xlclk13 clk vss vss vbn vbn nclk13 sky130_fd_sc_hd__buf_2
+xlclk14 clk vss vss vbn vbn nclk14 sky130_fd_sc_hd__buf_2
+xlclk15 clk vss vss vbn vbn nclk15 sky130_fd_sc_hd__buf_2
+xlclk16 clk vss vss vbn vbn nclk16 sky130_fd_sc_hd__buf_2
+xlclk17 clk vss vss vbn vbn nclk17 sky130_fd_sc_hd__buf_2
+xlclk18 clk vss vss vbn vbn nclk18 sky130_fd_sc_hd__buf_2
+xlclk19 clk vss vss vbn vbn nclk19 sky130_fd_sc_hd__buf_2
+xlclk20 clk vss vss vbn vbn nclk20 sky130_fd_sc_hd__buf_2
+xlclk21 clk vss vss vbn vbn nclk21 sky130_fd_sc_hd__buf_2
+xlclk22 clk vss vss vbn vbn nclk22 sky130_fd_sc_hd__buf_2
+xlclk23 clk vss vss vbn vbn nclk23 sky130_fd_sc_hd__buf_2
+xlclk24 clk vss vss vbn vbn nclk24 sky130_fd_sc_hd__buf_2
+xlclk25 clk vss vss vbn vbn nclk25 sky130_fd_sc_hd__buf_2
+xlclk26 clk vss vss vbn vbn nclk26 sky130_fd_sc_hd__buf_2
+xlclk27 clk vss vss vbn vbn nclk27 sky130_fd_sc_hd__buf_2
+xlclk28 clk vss vss vbn vbn nclk28 sky130_fd_sc_hd__buf_2
+xlclk29 clk vss vss vbn vbn nclk29 sky130_fd_sc_hd__buf_2
+xlclk30 clk vss vss vbn vbn nclk30 sky130_fd_sc_hd__buf_2
+xlclk31 clk vss vss vbn vbn nclk31 sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------------
 * Output load
 * ----------------------------------------------------------------------------
-* Each output drives an inverter input in place of a flip-flop's D pin
-* (2.30 fF against 1.68 fF) and 10 fF of wire.
-xlqa0  qa0  vss vss vbn vbn nqa0  sky130_fd_sc_hd__inv_1
-xlqa1  qa1  vss vss vbn vbn nqa1  sky130_fd_sc_hd__inv_1
-xlqa2  qa2  vss vss vbn vbn nqa2  sky130_fd_sc_hd__inv_1
-xlqa3  qa3  vss vss vbn vbn nqa3  sky130_fd_sc_hd__inv_1
-xlqa4  qa4  vss vss vbn vbn nqa4  sky130_fd_sc_hd__inv_1
-xlqa5  qa5  vss vss vbn vbn nqa5  sky130_fd_sc_hd__inv_1
-xlqa6  qa6  vss vss vbn vbn nqa6  sky130_fd_sc_hd__inv_1
-xlqa7  qa7  vss vss vbn vbn nqa7  sky130_fd_sc_hd__inv_1
-xlqa8  qa8  vss vss vbn vbn nqa8  sky130_fd_sc_hd__inv_1
-xlqa9  qa9  vss vss vbn vbn nqa9  sky130_fd_sc_hd__inv_1
-xlqa10 qa10 vss vss vbn vbn nqa10 sky130_fd_sc_hd__inv_1
-xlqa11 qa11 vss vss vbn vbn nqa11 sky130_fd_sc_hd__inv_1
-xlqa12 qa12 vss vss vbn vbn nqa12 sky130_fd_sc_hd__inv_1
-xlqa13 qa13 vss vss vbn vbn nqa13 sky130_fd_sc_hd__inv_1
-xlqa14 qa14 vss vss vbn vbn nqa14 sky130_fd_sc_hd__inv_1
-xlqa15 qa15 vss vss vbn vbn nqa15 sky130_fd_sc_hd__inv_1
-xlqb0  qb0  vss vss vbn vbn nqb0  sky130_fd_sc_hd__inv_1
-xlqb1  qb1  vss vss vbn vbn nqb1  sky130_fd_sc_hd__inv_1
-xlqb2  qb2  vss vss vbn vbn nqb2  sky130_fd_sc_hd__inv_1
-xlqb3  qb3  vss vss vbn vbn nqb3  sky130_fd_sc_hd__inv_1
-xlqb4  qb4  vss vss vbn vbn nqb4  sky130_fd_sc_hd__inv_1
-xlqb5  qb5  vss vss vbn vbn nqb5  sky130_fd_sc_hd__inv_1
-xlqb6  qb6  vss vss vbn vbn nqb6  sky130_fd_sc_hd__inv_1
-xlqb7  qb7  vss vss vbn vbn nqb7  sky130_fd_sc_hd__inv_1
-xlqb8  qb8  vss vss vbn vbn nqb8  sky130_fd_sc_hd__inv_1
-xlqb9  qb9  vss vss vbn vbn nqb9  sky130_fd_sc_hd__inv_1
-xlqb10 qb10 vss vss vbn vbn nqb10 sky130_fd_sc_hd__inv_1
-xlqb11 qb11 vss vss vbn vbn nqb11 sky130_fd_sc_hd__inv_1
-xlqb12 qb12 vss vss vbn vbn nqb12 sky130_fd_sc_hd__inv_1
-xlqb13 qb13 vss vss vbn vbn nqb13 sky130_fd_sc_hd__inv_1
-xlqb14 qb14 vss vss vbn vbn nqb14 sky130_fd_sc_hd__inv_1
-xlqb15 qb15 vss vss vbn vbn nqb15 sky130_fd_sc_hd__inv_1
+* Each output drives a buffer input in place of a flip-flop's D pin (1.73 fF
+* against 1.68 fF) and 10 fF of wire.
+xlqa0  qa0  vss vss vbn vbn nqa0  sky130_fd_sc_hd__buf_2
+xlqa1  qa1  vss vss vbn vbn nqa1  sky130_fd_sc_hd__buf_2
+xlqa2  qa2  vss vss vbn vbn nqa2  sky130_fd_sc_hd__buf_2
+xlqa3  qa3  vss vss vbn vbn nqa3  sky130_fd_sc_hd__buf_2
+xlqa4  qa4  vss vss vbn vbn nqa4  sky130_fd_sc_hd__buf_2
+xlqa5  qa5  vss vss vbn vbn nqa5  sky130_fd_sc_hd__buf_2
+xlqa6  qa6  vss vss vbn vbn nqa6  sky130_fd_sc_hd__buf_2
+xlqa7  qa7  vss vss vbn vbn nqa7  sky130_fd_sc_hd__buf_2
+xlqa8  qa8  vss vss vbn vbn nqa8  sky130_fd_sc_hd__buf_2
+xlqa9  qa9  vss vss vbn vbn nqa9  sky130_fd_sc_hd__buf_2
+xlqa10 qa10 vss vss vbn vbn nqa10 sky130_fd_sc_hd__buf_2
+xlqa11 qa11 vss vss vbn vbn nqa11 sky130_fd_sc_hd__buf_2
+xlqa12 qa12 vss vss vbn vbn nqa12 sky130_fd_sc_hd__buf_2
+xlqa13 qa13 vss vss vbn vbn nqa13 sky130_fd_sc_hd__buf_2
+xlqa14 qa14 vss vss vbn vbn nqa14 sky130_fd_sc_hd__buf_2
+xlqa15 qa15 vss vss vbn vbn nqa15 sky130_fd_sc_hd__buf_2
+xlqb0  qb0  vss vss vbn vbn nqb0  sky130_fd_sc_hd__buf_2
+xlqb1  qb1  vss vss vbn vbn nqb1  sky130_fd_sc_hd__buf_2
+xlqb2  qb2  vss vss vbn vbn nqb2  sky130_fd_sc_hd__buf_2
+xlqb3  qb3  vss vss vbn vbn nqb3  sky130_fd_sc_hd__buf_2
+xlqb4  qb4  vss vss vbn vbn nqb4  sky130_fd_sc_hd__buf_2
+xlqb5  qb5  vss vss vbn vbn nqb5  sky130_fd_sc_hd__buf_2
+xlqb6  qb6  vss vss vbn vbn nqb6  sky130_fd_sc_hd__buf_2
+xlqb7  qb7  vss vss vbn vbn nqb7  sky130_fd_sc_hd__buf_2
+xlqb8  qb8  vss vss vbn vbn nqb8  sky130_fd_sc_hd__buf_2
+xlqb9  qb9  vss vss vbn vbn nqb9  sky130_fd_sc_hd__buf_2
+xlqb10 qb10 vss vss vbn vbn nqb10 sky130_fd_sc_hd__buf_2
+xlqb11 qb11 vss vss vbn vbn nqb11 sky130_fd_sc_hd__buf_2
+xlqb12 qb12 vss vss vbn vbn nqb12 sky130_fd_sc_hd__buf_2
+xlqb13 qb13 vss vss vbn vbn nqb13 sky130_fd_sc_hd__buf_2
+xlqb14 qb14 vss vss vbn vbn nqb14 sky130_fd_sc_hd__buf_2
+xlqb15 qb15 vss vss vbn vbn nqb15 sky130_fd_sc_hd__buf_2
 cqa0   qa0   vss 10f
 cqa1   qa1   vss 10f
 cqa2   qa2   vss 10f

@@ -16,8 +16,8 @@ vss   vss   0 0
 * Clock and its load
 * ----------------------------------------------------------------------------
 * The clock pin carries both read enables, the write enable, the control
-* logic's two clock buffers and the harness's 25 inverter inputs, which
-* stand for the clock pins of 32 capture flip-flops.
+* logic's two clock buffers and the harness's 32 buffer inputs, which
+* stand for the clock pins of the capture flip-flops.
 vclk  s_clk 0 PWL(0 0 0.95n 0 1.05n {vdd} 5.95n {vdd} 6.05n 0)
 xbclk s_clk vss vss vbn vbn clk sky130_fd_sc_hd__clkbuf_8
 xenb  clk vdd vdd enb_b pchb_b leb leb_b ftrb vdd vss diereg_rden
@@ -25,31 +25,38 @@ xenw  clk vss vdd enw_b wen wen_b vdd vss diereg_wren
 xck0  clk vss vss vdd vdd ck0 sky130_fd_sc_hd__clkbuf_4
 xck1  clk vss vss vdd vdd ck1 sky130_fd_sc_hd__clkbuf_4
 cclk  clk vss {15f*wire}
-xlclk0  clk vss vss vbn vbn nclk0  sky130_fd_sc_hd__inv_1
-xlclk1  clk vss vss vbn vbn nclk1  sky130_fd_sc_hd__inv_1
-xlclk2  clk vss vss vbn vbn nclk2  sky130_fd_sc_hd__inv_1
-xlclk3  clk vss vss vbn vbn nclk3  sky130_fd_sc_hd__inv_1
-xlclk4  clk vss vss vbn vbn nclk4  sky130_fd_sc_hd__inv_1
-xlclk5  clk vss vss vbn vbn nclk5  sky130_fd_sc_hd__inv_1
-xlclk6  clk vss vss vbn vbn nclk6  sky130_fd_sc_hd__inv_1
-xlclk7  clk vss vss vbn vbn nclk7  sky130_fd_sc_hd__inv_1
-xlclk8  clk vss vss vbn vbn nclk8  sky130_fd_sc_hd__inv_1
-xlclk9  clk vss vss vbn vbn nclk9  sky130_fd_sc_hd__inv_1
-xlclk10 clk vss vss vbn vbn nclk10 sky130_fd_sc_hd__inv_1
-xlclk11 clk vss vss vbn vbn nclk11 sky130_fd_sc_hd__inv_1
-xlclk12 clk vss vss vbn vbn nclk12 sky130_fd_sc_hd__inv_1
-xlclk13 clk vss vss vbn vbn nclk13 sky130_fd_sc_hd__inv_1
-xlclk14 clk vss vss vbn vbn nclk14 sky130_fd_sc_hd__inv_1
-xlclk15 clk vss vss vbn vbn nclk15 sky130_fd_sc_hd__inv_1
-xlclk16 clk vss vss vbn vbn nclk16 sky130_fd_sc_hd__inv_1
-xlclk17 clk vss vss vbn vbn nclk17 sky130_fd_sc_hd__inv_1
-xlclk18 clk vss vss vbn vbn nclk18 sky130_fd_sc_hd__inv_1
-xlclk19 clk vss vss vbn vbn nclk19 sky130_fd_sc_hd__inv_1
-xlclk20 clk vss vss vbn vbn nclk20 sky130_fd_sc_hd__inv_1
-xlclk21 clk vss vss vbn vbn nclk21 sky130_fd_sc_hd__inv_1
-xlclk22 clk vss vss vbn vbn nclk22 sky130_fd_sc_hd__inv_1
-xlclk23 clk vss vss vbn vbn nclk23 sky130_fd_sc_hd__inv_1
-xlclk24 clk vss vss vbn vbn nclk24 sky130_fd_sc_hd__inv_1
+xlclk0  clk vss vss vbn vbn nclk0  sky130_fd_sc_hd__buf_2
+xlclk1  clk vss vss vbn vbn nclk1  sky130_fd_sc_hd__buf_2
+xlclk2  clk vss vss vbn vbn nclk2  sky130_fd_sc_hd__buf_2
+xlclk3  clk vss vss vbn vbn nclk3  sky130_fd_sc_hd__buf_2
+xlclk4  clk vss vss vbn vbn nclk4  sky130_fd_sc_hd__buf_2
+xlclk5  clk vss vss vbn vbn nclk5  sky130_fd_sc_hd__buf_2
+xlclk6  clk vss vss vbn vbn nclk6  sky130_fd_sc_hd__buf_2
+xlclk7  clk vss vss vbn vbn nclk7  sky130_fd_sc_hd__buf_2
+xlclk8  clk vss vss vbn vbn nclk8  sky130_fd_sc_hd__buf_2
+xlclk9  clk vss vss vbn vbn nclk9  sky130_fd_sc_hd__buf_2
+xlclk10 clk vss vss vbn vbn nclk10 sky130_fd_sc_hd__buf_2
+xlclk11 clk vss vss vbn vbn nclk11 sky130_fd_sc_hd__buf_2
+xlclk12 clk vss vss vbn vbn nclk12 sky130_fd_sc_hd__buf_2
+xlclk13 clk vss vss vbn vbn nclk13 sky130_fd_sc_hd__buf_2
+xlclk14 clk vss vss vbn vbn nclk14 sky130_fd_sc_hd__buf_2
+xlclk15 clk vss vss vbn vbn nclk15 sky130_fd_sc_hd__buf_2
+xlclk16 clk vss vss vbn vbn nclk16 sky130_fd_sc_hd__buf_2
+xlclk17 clk vss vss vbn vbn nclk17 sky130_fd_sc_hd__buf_2
+xlclk18 clk vss vss vbn vbn nclk18 sky130_fd_sc_hd__buf_2
+xlclk19 clk vss vss vbn vbn nclk19 sky130_fd_sc_hd__buf_2
+xlclk20 clk vss vss vbn vbn nclk20 sky130_fd_sc_hd__buf_2
+xlclk21 clk vss vss vbn vbn nclk21 sky130_fd_sc_hd__buf_2
+xlclk22 clk vss vss vbn vbn nclk22 sky130_fd_sc_hd__buf_2
+xlclk23 clk vss vss vbn vbn nclk23 sky130_fd_sc_hd__buf_2
+xlclk24 clk vss vss vbn vbn nclk24 sky130_fd_sc_hd__buf_2
+xlclk25 clk vss vss vbn vbn nclk25 sky130_fd_sc_hd__buf_2
+xlclk26 clk vss vss vbn vbn nclk26 sky130_fd_sc_hd__buf_2
+xlclk27 clk vss vss vbn vbn nclk27 sky130_fd_sc_hd__buf_2
+xlclk28 clk vss vss vbn vbn nclk28 sky130_fd_sc_hd__buf_2
+xlclk29 clk vss vss vbn vbn nclk29 sky130_fd_sc_hd__buf_2
+xlclk30 clk vss vss vbn vbn nclk30 sky130_fd_sc_hd__buf_2
+xlclk31 clk vss vss vbn vbn nclk31 sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------------
 * Port enable under test

@@ -83,10 +83,10 @@ clb0  lb0 vss 0.45f
 * ----------------------------------------------------------------------------
 * Merge, global bit line and output latch of column 15
 * ----------------------------------------------------------------------------
-* The output drives the harness's load, an inverter input and 10 fF.
+* The output drives the harness's load, a buffer input and 10 fF.
 xga   la0 la1 gbl pch_b lea lea_b q vdut vss diereg_gbl
 cgbl  gbl vss 6.0f
-xlq   q vss vss vbn vbn nq sky130_fd_sc_hd__inv_1
+xlq   q vss vss vbn vbn nq sky130_fd_sc_hd__buf_2
 cq    q vss 10f
 
 * The other 15 columns' latches load lea and lea_b
