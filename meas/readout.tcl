@@ -7,7 +7,7 @@ namespace eval readout {
     variable alignment  2.0
     variable holdLevel  0.9
     variable validLevel 0.8
-    variable setup      0.836
+    variable setup      0.919
     variable hold       0.211
 }
 
@@ -106,19 +106,20 @@ proc readout::edge {run k} {
 # Captured words
 # ----------------------------------------------------------------------------
 # The read of edge k is scored at edge k+1 over the capture window of a kit
-# dfxtp_1: from its setup time before that edge to its hold time after it.
-# Both are the largest of sky130_fd_sc_hd__ss_n40C_1v60.lib (dfxtp_1 pin D,
-# setup_rising and hold_rising, fall_constraint) over that file and the
-# tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95 files, for clock
-# transitions up to 0.224 ns and data transitions up to 0.292 ns rising and
-# 0.181 ns falling, the slowest of the access bench at ss.
+# dfxtp_1, from its setup time before that edge to its hold time after it.
+# Both are the largest in the Liberty files tt_025C_1v80, ss_100C_1v60,
+# ss_n40C_1v60, ff_n40C_1v95 and ff_100C_1v95 of sky130_fd_sc_hd (pin D,
+# setup_rising and hold_rising), interpolated for clock transitions up to
+# 0.224 ns and data transitions up to 0.294 ns rising and 0.210 ns falling,
+# the slowest of the access bench at ss. Both come from ss_n40C_1v60, for
+# falling data.
 #
-# A bit is captured only if its output stays beyond the valid level (80 %
-# of the supply for a 1, 20 % for a 0) over the whole window. Those are
-# the kit's slew thresholds, so the output has finished its edge by the
-# Liberty's own measure. A flip-flop would resolve any level either side of
-# its switching point near half supply, and might capture a marginal or
-# moving output correctly by chance.
+# Every output must stay beyond the valid level (80 % of the supply for a
+# 1, 20 % for a 0) over the whole window. Those are the kit's slew
+# thresholds, so the output has ended its edge by the Liberty's own
+# measure. A flip-flop resolves any level either side of its switching
+# point near half supply, so it can capture a marginal or moving output
+# correctly by chance.
 
 proc readout::window {run k} {
     variable setup

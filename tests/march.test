@@ -282,7 +282,7 @@ test march-6.10 {an empty window fails} -body {
 # Capture window
 # ----------------------------------------------------------------------------
 # The read of edge k must stay beyond 80 % or 20 % of the supply from
-# 0.836 ns before edge k+1 to 0.211 ns after it. Outputs move on 0.1 ns
+# 0.919 ns before edge k+1 to 0.211 ns after it. Outputs move on 0.1 ns
 # ramps, so a ramp starting at t reaches the valid level at t + 0.08 ns.
 
 test march-7.1 {a 1 at 78 % of the supply is an error, though above half} {
