@@ -137,9 +137,23 @@ Wake, fen to output    3.019 ns   ss, 1.62 V, 0 C, slowest of the five corners
                                   (section 10)
 =====================  =========  ======================================================
 
-The march scores what the kit flip-flops on ``qa`` and ``qb`` capture at the
-next rising edge, and prints the slowest clock to output of its reads. The
-following table gives that figure at each corner.
+The march starts with 5555 in every word, which stands for its first
+element's write of 0, and scores each read at the next rising edge over the
+capture window of a kit flip-flop (sky130_fd_sc_hd__dfxtp_1). The window
+runs from 0.919 ns before the edge at the clk pin to 0.211 ns after it,
+the largest setup and hold time of the kit's Liberty at the transition
+times of the testbench, and each output must stay above 80 % of the supply
+for a 1 and below 20 % for a 0 over the whole of it. The testbench loads
+each output with 10 fF and a kit buffer input in place of the flip-flop.
+The march also prints the slowest clock to output of its reads.
+
+The following table gives that figure at each corner from the clean-clone
+CI run of commit 2b86629, which ran the earlier march of 59 cycles and
+scored what 32 kit flip-flops captured 5 ns after the edge. The march of
+43 cycles with the capture window gave 0 bit errors in 82 reads with
+1.349 ns at tt and 2.189 ns at ss (``signoff sim signoff/diereg.toml
+march --corner C --samples 0 -j 1``). The other corners have not been
+run with it.
 
 ======================  ==================  ==========================================
 Corner                  Clock to output     Bit errors
@@ -166,10 +180,10 @@ corner (``make model-params``).
 ======================  =========  =========  =========  =========  =========
 Figure                  tt         ss         ff         sf         fs
 ======================  =========  =========  =========  =========  =========
-Model TCQ_RISE          1.331 ns   2.151 ns   0.985 ns   1.932 ns   1.088 ns
-Model TCQ_FALL          0.637 ns   1.026 ns   0.460 ns   0.865 ns   0.555 ns
-Transistor reference    1.306 ns   2.088 ns   0.977 ns   1.883 ns   1.077 ns
-Error                   1.91 %     3.05 %     0.77 %     2.62 %     1.03 %
+Model TCQ_RISE          1.331 ns   2.152 ns   0.984 ns   1.931 ns   1.088 ns
+Model TCQ_FALL          0.637 ns   1.025 ns   0.460 ns   0.865 ns   0.554 ns
+Transistor reference    1.306 ns   2.088 ns   0.977 ns   1.872 ns   1.075 ns
+Error                   1.92 %     3.06 %     0.80 %     3.16 %     1.24 %
 ======================  =========  =========  =========  =========  =========
 
 6. Results
@@ -241,7 +255,7 @@ Parameter                Limit       Value         Condition
 =======================  ==========  ============  ==========================================
 Supply power             2.5 mW      1.272 mW      tt, 1.8 V, 25 C, 100 MHz, two reads and a
                                                    write of alternating data each cycle
-Read energy              none        5.476 pJ      tt, 1.8 V, 25 C, one read of one port, a
+Read energy              none        5.477 pJ      tt, 1.8 V, 25 C, one read of one port, a
                                                    word of all 1s after all 0s (model bench)
 =======================  ==========  ============  ==========================================
 
@@ -254,7 +268,7 @@ port enable are left out. The following table gives it at each corner.
 ======================  =========  =========  =========  =========  =========
 Figure                  tt         ss         ff         sf         fs
 ======================  =========  =========  =========  =========  =========
-Read energy, one port   5.476 pJ   4.444 pJ   6.730 pJ   4.237 pJ   6.985 pJ
+Read energy, one port   5.477 pJ   4.440 pJ   6.729 pJ   4.235 pJ   6.981 pJ
 Standby, block sum      1.855 nA   0.467 nA   32.16 nA   0.624 nA   16.32 nA
 ======================  =========  =========  =========  =========  =========
 
@@ -301,10 +315,13 @@ in the one-column level, with the full footer enable buffer load.
    extracted slice in the array, with each stage end at its half-supply
    crossing. Made by ``make plot-readpath``, which runs ``signoff sim
    signoff/diereg.toml readpath --corner ss --at temp=0 --samples 0 -j 1
-   --out build/plots/readpath``.
+   --out build/plots/readpath``, with a kit flip-flop on ``qa15`` as the
+   testbench had it then.
 
 The following table gives the stages of the plot above, each from the end
-of the one before, in the same run.
+of the one before, in the same run. It was not run again with the buffer
+input that now loads the output, which moves the output stage by at most
+1.4 ps in the outload bench.
 
 ==========================================  ==========
 Stage                                       Delay
@@ -350,6 +367,11 @@ figure comes from the model, the schematic or an extracted layout. The
 clean-clone CI run of commit 2b86629 is one ``signoff run
 signoff/diereg.toml`` of the same circuits as this datasheet, with the
 slice configuration ``signoff run signoff/diereg_slice.toml`` beside it.
+Its testbench still held the 32 capture flip-flops and the march of 59
+cycles. With the buffer loads and the capture window, the access bench at
+ss gave 2.162 ns and 0.907 ns at 0 C (2.076 ns and 0.871 ns at 70 C) and
+the power bench 1.272 mW at tt, each within 1 % of the figures below
+(``signoff sim signoff/diereg.toml BENCH --corner C --samples 0 -j 1``).
 
 =======================  ======================================================  ==================================
 Figures                  Run                                                     Source

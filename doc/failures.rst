@@ -322,3 +322,20 @@ CPU minutes together. That cut was undone: with a 3 ns high phase the
 bench could not see a read slower than about 3 ns, so the word line driver
 fault ended it with no output edge instead of a slow one. Every block bench
 now runs at the clock of the specification, 10 ns with a 5 ns high phase.
+
+30. Inverter inputs as the capture load
+=======================================
+
+The first harness without capture flip-flops loaded each output and the
+clock with kit inverter inputs (sky130_fd_sc_hd__inv_1), 2 devices a cell,
+25 of them on the clock to match the flip-flops' clock pin capacitance.
+The slowest clock to output of the march rose by 1.30 % at tt and 1.34 %
+at ss against the unchanged design, and the output hold of the access
+bench at ss and 70 C by 1.44 %, past the 1 % that a bench change may move
+a printed figure. The inverter's input is 2.30 fF against 1.68 fF for the
+flip-flop's D pin, which slowed the output stage by up to 9.7 ps, and the
+inverters left the clock's rising edge up to 20 ps faster or slower than
+the flip-flops did. The harness now uses kit buffer inputs
+(sky130_fd_sc_hd__buf_2, 1.73 fF), one on each output and one on the clock
+for each flip-flop, which hold the output stage within 1.4 ps and the
+clock delay within 2.9 ps of the flip-flops' at every corner.

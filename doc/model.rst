@@ -70,15 +70,15 @@ Bench     Block under test        Driven by                   Loaded by
 enable    diereg_rden             clkbuf_8, with both read    16 decoders (word line driver on y15),
                                   enables, the write enable,  16 merge and latch cells on pch_b and
                                   the control clock buffers   lea, 32 local bit lines on pch_b and ftr,
-                                  and 32 capture flip-flops   the array rows and the slices' extracted
-                                  on clk                      precharge and footer rows
+                                  and 25 inverter inputs for  the array rows and the slices' extracted
+                                  the capture clock pins      precharge and footer rows
 decode    16 diereg_dec           diereg_rden from clkbuf_8   16 word line drivers, the selected word
                                                               line as its extracted wire capacitance
 wordline  diereg_wldrv            diereg_dec, en_b from       16 extracted slices on the word line
                                   diereg_rden
 slice     extracted slice         diereg_wldrv into 16        diereg_gbl (its NAND2) with the lower
-                                  extracted slices            slice, capture flip-flop and 10 fF
-gbl       diereg_gbl              extracted slice on its      capture flip-flop and 10 fF, and the
+                                  extracted slices            slice, an inverter input and 10 fF
+gbl       diereg_gbl              extracted slice on its      an inverter input and 10 fF, and the
                                   word line, lower slice      latch enables of the other 15 columns
 ========  ======================  ==========================  =========================================
 
@@ -104,14 +104,14 @@ standby entries with its count in the macro.
 =======================
 
 The reference is one short whole-macro run in the harness (the kit clock
-buffer, input buffers and 32 capture flip-flops), with the extracted slice
-in all 32 places of the array. It starts from the access contents (uic),
-powers up under reset, reads word 15 on both ports at 15 ns and word 0 on
-both ports at 25 ns, and stops at 31 ns. Its clock to data out is the worst
-delay from clk at half supply to qa15 or qb15 crossing half supply over the
-four reads, and each output must end its read at the level read. The error
-of the model is the magnitude of the model less the reference, in per cent
-of the reference.
+buffer, input buffers and the inverter inputs that load the outputs and
+the clock), with the extracted slice in all 32 places of the array. It
+starts from the access contents (uic), powers up under reset, reads word
+15 on both ports at 15 ns and word 0 on both ports at 25 ns, and stops at
+31 ns. Its clock to data out is the worst delay from clk at half supply to
+qa15 or qb15 crossing half supply over the four reads, and each output must
+end its read at the level read. The error of the model is the magnitude of
+the model less the reference, in per cent of the reference.
 
 4. Results
 ==========
@@ -122,15 +122,15 @@ model bench on the schematic cells and the extracted slice.
 ===========  ======  ======  ======  ======  ======
 Figure       tt      ss      ff      sf      fs
 ===========  ======  ======  ======  ======  ======
-enable       0.1989  0.3004  0.1597  0.2571  0.1786
+enable       0.1987  0.2998  0.1593  0.2569  0.1784
 decode       0.2249  0.3465  0.1767  0.3467  0.1661
 wordline     0.1794  0.3191  0.1241  0.2836  0.1408
-local        0.1470  0.2294  0.1097  0.1738  0.1435
-nand         0.1721  0.2976  0.1137  0.2669  0.1288
-global       0.0597  0.0950  0.0429  0.0755  0.0562
-output       0.3485  0.5632  0.2579  0.5285  0.2738
-latch enab.  0.5712  0.8935  0.4352  0.8084  0.4738
-latch        0.0662  0.1322  0.0245  0.0575  0.0810
+local        0.1469  0.2293  0.1096  0.1737  0.1436
+nand         0.1721  0.2977  0.1137  0.2670  0.1289
+global       0.0598  0.0948  0.0427  0.0754  0.0561
+output       0.3490  0.5648  0.2584  0.5282  0.2745
+latch enab.  0.5713  0.8924  0.4349  0.8084  0.4734
+latch        0.0657  0.1324  0.0246  0.0563  0.0808
 ===========  ======  ======  ======  ======  ======
 
 The following table gives the model's clock to data out against the
@@ -140,15 +140,15 @@ whole-macro reference on the extracted slice. The limit on the error is
 ================================  ======  ======  ======  ======  ======
 Figure                            tt      ss      ff      sf      fs
 ================================  ======  ======  ======  ======  ======
-TCQ_RISE (ns)                     1.331   2.151   0.9846  1.932   1.088
-TCQ_FALL (ns)                     0.6373  1.026   0.4597  0.8654  0.5548
-Reference clock to output (ns)    1.306   2.088   0.9771  1.883   1.077
-Error (%)                         1.91    3.05    0.77    2.62    1.03
-Read energy, one port (pJ)        5.476   4.444   6.730   4.237   6.985
+TCQ_RISE (ns)                     1.331   2.152   0.9844  1.931   1.088
+TCQ_FALL (ns)                     0.6370  1.025   0.4596  0.8648  0.5542
+Reference clock to output (ns)    1.306   2.088   0.9765  1.872   1.075
+Error (%)                         1.92    3.06    0.80    3.16    1.24
+Read energy, one port (pJ)        5.477   4.440   6.729   4.235   6.981
 Standby, largest entry (nA)       1.855   0.467   32.16   0.624   16.32
 ================================  ======  ======  ======  ======  ======
 
-The model is slower than the reference at every corner, by 0.8 to 3.1 %.
+The model is slower than the reference at every corner, by 0.8 to 3.2 %.
 The rising path sets the model's clock to data out everywhere.
 
 5. What was run
@@ -164,8 +164,9 @@ sf 1.62 V 0 C, ff and fs 1.98 V 70 C):
    # runs: signoff sim signoff/diereg.toml model --corner tt,ss,ff,sf,fs \
    #           --samples 0 -j 2 --out build/model/runs
 
-That run took 16.9 CPU minutes for the five corners, two corners side by
-side. The slow corner and the typical corner were also run alone
+That run took 34.9 CPU minutes for the five corners, two corners side by
+side, with one or two other whole-macro runs on the machine (16.9 before
+the testbench's capture flip-flops were replaced, on a quieter machine). The slow corner and the typical corner were also run alone
 (``signoff sim signoff/diereg.toml model --corner C --samples 0 -j 1``) to
 time one corner. The following table gives those CPU minutes, of which the
 whole-macro reference takes about 1.5.
@@ -181,5 +182,5 @@ only bit 15 of both ports in the reference. The near columns, the other
 supply and temperature ends of each corner and mismatch were not run. The
 decode bench loads its word line driver with the extracted wire of the word
 line alone, without the read stacks, and its clock carries no capture
-flip-flops. Both reach the decoder only through the input of the cell that
+load. Both reach the decoder only through the input of the cell that
 it drives and the edge of the cell that drives it.

@@ -10,10 +10,11 @@ diereg simulation times
 1. Whole-macro runs
 ===================
 
-Every whole-macro bench simulates the full netlist, 6304 devices of the
+Every whole-macro bench simulates the full netlist, 5920 devices of the
 kit's combined BSIM4 models: the array (3712), the three ports (792), the
-control logic as kit cells (814) and the bench's own drivers and capture
-flip-flops (986). Each run is one ngspice process on one thread with the KLU
+control logic as kit cells (814) and the bench's own drivers and loads
+(602). Until the capture flip-flops were replaced (section 3.10) the bench
+held 986 and a run 6304. Each run is one ngspice process on one thread with the KLU
 solver and holds about 4.3 GB, because every instance of the kit's models
 carries its own copy of the binned model. Memory, not cores, therefore
 bounds how many runs go side by side.
@@ -111,8 +112,8 @@ loads the nets of the wake read: all four local bit lines of each column
 drives its 32 footers and the other port's 32 load the other), both merges
 and output latches (the precharge and latch enables) and the cells of words
 14 and 15 (the stacks on the read word lines). Every input comes through
-the bench's kit buffers, and all 32 outputs drive their capture flip-flops,
-so the clock buffer sees the macro's load. The level holds 4054 devices.
+the bench's kit buffers, and all 32 outputs and the clock drive the
+harness's loads, so the clock buffer sees the macro's load. The level holds 4054 devices.
 
 Each trial starts from the operating point in standby under reset, with
 the footers off. rst_n rises at 1 ns, fen at a lead before the edge at 5
@@ -227,6 +228,172 @@ of it in subcircuit and parameter expansion. Every kit device is a
 subcircuit of the combined models with its own parameter expressions
 (mismatch and binning), so the time follows the device count and was not
 changed. The one-column level reads in 13 s.
+
+3.9 Preload in place of the first march element
+-----------------------------------------------
+
+The march's first element wrote 0 (5555) into every word in 16 cycles. The
+run already starts from the cell contents (section 3.1), so those writes
+are now stood for by a preload of 5555 in every word. The march keeps its
+two cycles of reset, the two read-and-write elements, the eight closing
+reads and the closing edge, 43 cycles and 431 ns in place of 59 and 591
+ns, and scores 82 reads in place of 95. Every word is still written to both
+values, each port reads both values, and out of reset the two ports read
+different words in every cycle. In the first cycle of the first element
+port B reads word 15 from the preload, and the idle cycle after reset reads
+words 0 and 15 as well. The tests check that the preloaded reads are
+scored from the first cycle out of reset, and that a pattern without a
+preload still leaves its unwritten words unscored.
+
+The following table gives the march before and after, each a ``signoff sim
+signoff/diereg.toml march --corner C --samples 0 -j 1`` run on the
+extracted slice, with the capture flip-flops of the harness still in place.
+
+======  ====================  =================  =================
+Corner  Figure                59 cycles          43 cycles
+======  ====================  =================  =================
+tt      bit errors            0 of 95 reads      0 of 82 reads
+tt      tcq_max_ns            1.3512             1.3515 (+0.02 %)
+tt      CPU minutes           33.3               24.6
+ss      bit errors            0 of 95 reads      0 of 82 reads
+ss      tcq_max_ns            2.1831             2.1928 (+0.44 %)
+ss      CPU minutes           31.2               20.7
+======  ====================  =================  =================
+
+The runs before the change took their minutes from the run's own files,
+each ngspice run holding a core of its own, and the runs after it from
+``time``. All four ran beside three to five other whole-macro runs on the
+machine, so each took longer than the same run in CI (section 5).
+The 43-cycle run took 74 % of the 59-cycle one at tt, as the cycle count
+predicts (73 %), and 66 % at ss, where the two runs did not overlap in
+time. Profiled at ss (``rusage all`` in a copy of the deck), the 43-cycle
+run took 5844 accepted and 486 rejected time points, 28362 Newton
+iterations, 749 s of device evaluation and 225 s of matrix factoring in
+1156 s of transient.
+
+3.10 Loads in place of the capture flip-flops
+---------------------------------------------
+
+The harness clocked 32 kit flip-flops (sky130_fd_sc_hd__dfxtp_1) from the
+bench's clock buffer, with their D pins on qa and qb, and the march and
+access measurements read what they captured 5 ns after the next edge. The
+flip-flops held 768 of the 986 devices of the harness. They are replaced by
+the input of one kit buffer (sky130_fd_sc_hd__buf_2) on each output and one
+on the clock for each flip-flop, 64 buffers of 6 devices, so the harness
+holds 602 devices and a whole-macro run 5920. The buffers run from the
+bench supply, and their outputs are left unloaded.
+
+Each read is scored at the next rising edge over the capture window of the
+flip-flop that it replaces. The edge is the clk pin crossing half supply,
+the window runs from the flip-flop's setup time before it to its hold time
+after it, and every output must stay above 80 % of the supply for a 1 and
+below 20 % for a 0 over the whole window. A bit that leaves its band
+anywhere in the window counts as an error. The setup (0.919 ns) and hold
+(0.211 ns) are the largest of the kit's dfxtp_1 Liberty files tt_025C_1v80,
+ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95 and ff_100C_1v95, interpolated for
+clock transitions up to 0.224 ns and data transitions up to 0.294 ns
+rising and 0.210 ns falling, the slowest that the access bench showed at
+ss. Both come from ss_n40C_1v60. The 80 % and 20 % levels are the kit's
+own slew thresholds, at which its Liberty takes an edge as ended, and lie
+well outside the switching point of the flip-flop's input, which resolves
+any level on either side of it.
+
+The load on each output was chosen with the outload bench, which drives
+10 fF and one candidate from copies of the merge and output latch cell,
+and the clock load with the clockload bench, which drives the macro's own
+clock pin load and one candidate from copies of the harness's clock
+buffer. The following table gives how far each candidate moved the output
+stage and the clock edge from the flip-flops', the worst over the five
+corners, with the number of cells on the clock in parentheses
+(``signoff sim signoff/diereg.toml outload --corner tt,ss,ff,sf,fs
+--samples 0 -j 2``, 0.9 CPU minutes, and the same for clockload, 13.6 CPU
+minutes).
+
+========================================  ===================  ==========================
+Candidate                                 Output rise, fall    Clock delay, 20-80 % slew
+========================================  ===================  ==========================
+buf_2 input, 1.73 fF in the tt Liberty    +1.4 ps, -0.5 ps     -2.9 ps, -12.7 ps (32)
+inv_1 input, 2.30 fF                      +9.7 ps, +3.5 ps     +4.0 ps, -20.4 ps (25)
+57.4 fF capacitor                                              +10.5 ps, -31.9 ps
+no capture load                           -25.2 ps, -13.9 ps   -84.2 ps, -158.1 ps
+========================================  ===================  ==========================
+
+The inverter inputs were run first, for their 2 devices a cell, and failed
+the 1 % rule (diereg design failures, note 30). The buffer inputs were
+kept, at 6 devices a cell.
+
+The following table gives every printed figure of the changed benches at
+tt and ss before and after, each from ``signoff sim signoff/diereg.toml
+BENCH --corner C --samples 0 -j 1`` on the extracted slice. The march
+before this change is the 43-cycle march of section 3.9.
+
+=======  =====================  ===========  ===========  =============================
+Bench    Figure                 Flip-flops   Buffers      CPU minutes, before and after
+=======  =====================  ===========  ===========  =============================
+march    bit errors, tt         0 of 82      0 of 82
+march    tcq_max_ns, tt         1.3515       1.3494       24.6, 20.8
+march    bit errors, ss         0 of 82      0 of 82
+march    tcq_max_ns, ss         2.1928       2.1887       20.7, 16.8
+access   tcq_ns, ss, 0 C        2.1602       2.1622       11.4, 8.4 for both
+access   hold_ns, ss, 0 C       0.9100       0.9074       temperatures
+access   tcq_ns, ss, 70 C       2.0746       2.0764
+access   hold_ns, ss, 70 C      0.8764       0.8712
+power    power_mw, tt           1.2721       1.2720       6.9, 5.6
+model    tcq_error_pct, tt      1.906        1.921
+model    tcq_error_pct, ss      3.052        3.059        11.4 after, both corners
+wake     wake_ns, tt            1.850        1.851        3.5 after, one column
+=======  =====================  ===========  ===========  =============================
+
+The access and power figures before the change come from runs of the
+unchanged design, and the model and wake figures from the clean-clone CI
+run of commit 2b86629. The largest moves are the model's error at tt, from
+1.906 to 1.921 % (+0.8 % of itself), and the access bench's hold at 70 C
+(-0.59 %). Across both changes the march's slowest clock to output moved
+from 1.3512 to 1.3494 ns at tt (-0.13 %) and from 2.1831 to 2.1887 ns at
+ss (+0.26 %).
+
+At ss the two 43-cycle runs were both profiled (``rusage all`` in a copy
+of the deck). They took nearly the same Newton iterations (28362 with the
+flip-flops, 28559 with the buffers) and time points (5844 and 5832
+accepted, 486 and 454 rejected), while the circuit fell from 33999 to 32079
+equations, device evaluation from 749 s to 660 s and matrix factoring from
+225 s to 146 s. The transient took 964 s against 1156 s (-17 %) and the
+run 16.8 against 20.7 CPU minutes. With both changes the tt march took
+20.8 CPU minutes against 33.3 for the 59-cycle march, and the ss march
+16.8 against 31.2, though the runs did not see the same load on the
+machine.
+
+3.11 Profile of the march after both changes
+--------------------------------------------
+
+The tt march with both changes took 20.8 CPU minutes with one or two other
+whole-macro runs on the machine, above the 12 minutes a run that the plan
+budgets. Its profile (``rusage all`` in a copy of the deck) gave the
+following split.
+
+============================  ================
+Part                          CPU seconds
+============================  ================
+Netlist                       68
+Device evaluation             803
+Matrix factoring              189
+Matrix solving                41
+Truncation error              70
+Transient in all              1185
+============================  ================
+
+The transient took 6426 accepted and 987 rejected time points over 431 ns
+(15 a nanosecond) and 33293 Newton iterations (4.5 a point). The 0.1 ns
+step bound sets 10 points a nanosecond, and the breakpoints of the source
+ramps most of the rest, because in the limits mode every address and data
+input changes twice a cycle, at its setup and hold limits, and each ramp
+has two corners. Both follow from the stimulus and the step bound, which
+section 3.4 shows cannot grow without moving tcq_max by more than 1 %. The
+cost of an iteration follows the device count, which now holds only the
+macro and the testbench's drivers and loads. The cycles that test nothing
+that another cycle does not are the idle cycle after reset and the 6 ns
+after the closing edge, about 3.5 % of the run together. They were not cut
+or run, and no other lever that moves no figure was found.
 
 4. Before and after
 ===================

@@ -24,15 +24,17 @@ bit lines of a column meet in the NAND2 of the global bit line cell
 (diereg_gbl). The NAND2 output turns on the nfet that pulls the global bit
 line down against 6.0 fF of wire. An inverter on the global bit line drives
 the output latch, which is transparent while the clock is high, and the
-latch's output inverter drives qa into a kit flip-flop
-(sky130_fd_sc_hd__dfxtp_1) and 10 fF.
+latch's output inverter drives qa into the input of a kit inverter
+(sky130_fd_sc_hd__inv_1), which stands for the D pin of a capture
+flip-flop, and 10 fF.
 
 2. Testbench
 ============
 
 The readpath testbench is the whole macro in its harness, with the kit
-clock buffer, the input buffers and the 32 capture flip-flops, driven by
-the access pattern with every cell preloaded. Bit 15 is measured because its
+clock buffer, the input buffers and the inverter inputs that load the
+outputs and the clock, driven by the access pattern with every cell
+preloaded. Bit 15 is measured because its
 column is the farthest from the decoders, on the first read of word 15,
 which holds FFFF. The read is on the clock edge at 25 ns and the run stops
 at 30 ns. The stage delays of section 3 were taken on the schematic when
@@ -111,4 +113,7 @@ harness are taken from the kit's extracted layout. They were made by
 
 Only port A, bit 15 and a read of a 1 were measured. Port B, the near
 columns, a read of a 0 (where the output falls), the other corners and
-mismatch were not run.
+mismatch were not run. The runs loaded qa with a kit flip-flop
+(sky130_fd_sc_hd__dfxtp_1) and 10 fF, before the harness replaced the
+flip-flops with inverter inputs (diereg simulation times, section 3.10),
+and were not repeated with the inverter.

@@ -9,18 +9,18 @@
 
 // Agreement with the whole-macro read on the extracted slice
 //   corner  model tcq (ns)  macro tcq (ns)  error (%)
-//   tt      1.331           1.306           1.91
-//   ss      2.151           2.087           3.05
-//   ff      0.9846          0.9771          0.77
-//   sf      1.932           1.883           2.62
-//   fs      1.088           1.077           1.03
+//   tt      1.331           1.306           1.92
+//   ss      2.152           2.088           3.06
+//   ff      0.9844          0.9765          0.80
+//   sf      1.931           1.872           3.16
+//   fs      1.088           1.075           1.24
 
 localparam real ENABLE_NS =
-    CORNER == "ss" ? 0.3004 :
-    CORNER == "ff" ? 0.1597 :
-    CORNER == "sf" ? 0.2571 :
-    CORNER == "fs" ? 0.1786 :
-                     0.1989;
+    CORNER == "ss" ? 0.2998 :
+    CORNER == "ff" ? 0.1593 :
+    CORNER == "sf" ? 0.2569 :
+    CORNER == "fs" ? 0.1784 :
+                     0.1987;
 
 localparam real DECODE_NS =
     CORNER == "ss" ? 0.3465 :
@@ -37,53 +37,53 @@ localparam real WORDLINE_NS =
                      0.1794;
 
 localparam real LOCAL_NS =
-    CORNER == "ss" ? 0.2294 :
-    CORNER == "ff" ? 0.1097 :
-    CORNER == "sf" ? 0.1738 :
-    CORNER == "fs" ? 0.1435 :
-                     0.1470;
+    CORNER == "ss" ? 0.2293 :
+    CORNER == "ff" ? 0.1096 :
+    CORNER == "sf" ? 0.1737 :
+    CORNER == "fs" ? 0.1436 :
+                     0.1469;
 
 localparam real NAND_NS =
-    CORNER == "ss" ? 0.2976 :
+    CORNER == "ss" ? 0.2977 :
     CORNER == "ff" ? 0.1137 :
-    CORNER == "sf" ? 0.2669 :
-    CORNER == "fs" ? 0.1288 :
+    CORNER == "sf" ? 0.2670 :
+    CORNER == "fs" ? 0.1289 :
                      0.1721;
 
 localparam real GLOBAL_NS =
-    CORNER == "ss" ? 0.09500 :
-    CORNER == "ff" ? 0.04290 :
-    CORNER == "sf" ? 0.07550 :
-    CORNER == "fs" ? 0.05620 :
-                     0.05970;
+    CORNER == "ss" ? 0.09480 :
+    CORNER == "ff" ? 0.04270 :
+    CORNER == "sf" ? 0.07540 :
+    CORNER == "fs" ? 0.05610 :
+                     0.05980;
 
 localparam real OUTPUT_NS =
-    CORNER == "ss" ? 0.5632 :
-    CORNER == "ff" ? 0.2579 :
-    CORNER == "sf" ? 0.5285 :
-    CORNER == "fs" ? 0.2738 :
-                     0.3485;
+    CORNER == "ss" ? 0.5648 :
+    CORNER == "ff" ? 0.2584 :
+    CORNER == "sf" ? 0.5282 :
+    CORNER == "fs" ? 0.2745 :
+                     0.3490;
 
 localparam real LATCH_ENABLE_NS =
-    CORNER == "ss" ? 0.8935 :
-    CORNER == "ff" ? 0.4352 :
+    CORNER == "ss" ? 0.8924 :
+    CORNER == "ff" ? 0.4349 :
     CORNER == "sf" ? 0.8084 :
-    CORNER == "fs" ? 0.4738 :
-                     0.5712;
+    CORNER == "fs" ? 0.4734 :
+                     0.5713;
 
 localparam real LATCH_NS =
-    CORNER == "ss" ? 0.1322 :
-    CORNER == "ff" ? 0.02450 :
-    CORNER == "sf" ? 0.05750 :
-    CORNER == "fs" ? 0.08100 :
-                     0.06620;
+    CORNER == "ss" ? 0.1324 :
+    CORNER == "ff" ? 0.02460 :
+    CORNER == "sf" ? 0.05630 :
+    CORNER == "fs" ? 0.08080 :
+                     0.06570;
 
 localparam real READ_ENERGY_PJ =
-    CORNER == "ss" ? 4.444 :
-    CORNER == "ff" ? 6.730 :
-    CORNER == "sf" ? 4.237 :
-    CORNER == "fs" ? 6.985 :
-                     5.476;
+    CORNER == "ss" ? 4.440 :
+    CORNER == "ff" ? 6.729 :
+    CORNER == "sf" ? 4.235 :
+    CORNER == "fs" ? 6.981 :
+                     5.477;
 
 localparam real STANDBY_NA =
     CORNER == "ss" ? 0.4670 :
