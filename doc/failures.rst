@@ -324,7 +324,7 @@ fault ended it with no output edge instead of a slow one. Every block bench
 now runs at the clock of the specification, 10 ns with a 5 ns high phase.
 
 30. Comparison read as output redirection
-==================================
+=========================================
 
 The first run of the single wake trial at tt reported all 32 output bits
 wrong and printed no figure, although every output held its bit. ngspice
@@ -332,7 +332,7 @@ takes ``>`` in a ``let`` line as output redirection, so ``let got_a =
 held_a0 > half`` set ``got_a`` to the held voltage and wrote it to a file
 named ``half``, and no voltage equals a bit. The comparisons of the wake
 bench are now written ``gt`` and ``lt``.
-=======
+
 31. Standby current taken in its tail
 =====================================
 
@@ -377,3 +377,20 @@ breakpoint, after which ngspice restarts the step at a tenth of the way to
 the next, so the step stays a fraction of the time since entry. On the
 small deck the marks gave 0.932 nA with 286 points against 0.934 nA with
 2189 points at a 5 ns bound, and bypass still put 3 % on it.
+
+34. Inverter inputs as the capture load
+=======================================
+
+The first harness without capture flip-flops loaded each output and the
+clock with kit inverter inputs (sky130_fd_sc_hd__inv_1), 2 devices a cell,
+25 of them on the clock to match the flip-flops' clock pin capacitance.
+The slowest clock to output of the march rose by 1.30 % at tt and 1.34 %
+at ss against the unchanged design, and the output hold of the access
+bench at ss and 70 C by 1.44 %, past the 1 % that a bench change may move
+a printed figure. The inverter's input is 2.30 fF against 1.68 fF for the
+flip-flop's D pin, which slowed the output stage by up to 9.7 ps, and the
+inverters left the clock's rising edge up to 20 ps faster or slower than
+the flip-flops did. The harness now uses kit buffer inputs
+(sky130_fd_sc_hd__buf_2, 1.73 fF), one on each output and one on the clock
+for each flip-flop, which hold the output stage within 1.4 ps and the
+clock delay within 2.9 ps of the flip-flops' at every corner.

@@ -36,27 +36,26 @@ proc figures {result} {
 # Synthetic march
 # ----------------------------------------------------------------------------
 # Outputs rise 1.2 ns after the edge on a 0.1 ns ramp, so the half-supply
-# crossing is 1.25 ns after the clock's. Words never written read a
-# power-up value that must go unscored.
+# crossing is 1.25 ns after the clock's.
 
 test march-1.1 {a clean run has no error} {
     figures [check march {}]
-} {code 0 bit_errors 0 tcq_max_ns 1.2500 reads_scored 95}
+} {code 0 bit_errors 0 tcq_max_ns 1.2500 reads_scored 82}
 
 test march-1.2 {one flipped bit is one error} {
     figures [check march {-flip {20 a 3}}]
-} {code 0 bit_errors 1 tcq_max_ns 1.2500 reads_scored 95}
+} {code 0 bit_errors 1 tcq_max_ns 1.2500 reads_scored 82}
 
 test march-1.3 {the wrong read is named} {
     lindex [check march {-flip {20 a 3}}] 1
-} {march: edge 20 port A: expected 5555, captured 555D
+} {march: edge 20 port A: expected AAAA, captured AAA2
 bit_errors = 1
 tcq_max_ns = 1.2500
-reads_scored = 95}
+reads_scored = 82}
 
 test march-1.4 {a missing clock edge fails} {
     lassign [check march {-missing 30}] code output
-    list $code [string match "*clk has 58 rising edges, the march pattern 59" $output]
+    list $code [string match "*clk has 42 rising edges, the march pattern 43" $output]
 } {1 1}
 
 test march-1.5 {a clock with swapped edges fails} {
@@ -75,7 +74,7 @@ test march-1.7 {a truncated run fails} {
 } {1 1}
 
 test march-1.8 {a flipped bit in the last scored read is caught} {
-    dict get [figures [check march {-flip {57 b 15}}]] bit_errors
+    dict get [figures [check march {-flip {41 b 15}}]] bit_errors
 } 1
 
 # ----------------------------------------------------------------------------
@@ -83,19 +82,19 @@ test march-1.8 {a flipped bit in the last scored read is caught} {
 # ----------------------------------------------------------------------------
 
 test march-2.1 {the slower of two late outputs wins, first one slower} {
-    dict get [figures [check march {-rises {20 a 0 2.0 40 b 0 1.6}}]] tcq_max_ns
+    dict get [figures [check march {-rises {5 a 0 2.0 36 b 0 1.6}}]] tcq_max_ns
 } 2.0500
 
 test march-2.2 {the slower of two late outputs wins, second one slower} {
-    dict get [figures [check march {-rises {20 a 0 1.6 40 b 0 2.3}}]] tcq_max_ns
+    dict get [figures [check march {-rises {5 a 0 1.6 36 b 0 2.3}}]] tcq_max_ns
 } 2.3500
 
 test march-2.3 {a late fall counts like a late rise} {
-    dict get [figures [check march {-drops {34 a 0 2.6}}]] tcq_max_ns
+    dict get [figures [check march {-drops {18 a 0 2.6}}]] tcq_max_ns
 } 2.6500
 
 test march-2.4 {a late output in an unscored read gives no figure} {
-    dict get [figures [check march {-rises {2 a 1 3.0}}]] tcq_max_ns
+    dict get [figures [check march {-rises {42 a 0 3.0}}]] tcq_max_ns
 } 1.2500
 
 # ----------------------------------------------------------------------------
@@ -117,7 +116,7 @@ test march-3.3 {SIGNOFF_VDD sets the thresholds} -setup {
     figures [check march {}]
 } -cleanup {
     unset ::env(SIGNOFF_VDD)
-} -result {code 0 bit_errors 0 tcq_max_ns 1.2500 reads_scored 95}
+} -result {code 0 bit_errors 0 tcq_max_ns 1.2500 reads_scored 82}
 
 test march-3.4 {a supply well above the clock level finds no edge} -setup {
     set ::env(SIGNOFF_VDD) 4.0
@@ -138,7 +137,7 @@ test march-3.5 {a supply that is not a number fails} -setup {
 
 test march-3.6 {a lower supply level moves every threshold} {
     figures [check march {-vdd 1.62}]
-} {code 0 bit_errors 0 tcq_max_ns 1.2500 reads_scored 95}
+} {code 0 bit_errors 0 tcq_max_ns 1.2500 reads_scored 82}
 
 # ----------------------------------------------------------------------------
 # Bad input
@@ -311,5 +310,65 @@ test march-6.9 {a window outside the waveform fails} -body {
 test march-6.10 {an empty window fails} -body {
     readout::mean {0 1 2} {1 1 1} 1.5 1.5
 } -returnCodes error -result {empty window from 1.5 to 1.5}
+
+# ----------------------------------------------------------------------------
+# Capture window
+# ----------------------------------------------------------------------------
+# The read of edge k must stay beyond 80 % or 20 % of the supply from
+# 0.919 ns before edge k+1 to 0.211 ns after it. Outputs move on 0.1 ns
+# ramps, so a ramp starting at t reaches the valid level at t + 0.08 ns.
+
+test march-7.1 {a 1 at 78 % of the supply is an error, though above half} {
+    lindex [check march {-level {5 a 0 0.78}}] 1
+} {march: edge 5 port A: expected 5555, captured 5554, no valid level on bits 0001
+bit_errors = 1
+tcq_max_ns = 1.2641
+reads_scored = 82}
+
+test march-7.2 {a 0 at 22 % of the supply is an error, though below half} {
+    dict get [figures [check march {-level {5 b 1 0.22}}]] bit_errors
+} 1
+
+test march-7.3 {levels at 82 % and 18 % of the supply pass} {
+    dict get [figures [check march {-level {5 a 0 0.82 6 a 1 0.18}}]] bit_errors
+} 0
+
+test march-7.4 {an output that falls inside the hold time is an error} {
+    lindex [check march {-drops {6 a 0 0.15}}] 1
+} {march: edge 5 port A: expected 5555, captured 5554, no valid level on bits 0001
+bit_errors = 1
+tcq_max_ns = 1.2500
+reads_scored = 82}
+
+test march-7.5 {an output that falls after the hold time passes} {
+    dict get [figures [check march {-drops {6 a 0 0.25}}]] bit_errors
+} 0
+
+test march-7.6 {an output that settles inside the setup time is an error} {
+    figures [check march {-rises {5 a 0 9.1}}]
+} {code 0 bit_errors 1 tcq_max_ns 9.1500 reads_scored 82}
+
+test march-7.7 {an output that settles before the setup time passes} {
+    figures [check march {-rises {5 a 0 8.9}}]
+} {code 0 bit_errors 0 tcq_max_ns 8.9500 reads_scored 82}
+
+test march-7.8 {an output that falls before the edge is an error} {
+    dict get [figures [check march {-drops {6 a 0 -0.15}}]] bit_errors
+} 1
+
+test march-7.9 {a window takes the lowest and highest samples inside it} -setup {
+    source [file join $root meas march.tcl]
+} -body {
+    list [readout::extremes {0 1 2 3 4} {1.0 0.2 1.5 1.0 1.0} 0.5 3.5] \
+         [readout::extremes {0 1 2 3 4} {1.0 1.5 0.2 1.0 1.0} 0.5 3.5]
+} -result {{0.2 1.5} {0.2 1.5}}
+
+test march-7.10 {a window interpolates its ends} -body {
+    readout::extremes {0 1 2} {0.0 1.0 0.0} 0.25 0.5
+} -result {0.25 0.5}
+
+test march-7.11 {a window beyond the waveform fails} -body {
+    readout::extremes {0 1 2} {0.0 1.0 0.0} 1.5 2.5
+} -returnCodes error -result {time 2.5 lies outside the waveform (0 to 2)}
 
 cleanupTests
