@@ -211,9 +211,9 @@ microsecond.
 ===============  ============  =============  ==============  ===========================
 Entry            At 1 us       After 10 us    Block sum       Condition
 ===============  ============  =============  ==============  ===========================
-After a read     41.50 nA      30.11 nA       31.00 nA        clk low, fen low
-After a write    38.00 nA      29.78 nA       31.35 nA        clk low, fen low, write armed
-Under reset      41.53 nA      29.87 nA       32.16 nA        clk low, fen low, rst_n low
+After a read     41.48 nA      30.10 nA       31.00 nA        clk low, fen low
+After a write    38.02 nA      29.78 nA       31.35 nA        clk low, fen low, write armed
+Under reset      41.53 nA      29.88 nA       32.16 nA        clk low, fen low, rst_n low
 Bits lost        0                                            every word read back after
                                                               all three
 ===============  ============  =============  ==============  ===========================

@@ -19,8 +19,9 @@ row stands in the pending list that CI prints.
 =====  ========  ==========================================================  ==========================================================  ==============================================================
 Item   Severity  Failing case                                                Fix                                                         Covered by
 =====  ========  ==========================================================  ==========================================================  ==============================================================
-O1     high      qa falls to 0 after each rising edge while the global       qa and qb are valid from tcq until the output hold time     access bench prints hold_ns; the march scores the capture
-                 bit line evaluates, so "held until the next read" is false  after the next edge                                         flip-flops at the next edge at every corner
+O1     high      qa falls to 0 after each rising edge while the global       qa and qb are valid from tcq until the output hold time     access bench prints hold_ns; the march holds each output
+                 bit line evaluates, so "held until the next read" is false  after the next edge                                         at a valid level across a flip-flop's capture window at the
+                                                                                                                                         next edge, at every corner
 O2     medium    write drivers release the bit lines to the supply before    write drivers drive only while the write is armed in the    march (every corner); port B reads the word written in the
                  the write word line falls, a read disturb on the written    low phase and float otherwise (diereg_wrdrv, diereg_wren)   cycle before
                  cell
@@ -43,8 +44,8 @@ L5     low       the wake figure measured fen setup, not a valid read        wak
                                                                              half supply
 B1     high      word line drivers and decoders leak about twice their       hvt on every pfet off in standby, decoders near a stage     devleak table; block standby currents and budget in the
                  budget                                                      ratio of 4, budget rebuilt block by block                   leakage document; standby row at ff
-B2     high      a 90-cycle march costs 14 to 36 minutes a corner            march of 59 edges, .ic preload where no write is tested,    CPU times in the simulation time document
-                                                                             KLU solver
+B2     high      a 90-cycle march costs 14 to 36 minutes a corner            march of 43 edges from a preload of its first element's     CPU times in the simulation time document
+                                                                             writes, .ic preload where no write is tested, KLU solver
 B3     medium    wrong leakage scaling from the Liberty corner               device leakage table measured at ff, 1.98 V and 70 C        devleak bench
 B4     medium    clock to enable path budgeted at half the kit's delay       port enable is a hand-written level (diereg_rden) and the   read-path stage budget at ss, 0 C and 70 C in the timing
                                                                              output latch is custom (diereg_gbl)                         document
@@ -138,4 +139,54 @@ P1     high      a logic slip in diereg_ctrl: the latches open on the wrong  pla
                  clock phase
 P2     high      a circuit slip that moves a model figure: the word line     planted as a patch; the model row at the specification's    fault wordline_driver_narrow_pullup, caught by model_tcq_limit
                  driver's pull-up drawn 0.6 um wide instead of 6.0 um        3.5 ns catches it at ss                                     (4.398 ns at ss, the macro 4.095 ns)
+=====  ========  ==========================================================  ==========================================================  ==============================================================
+
+5. Review of the drawn slice, the model and the flow
+====================================================
+
+The design as built was reviewed with short one-column runs at ff, 1.98 V
+and 70 C and with a client datapath written against the datasheet and run
+on the timed model at every corner. The revised plan was then reviewed
+again for its pin timing, stack width, standby and simulation time. The
+table below keeps each case with its severity, the fix or the reason for
+none, and the run that covers it. A case marked open has its row in the
+pending list that CI prints.
+
+=====  ========  ==========================================================  ==========================================================  ==============================================================
+Item   Severity  Failing case                                                Fix                                                         Covered by
+=====  ========  ==========================================================  ==========================================================  ==============================================================
+E1     medium    standby after a read or an armed write measured 57.8 and    every leakage bench at a gmin of 1 fS; each entry made      standby at ff: 41.5, 38.0 and 41.5 nA 1 us after a read,
+                 69.7 nA against a block sum of about 31 nA, a tail of       from operation, its current stated 1 us after entry and     an armed write and reset entry, 30.1, 29.8 and 29.9 nA
+                 nodes coupled below ground by the falling clock and         taken again at the end of a 10 us gap; the tail is a line   after 10 us, moving by at most 1.2 % over the last
+                 footer enable, and 1 pS of gmin added about 5 nA            of the leakage budget                                       microsecond; blockleak at ff 31.0, 31.4 and 32.2 nA;
+                                                                                                                                         leakage document, section 8
+E2     medium    the read stack's 0.99 um came from an estimated load of     close the width as a loop through the extracted slice       open (stack_width_optimum)
+                 8.62 fF and a 72 ps edge, while the drawn slice gives
+                 about 16.7 fF and a slower word line
+E3     medium    the output hold is quoted at ss (0.910 ns), while ff        quote the least hold over the corners, with the access      open (output_hold_corners)
+                 gives 0.46 ns                                               bench at ff at both temperature ends
+E4     low       the output inverter's threshold lies 22 to 27 mV below      print the margin to the higher of the two thresholds, or    open (dynmargin_nand_threshold)
+                 the NAND2's at ss and sf, and the NAND2 passes the data     resize the inverter
+H1     high      a 1.0 ns input hold lets no kit flip-flop on the same       pin timing goals per corner, met in the flow at both        open (pin_timing)
+                 clock edge drive an input, and the flow misses the 1.0 ns   Liberty corners and by the march at every corner
+                 setup by 0.395 ns at the slow Liberty
+H2     medium    the model's outputs stay unknown under a reset held from    reset acts on the level; the reset test starts with rst_n   open (model_reset_and_fen)
+                 time zero                                                   low at time zero
+H3     medium    the model flags fen edges that the datasheet allows         one set of fen windows from the transistor benches in the   open (model_reset_and_fen); the wake lead of 25 to 81 ps is
+                                                                             model and the datasheet                                     gone (V4), standby after a write with fen falling inside
+                                                                                                                                         the hold time still differs
+H4     low       rst_n has no recovery or removal time                       recovery and removal in the datasheet, the SDC and the      open (pin_timing)
+                                                                             model
+H5     low       the model holds the old word 1.026 ns at ss, the datasheet  one output hold per corner from the access bench, used by   open (output_hold_corners)
+                 0.910 ns                                                    both
+V1     high      a hold bound at ff but applied at every corner breaks the   the hold goal set per corner against a kit dfxtp_1's        open (pin_timing)
+                 ss march, whose latches stay open longer                    fastest clock to output there
+V2     high      two cores give 240 CPU minutes in 120, and the sign-off     march of 43 cycles from a preload; kit buffer inputs and    two-core clean-clone CI and the run minutes in the simulation
+                 took 260, the march alone 189                               a capture window in place of the 32 capture flip-flops;     time document, section 7
+                                                                             one wake trial; standby from the cell contents; write
+                                                                             driver fault on a one-run row
+V3     medium    the stack-width figures contradict each other               width and excess taken from one evaluated curve             open (stack_width_optimum)
+V4     low       the wake edge came 25 to 81 ps after fen, which the         one trial a corner with fen one input setup (1.0 ns)        wake at the five corners: 2.402 (tt), 3.246 (ss), 2.061 (ff),
+                 datasheet's setup forbids                                   before the edge                                             3.040 (sf) and 2.157 (fs) ns (one-column level, extracted
+                                                                                                                                         slice)
 =====  ========  ==========================================================  ==========================================================  ==============================================================

@@ -307,7 +307,7 @@ than 0.9 V across it is among the devices above.
 -------------
 
 The standby bench runs the whole macro, with its control logic and the
-bench's drivers and capture flip-flops on their own supply, and enters
+bench's drivers and output loads on their own supply, and enters
 standby in all three ways in one run, each from operation. The run starts
 from the cell contents under reset, which is released 2 ns before edge 0.
 Edge 0 reads words 14 and 15, fen falls 1 ns after it and the clock stops
@@ -355,9 +355,9 @@ same state from the blockleak run of section 9.
 ==============  ==============  =============  ===============  ==============
 Entry           At 1 us (nA)    Settled (nA)   Drift (%/us)     Block sum (nA)
 ==============  ==============  =============  ===============  ==============
-After a read    41.50           30.11          1.15             31.00
-After a write   38.00           29.78          0.68             31.35
-Under reset     41.53           29.87          1.10             32.16
+After a read    41.48           30.10          1.15             31.00
+After a write   38.02           29.78          0.68             31.35
+Under reset     41.53           29.88          1.10             32.16
 ==============  ==============  =============  ===============  ==============
 
 No bit was lost (retention_errors 0, 22 reads scored). The settled current
@@ -453,14 +453,19 @@ Command                                                                         
 ``signoff sim signoff/diereg.toml march --corner ff --samples 0 -j 2``                     22.9
 ``signoff sim signoff/diereg.toml blockleak --corner ff --samples 0 -j 1`` (section 8.2)   0.6
 ``signoff sim signoff/diereg.toml standby --corner ff --samples 0 -j 1`` (section 8.4)     24.5
-``signoff sim signoff/diereg.toml standby --corner ff --samples 0 -j 1`` (section 8)       9.6
+``signoff sim signoff/diereg.toml standby --corner ff --samples 0 -j 1`` (section 8)       8.8
 =========================================================================================  ===========
 
 The first-cut runs used the present benches on the cells before the fix of
 section 6. The march gave 0 bit errors in 95 scored reads at both corners,
-with the slowest clock to output at 2.10 ns at ss and 0.97 ns at ff. The blockleak bench lowers gmin to 1 fS, and its logs show no
-gmin or source stepping at ff and tt. The standby run at ff takes
-8.2 to 9.6 CPU minutes, over the 6 minutes planned for it. Its 14 clock
+with the slowest clock to output at 2.10 ns at ss and 0.97 ns at ff. The
+blockleak bench lowers gmin to 1 fS, and its logs show no gmin or source
+stepping at ff and tt. The standby figures of section 8 come from the
+bench with kit buffer inputs in place of the capture flip-flops
+(simulation time document, section 3.13), run on the design as merged. The
+same bench with the flip-flops gave the same currents within 0.02 nA in
+8.2 to 9.6 CPU minutes, and this run took 8.8, over the 6 minutes planned
+for it. Its 14 clock
 edges cost about 30 s each, and its three 10 us gaps about 15 s each
 (simulation time document, section 3.11). It stays one run, since three runs
 would each repeat the minute of model reading. Its figures were not run at

@@ -166,6 +166,9 @@ march abstol, vntol (100 ns)           crossings move up to 6 ps                
 march itl4=40 (100 ns)                 no change                                    no change
 march step bound 0.5 ns                tcq_max 1.3512 to 1.3539 ns (+0.2 %), 0      780 s alone (tt)
                                        bit errors, extracted slice, tt only
+march step bound 0.15 ns, 43 cycles    tcq_max 1.3494 to 1.3551 ns (+0.42 %) at    18.6 and 17.2 min,
+                                       tt, 2.1887 to 2.2076 ns (+0.86 %) at ss,    three runs at once
+                                       0 bit errors, extracted slice
 =====================================  ==========================================  ===================
 
 The 0.5 ns bound was run once at tt on the extracted slice (``signoff sim
@@ -174,6 +177,16 @@ bound changed), and took 780 CPU seconds alone against 873 s for the
 schematic run of section 3.2 and 15 to 18 minutes as one of four in CI. It
 was not run at ss, where 0.2 ns had already moved tcq_max by 1.4 %, and it
 was not kept.
+
+The 0.15 ns bound was run at tt and ss on the march of 43 cycles with the
+buffer loads of section 3.13 (``signoff sim signoff/diereg.toml march
+--corner tt,ss --samples 0 -j 2`` on a copy of commit f4877cc with the
+bound changed), against the figures of section 3.13 at 0.1 ns. Its 0.86 %
+at ss comes on top of the 0.26 % that the two changes of sections 3.12 and
+3.13 had already moved tcq_max there, so together they would move it by
+1.1 % from the march of 59 cycles. Its runs shared the machine with a
+third, so their minutes were not compared with those of section 3.13, and
+the bound was not kept.
 
 The step bound holds the timing of the outputs, which a larger bound moves
 by up to 90 ps at ss, so the march keeps 0.1 ns and the access and wake
@@ -250,7 +263,7 @@ the single trial on commit 5bcf241, with other whole-macro runs on the
 machine. The minutes are each run's time from its deck being written to
 its log being closed.
 
-======  ==========  ==========  =======  ==========  ==========  
+======  ==========  ==========  =======  ==========  ==========  =======
 Corner  Search      fen lead    Minutes  One trial   fen lead    Minutes
 ======  ==========  ==========  =======  ==========  ==========  =======
 tt      1.850 ns    42 ps       4.3      2.402 ns    1.091 ns    1.3
@@ -299,7 +312,7 @@ With the fault     106.16 mV   21
 The design meets the row by 354 mV, and the fault misses it by 44 mV.
 
 3.11 Standby from the cell contents
-----------------------------------
+-----------------------------------
 
 The standby bench now starts from the cell contents (``uic``) as the march
 does, enters each of its three states from operation and reads every word
@@ -365,7 +378,7 @@ is left off, because it held the leakage tail high. The bench's 32 capture flip-
 whole-macro run carries, remain a lever.
 
 3.12 Preload in place of the first march element
------------------------------------------------
+------------------------------------------------
 
 The march's first element wrote 0 (5555) into every word in 16 cycles. The
 run already starts from the cell contents (section 3.1), so those writes
@@ -642,7 +655,7 @@ pending list (sign_off_cpu_minutes) with 184.7 minutes, from the third
 run, as its best figure.
 
 7.1 With the model, the logic and the flow
--------------------------------------------
+------------------------------------------
 
 The clean-clone CI run of commit 2b86629 added the model bench at five
 corners, the Icarus testbench, the OpenROAD flow and two more planted
