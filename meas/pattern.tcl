@@ -39,8 +39,8 @@ proc pattern::reset {} {
 }
 
 # No edge follows the last one, so its read is never captured.
-proc pattern::closing {} {
-    return [cycle score 0]
+proc pattern::closing {args} {
+    return [cycle score 0 {*}$args]
 }
 
 # Words 0 and 15 hold all zeros and all ones, the others alternate.
@@ -101,11 +101,16 @@ proc pattern::get {name} {
 # the word written in the cycle before. Every cell starts at 0 (the
 # preload), which stands for the first element's ascending write of 0, so
 # the first cycle of the next element reads word 15 on port B from the
-# preload. The idle cycle out of reset reads the same two words.
+# preload. That element starts at the first edge out of reset.
+#
+# The first cycle of each element leaves port B on a word that holds the
+# other value, so one cycle between the elements reads word 15 as 1 and one
+# after the last write reads word 0 as 0. With them every read stack of
+# both ports is read at both values.
 proc pattern::march {} {
     variable zero
     variable one
-    set cycles [list [cycle rst_n 0] [cycle ra 0 rb 15]]
+    set cycles [list [cycle rst_n 0]]
 
     # Read 0, write 1 ascending
     for {set word 0} {$word < 16} {incr word} {
@@ -113,18 +118,19 @@ proc pattern::march {} {
         lappend cycles [cycle ra $word rb $before wa $word wd $one we 1]
     }
 
+    # Word 15 as 1 on port B
+    lappend cycles [cycle ra 0 rb 15]
+
     # Read 1, write 0 descending
     for {set word 15} {$word >= 0} {incr word -1} {
         set before [expr {$word == 15 ? 0 : $word + 1}]
         lappend cycles [cycle ra $word rb $before wa $word wd $zero we 1]
     }
 
-    # Read 0 on both ports
-    for {set i 0} {$i < 8} {incr i} {
-        lappend cycles [cycle ra [expr {2 * $i}] rb [expr {2 * $i + 1}]]
-    }
+    # Word 0 as 0 on port B
+    lappend cycles [cycle ra 15 rb 0]
 
-    lappend cycles [closing]
+    lappend cycles [closing ra 1 rb 14]
     return [dict create cycles $cycles init [lrepeat 16 [expr {$zero}]] mode limits]
 }
 

@@ -40,22 +40,22 @@ proc figures {result} {
 
 test march-1.1 {a clean run has no error} {
     figures [check march {}]
-} {code 0 bit_errors 0 tcq_max_ns 1.2500 reads_scored 82}
+} {code 0 bit_errors 0 tcq_max_ns 1.2500 reads_scored 68}
 
 test march-1.2 {one flipped bit is one error} {
     figures [check march {-flip {20 a 3}}]
-} {code 0 bit_errors 1 tcq_max_ns 1.2500 reads_scored 82}
+} {code 0 bit_errors 1 tcq_max_ns 1.2500 reads_scored 68}
 
 test march-1.3 {the wrong read is named} {
     lindex [check march {-flip {20 a 3}}] 1
 } {march: edge 20 port A: expected AAAA, captured AAA2
 bit_errors = 1
 tcq_max_ns = 1.2500
-reads_scored = 82}
+reads_scored = 68}
 
 test march-1.4 {a missing clock edge fails} {
     lassign [check march {-missing 30}] code output
-    list $code [string match "*clk has 42 rising edges, the march pattern 43" $output]
+    list $code [string match "*clk has 35 rising edges, the march pattern 36" $output]
 } {1 1}
 
 test march-1.5 {a clock with swapped edges fails} {
@@ -74,7 +74,7 @@ test march-1.7 {a truncated run fails} {
 } {1 1}
 
 test march-1.8 {a flipped bit in the last scored read is caught} {
-    dict get [figures [check march {-flip {41 b 15}}]] bit_errors
+    dict get [figures [check march {-flip {34 b 15}}]] bit_errors
 } 1
 
 # ----------------------------------------------------------------------------
@@ -82,19 +82,19 @@ test march-1.8 {a flipped bit in the last scored read is caught} {
 # ----------------------------------------------------------------------------
 
 test march-2.1 {the slower of two late outputs wins, first one slower} {
-    dict get [figures [check march {-rises {5 a 0 2.0 36 b 0 1.6}}]] tcq_max_ns
+    dict get [figures [check march {-rises {5 a 0 2.0 30 b 0 1.6}}]] tcq_max_ns
 } 2.0500
 
 test march-2.2 {the slower of two late outputs wins, second one slower} {
-    dict get [figures [check march {-rises {5 a 0 1.6 36 b 0 2.3}}]] tcq_max_ns
+    dict get [figures [check march {-rises {5 a 0 1.6 30 b 0 2.3}}]] tcq_max_ns
 } 2.3500
 
 test march-2.3 {a late fall counts like a late rise} {
-    dict get [figures [check march {-drops {18 a 0 2.6}}]] tcq_max_ns
+    dict get [figures [check march {-drops {17 a 0 2.6}}]] tcq_max_ns
 } 2.6500
 
 test march-2.4 {a late output in an unscored read gives no figure} {
-    dict get [figures [check march {-rises {42 a 0 3.0}}]] tcq_max_ns
+    dict get [figures [check march {-rises {35 a 0 3.0}}]] tcq_max_ns
 } 1.2500
 
 # ----------------------------------------------------------------------------
@@ -116,7 +116,7 @@ test march-3.3 {SIGNOFF_VDD sets the thresholds} -setup {
     figures [check march {}]
 } -cleanup {
     unset ::env(SIGNOFF_VDD)
-} -result {code 0 bit_errors 0 tcq_max_ns 1.2500 reads_scored 82}
+} -result {code 0 bit_errors 0 tcq_max_ns 1.2500 reads_scored 68}
 
 test march-3.4 {a supply well above the clock level finds no edge} -setup {
     set ::env(SIGNOFF_VDD) 4.0
@@ -137,7 +137,7 @@ test march-3.5 {a supply that is not a number fails} -setup {
 
 test march-3.6 {a lower supply level moves every threshold} {
     figures [check march {-vdd 1.62}]
-} {code 0 bit_errors 0 tcq_max_ns 1.2500 reads_scored 82}
+} {code 0 bit_errors 0 tcq_max_ns 1.2500 reads_scored 68}
 
 # ----------------------------------------------------------------------------
 # Bad input
@@ -323,7 +323,7 @@ test march-7.1 {a 1 at 78 % of the supply is an error, though above half} {
 } {march: edge 5 port A: expected 5555, captured 5554, no valid level on bits 0001
 bit_errors = 1
 tcq_max_ns = 1.2641
-reads_scored = 82}
+reads_scored = 68}
 
 test march-7.2 {a 0 at 22 % of the supply is an error, though below half} {
     dict get [figures [check march {-level {5 b 1 0.22}}]] bit_errors
@@ -338,7 +338,7 @@ test march-7.4 {an output that falls inside the hold time is an error} {
 } {march: edge 5 port A: expected 5555, captured 5554, no valid level on bits 0001
 bit_errors = 1
 tcq_max_ns = 1.2500
-reads_scored = 82}
+reads_scored = 68}
 
 test march-7.5 {an output that falls after the hold time passes} {
     dict get [figures [check march {-drops {6 a 0 0.25}}]] bit_errors
@@ -346,11 +346,11 @@ test march-7.5 {an output that falls after the hold time passes} {
 
 test march-7.6 {an output that settles inside the setup time is an error} {
     figures [check march {-rises {5 a 0 9.1}}]
-} {code 0 bit_errors 1 tcq_max_ns 9.1500 reads_scored 82}
+} {code 0 bit_errors 1 tcq_max_ns 9.1500 reads_scored 68}
 
 test march-7.7 {an output that settles before the setup time passes} {
     figures [check march {-rises {5 a 0 8.9}}]
-} {code 0 bit_errors 0 tcq_max_ns 8.9500 reads_scored 82}
+} {code 0 bit_errors 0 tcq_max_ns 8.9500 reads_scored 68}
 
 test march-7.8 {an output that falls before the edge is an error} {
     dict get [figures [check march {-drops {6 a 0 -0.15}}]] bit_errors

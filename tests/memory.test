@@ -40,7 +40,7 @@ test memory-1.1 {reads in reset give 0 and are not scored} {
 } {0000 0}
 
 test memory-1.2 {the preload is scored from the first read out of reset} {
-    list [expected march 1 a] [expected march 1 b] [expected march 2 b]
+    list [expected march 1 a] [expected march 1 b] [expected march 16 a]
 } {{5555 1} {5555 1} {5555 1}}
 
 test memory-1.3 {without a preload a word never written is not scored} {
@@ -48,32 +48,32 @@ test memory-1.3 {without a preload a word never written is not scored} {
 } {{- 0} {5555 1}}
 
 test memory-1.4 {port B reads the word written the cycle before} {
-    list [expected march 3 b] [expected march 19 b] [expected march 33 b]
+    list [expected march 2 b] [expected march 19 b] [expected march 33 b]
 } {{AAAA 1} {5555 1} {5555 1}}
 
 test memory-1.5 {a read of the word being written returns the old data} {
-    list [expected march 2 a] [expected march 17 a] [expected march 18 a] [expected march 33 a]
+    list [expected march 1 a] [expected march 16 a] [expected march 18 a] [expected march 33 a]
 } {{5555 1} {5555 1} {AAAA 1} {AAAA 1}}
 
 test memory-1.6 {the first cycle of an element reads the element's last word} {
-    list [expected march 2 b] [expected march 18 b]
+    list [expected march 1 b] [expected march 18 b]
 } {{5555 1} {AAAA 1}}
 
-test memory-1.7 {the closing element reads 0 on both ports} {
-    list [expected march 34 a] [expected march 41 b]
-} {{5555 1} {5555 1}}
+test memory-1.7 {after each element port B reads the other value of the word it began on} {
+    list [expected march 17 a] [expected march 17 b] [expected march 34 a] [expected march 34 b]
+} {{AAAA 1} {AAAA 1} {5555 1} {5555 1}}
 
 test memory-1.8 {the closing edge is not scored} {
-    expected march 42 a
-} {5555 0}
+    list [expected march 35 a] [expected march 35 b]
+} {{5555 0} {5555 0}}
 
-test memory-1.9 {march scores 82 reads} {
+test memory-1.9 {march scores 68 reads} {
     set count 0
     foreach expect [memory::expect [pattern::get march]] {
         incr count [expr {[dict get $expect scored_a] + [dict get $expect scored_b]}]
     }
     set count
-} 82
+} 68
 
 test memory-1.10 {each port reads both values} {
     set values [dict create a {} b {}]

@@ -7,6 +7,8 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root meas pattern.tcl]
+source [file join $root meas memory.tcl]
+source [file join $root tests cases march43.tcl]
 
 proc field {name key} {
     lmap cycle [dict get [pattern::get $name] cycles] {dict get $cycle $key}
@@ -16,51 +18,80 @@ proc hex {values} {
     lmap value $values {format %04X $value}
 }
 
+# Reads that a pattern misses, through a memory that follows its writes:
+# "values" gives each port and word not read at both 5555 and AAAA in a
+# scored cycle, "same" each edge out of reset where both ports read one word.
+proc coverage {pattern kind} {
+    set misses {}
+    set seen [dict create]
+    set k 0
+    foreach cycle [dict get $pattern cycles] expect [memory::expect $pattern] \
+            fen [pattern::fenLevels $pattern] {
+        foreach port {a b} {
+            if {$fen && [dict get $expect scored_$port]} {
+                dict lappend seen "$port [dict get $cycle r$port]" [format %04X [dict get $expect $port]]
+            }
+        }
+        if {$kind eq "same" && [dict get $cycle rst_n] && [dict get $cycle ra] == [dict get $cycle rb]} {
+            lappend misses "edge $k word [dict get $cycle ra]"
+        }
+        incr k
+    }
+    if {$kind eq "values"} {
+        foreach port {a b} {
+            for {set word 0} {$word < 16} {incr word} {
+                set values [expr {[dict exists $seen "$port $word"] ? [dict get $seen "$port $word"] : {}}]
+                foreach value {5555 AAAA} {
+                    if {$value ni $values} {
+                        lappend misses "port [string toupper $port] word $word $value"
+                    }
+                }
+            }
+        }
+    }
+    return $misses
+}
+
 # ----------------------------------------------------------------------------
 # March
 # ----------------------------------------------------------------------------
 
-test pattern-1.1 {march has two reset cycles, 40 march cycles and a closing edge} {
+test pattern-1.1 {march has a reset cycle, 34 march cycles and a closing edge} {
     list [llength [field march rst_n]] [lrange [field march rst_n] 0 2] \
          [llength [lsearch -all [field march we] 1]]
-} {43 {0 1 1} 32}
+} {36 {0 1 1} 32}
 
 test pattern-1.2 {march starts from 0 everywhere, then writes 1 up and 0 down} {
     list [lsort -unique [hex [dict get [pattern::get march] init]]] \
          [llength [dict get [pattern::get march] init]] \
-         [lrange [field march wa] 2 17] [lrange [field march wa] 18 33] \
-         [lsort -unique [hex [lrange [field march wd] 2 17]]] \
-         [lsort -unique [hex [lrange [field march wd] 18 33]]]
-} {5555 16 {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0} AAAA 5555}
+         [lrange [field march wa] 1 16] [lrange [field march wa] 18 33] \
+         [lsort -unique [hex [lrange [field march wd] 1 16]]] \
+         [lsort -unique [hex [lrange [field march wd] 18 33]]] \
+         [lsearch -all [field march we] 0]
+} {5555 16 {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0} AAAA 5555 {0 17 34 35}}
 
 test pattern-1.3 {port A reads the word being written} {
-    expr {[lrange [field march ra] 2 33] eq [lrange [field march wa] 2 33]}
-} 1
+    list [expr {[lrange [field march ra] 1 16] eq [lrange [field march wa] 1 16]}] \
+         [expr {[lrange [field march ra] 18 33] eq [lrange [field march wa] 18 33]}]
+} {1 1}
 
 test pattern-1.4 {port B reads the word written before, or the element's last} {
-    list [lrange [field march rb] 2 5] [lrange [field march rb] 18 20] [lindex [field march rb] 33]
+    list [lrange [field march rb] 1 4] [lrange [field march rb] 18 20] [lindex [field march rb] 33]
 } {{15 0 1 2} {0 15 14} 1}
 
-test pattern-1.5 {the closing element reads different words on the ports} {
-    list [lrange [field march ra] 34 41] [lrange [field march rb] 34 41] \
-         [lsort -unique [lrange [field march we] 34 42]]
-} {{0 2 4 6 8 10 12 14} {1 3 5 7 9 11 13 15} 0}
+test pattern-1.5 {after each element port B reads the word that its first cycle read} {
+    list [lindex [field march ra] 17] [lindex [field march rb] 17] \
+         [lindex [field march ra] 34] [lindex [field march rb] 34] \
+         [lindex [field march ra] 35] [lindex [field march rb] 35]
+} {0 15 15 0 1 14}
 
 test pattern-1.6 {only the closing edge goes unscored} {
     lmap cycle [dict get [pattern::get march] cycles] {pattern::score $cycle}
-} [concat [lrepeat 42 1] 0]
+} [concat [lrepeat 35 1] 0]
 
-test pattern-1.7 {out of reset the ports read different words in every cycle} {
-    set same {}
-    set k 0
-    foreach cycle [dict get [pattern::get march] cycles] {
-        if {[dict get $cycle rst_n] && [dict get $cycle ra] == [dict get $cycle rb]} {
-            lappend same $k
-        }
-        incr k
-    }
-    list $same [lindex [field march ra] 1] [lindex [field march rb] 1]
-} {42 0 15}
+test pattern-1.7 {out of reset the ports read different words at every edge} {
+    list [coverage [pattern::get march] same] [lindex [field march ra] 1] [lindex [field march rb] 1]
+} {{} 0 15}
 
 test pattern-1.8 {every word is written to both values} {
     set values {}
@@ -75,6 +106,22 @@ test pattern-1.8 {every word is written to both values} {
     }
     lsort -unique $values
 } {{AAAA 5555}}
+
+test pattern-1.9 {every word is read at both values on each port} {
+    coverage [pattern::get march] values
+} {}
+
+test pattern-1.10 {the 43-cycle march leaves 32 port B stacks read at one value} {
+    list [coverage [march43] values] [coverage [march43] same]
+} {{{port B word 0 5555} {port B word 15 AAAA}} {{edge 42 word 0}}}
+
+test pattern-1.11 {the coverage check sees a port that never reads a word} {
+    set march [pattern::get march]
+    set cycles [lmap cycle [dict get $march cycles] {
+        expr {[dict get $cycle ra] == 7 ? [dict set cycle ra 6] : $cycle}
+    }]
+    coverage [dict replace $march cycles $cycles] values
+} {{port A word 7 5555} {port A word 7 AAAA}}
 
 # ----------------------------------------------------------------------------
 # Other patterns
@@ -193,7 +240,7 @@ test pattern-3.2 {a gap delays its own edge and every later one} {
 
 test pattern-3.3 {the run stops 6 ns after the last edge} {
     list [pattern::stop [pattern::get march]] [pattern::stop [pattern::get standby]]
-} {431.0 30141.0}
+} {361.0 30141.0}
 
 test pattern-3.4 {fen falls after the entry edges, rises after the standby edge and before each wake} {
     lrange [pattern::fenEvents [pattern::get standby]] 0 13

@@ -148,7 +148,7 @@ test stimulus-1.3 {levels are written as {vdd} and 0, times in ns} {
 test stimulus-2.1 {clock rises at 5 ns and every 10 ns after} {
     set rises [edgesOf [pin $march clk] rise]
     list [llength $rises] [lrange $rises 0 2] [lindex $rises end]
-} {43 {5.0000 15.0000 25.0000} 425.0000}
+} {36 {5.0000 15.0000 25.0000} 355.0000}
 
 test stimulus-2.2 {clock falls 5 ns after each rise} {
     lrange [edgesOf [pin $march clk] fall] 0 1
@@ -161,16 +161,16 @@ test stimulus-2.3 {a gap holds the clock low before its edge} {
 # ----------------------------------------------------------------------------
 # Synchronous inputs
 # ----------------------------------------------------------------------------
-# In the march, cycle 4 reads word 2 and cycle 5 word 3 on port A.
+# In the march, cycle 3 reads word 2 and cycle 4 word 3 on port A.
 
 test stimulus-3.1 {limits mode holds the value from tsu before to th after the edge} {
-    list [edgesOf [pin $march ra1] rise 40 55] [edgesOf [pin $march ra1] fall 40 55]
-} {{44.0000 54.0000} 46.0000}
+    list [edgesOf [pin $march ra1] rise 30 45] [edgesOf [pin $march ra1] fall 30 45]
+} {{34.0000 44.0000} 36.0000}
 
 test stimulus-3.2 {tsu and th move the window} {
     set text [stimulus::text march -tsu 2.0 -th 0.5]
-    list [edgesOf [pin $text ra1] rise 40 55] [edgesOf [pin $text ra1] fall 40 55]
-} {{43.0000 53.0000} 45.5000}
+    list [edgesOf [pin $text ra1] rise 30 45] [edgesOf [pin $text ra1] fall 30 45]
+} {{33.0000 43.0000} 35.5000}
 
 # Every synchronous pin of a pattern, against its cycles
 proc windows {name mode tsu th} {
@@ -251,7 +251,7 @@ test stimulus-4.3 {rst_n rises in the low phase before edge 1} {
 
 test stimulus-5.1 {stop times} {
     list [params $march] [params $standby]
-} {{tstop 431n} {tstop 30141n}}
+} {{tstop 361n} {tstop 30141n}}
 
 test stimulus-5.2 {rst_n starts low, falls before the reset entry edge and stays low through its gap} {
     list [levelAt [pin $standby rst_n] 0] [levelAt [pin $standby rst_n] 25000] \
