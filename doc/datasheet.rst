@@ -147,24 +147,22 @@ for a 1 and below 20 % for a 0 over the whole of it. The testbench loads
 each output with 10 fF and a kit buffer input in place of the flip-flop.
 The march also prints the slowest clock to output of its reads.
 
-The following table gives that figure at each corner from the clean-clone
-CI run of commit 2b86629, which ran the earlier march of 59 cycles and
-scored what 32 kit flip-flops captured 5 ns after the edge. The march of
-43 cycles with the capture window gave 0 bit errors in 82 reads with
-1.349 ns at tt and 2.189 ns at ss (``signoff sim signoff/diereg.toml
-march --corner C --samples 0 -j 1``). The other corners have not been
-run with it.
+The march has 36 cycles and scores 68 reads. Every read stack of both
+ports is read at both stored values, and out of reset the two ports read
+different words at every edge. The following table gives the slowest clock
+to output of its reads at each corner from the two-core clean-clone CI run
+of commit df918df.
 
 ======================  ==================  ==========================================
 Corner                  Clock to output     Bit errors
 ======================  ==================  ==========================================
-tt, 1.80 V, 25 C        1.351 ns            0 of 95 reads scored
-ss, 1.62 V, 0 C         2.183 ns            0
-ff, 1.98 V, 70 C        1.019 ns            0
-sf, 1.62 V, 0 C         1.980 ns            0
-fs, 1.98 V, 70 C        1.102 ns            0
-sf, mismatch            2.034, 2.031 ns     0 in each of 2 samples
-fs, mismatch            1.120, 1.123 ns     0 in each of 2 samples
+tt, 1.80 V, 25 C        1.355 ns            0 of 68 reads scored
+ss, 1.62 V, 0 C         2.197 ns            0
+ff, 1.98 V, 70 C        1.017 ns            0
+sf, 1.62 V, 0 C         1.989 ns            0
+fs, 1.98 V, 70 C        1.104 ns            0
+sf, mismatch            2.025, 2.046 ns     0 in each of 2 samples
+fs, mismatch            1.119, 1.118 ns     0 in each of 2 samples
 ======================  ==================  ==========================================
 
 The timed model (model/diereg.sv) has the macro's pins and follows the same
@@ -395,7 +393,7 @@ the power bench 1.272 mW at tt, each within 1 % of the figures below
 =======================  ======================================================  ==================================
 Figures                  Run                                                     Source
 =======================  ======================================================  ==================================
-March                    clean-clone CI run of commit 2b86629 (march)            extracted slice in the array
+March                    two-core clean-clone CI run of commit df918df (march)   extracted slice in the array
 Clock to output, hold    clean-clone CI run of commit 2b86629 (access)           extracted slice in the array
 Standby by entry         ``signoff sim signoff/diereg.toml standby``             extracted slice in the array
                          ``--corner ff --samples 0 -j 1``
@@ -417,10 +415,8 @@ sum                                                                             
                                                                                  slice in the array
 =======================  ======================================================  ==================================
 
-The wake testbench was changed from a search for the earliest edge to the
-single trial of section 10 after the clean-clone CI run of commit 2b86629,
-so the results table of section 6 still gives that run's search figures
-(3.019 ns at ss).
+The results table of section 6 comes from the two-core clean-clone CI run
+of commit df918df, of the same circuits and testbenches as this datasheet.
 
 Only the figures of the timed model in sections 5 and 8 come from the
 model. The sign-off tool's own tables label every row of the

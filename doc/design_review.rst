@@ -182,11 +182,34 @@ H5     low       the model holds the old word 1.026 ns at ss, the datasheet  one
 V1     high      a hold bound at ff but applied at every corner breaks the   the hold goal set per corner against a kit dfxtp_1's        open (pin_timing)
                  ss march, whose latches stay open longer                    fastest clock to output there
 V2     high      two cores give 240 CPU minutes in 120, and the sign-off     march of 43 cycles from a preload; kit buffer inputs and    two-core clean-clone CI and the run minutes in the simulation
-                 took 260, the march alone 189                               a capture window in place of the 32 capture flip-flops;     time document, section 7
+                 took 260, the march alone 189                               a capture window in place of the 32 capture flip-flops;     time document, section 8
                                                                              one wake trial; standby from the cell contents; write
                                                                              driver fault on a one-run row
 V3     medium    the stack-width figures contradict each other               width and excess taken from one evaluated curve             open (stack_width_optimum)
 V4     low       the wake edge came 25 to 81 ps after fen, which the         one trial a corner with fen one input setup (1.0 ns)        wake at the five corners: 2.402 (tt), 3.246 (ss), 2.061 (ff),
                  datasheet's setup forbids                                   before the edge                                             3.040 (sf) and 2.157 (fs) ns (one-column level, extracted
                                                                                                                                          slice)
+=====  ========  ==========================================================  ==========================================================  ==============================================================
+
+6. Review of the two-core sign-off run
+======================================
+
+A clean clone of the landed design was run whole on two cores, and its
+march pattern was read against the MATS+ element list. The table below
+keeps each case with its severity, the fix or the reason for none, and the
+run or test that covers it.
+
+=====  ========  ==========================================================  ==========================================================  ==============================================================
+Item   Severity  Failing case                                                Fix                                                         Covered by
+=====  ========  ==========================================================  ==========================================================  ==============================================================
+C1     medium    port B read word 15 only as 5555 and word 0 only as AAAA,   one cycle between the elements reads word 15 on port B,     tests/pattern.test: every word read at both values on each
+                 so a read stack of those 32 cells stuck at that value       one scored cycle after the last write reads word 0 on       port, and the ports on different words at every edge out of
+                 passed; the eight closing reads re-read known values, and   port B, the other closing reads and the idle cycle after    reset (pattern-1.7, 1.9), failing on the 43-cycle pattern
+                 both ports read word 0 at the closing edge                  reset are dropped, and the closing edge reads words 1 and   (pattern-1.10); march at every corner and sample, 0 bit errors
+                                                                             14: 36 cycles                                               in 68 reads (simulation time document, section 8)
+C2     low       a pending row quoted minutes from runs that shared the      each pending row quotes the last clean-clone CI with its    signoff/pending
+                 machine (standby 8.2 to 9.6 against 6.4 in CI)              commit
+C3     medium    the next changes add runs to a budget with 3.5 minutes      each new run comes with a cut of its own cost; the march    open for the stack-width and pin timing work; budget a run in
+                 left on two cores                                           cuts of section 3.15 of the simulation time document        the simulation time document, section 8
+                                                                             leave room under the 185 CPU minutes
 =====  ========  ==========================================================  ==========================================================  ==============================================================

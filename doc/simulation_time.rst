@@ -189,8 +189,9 @@ third, so their minutes were not compared with those of section 3.13, and
 the bound was not kept.
 
 The step bound holds the timing of the outputs, which a larger bound moves
-by up to 90 ps at ss, so the march keeps 0.1 ns and the access and wake
-benches 0.05 ns.
+by up to 90 ps at ss, so the march kept 0.1 ns and the access and wake
+benches 0.05 ns. Section 3.15 takes the march to 0.15 ns, on a march of
+fewer cycles.
 
 3.5 Threshold sweep of the dynmargin bench
 ------------------------------------------
@@ -541,7 +542,70 @@ cost of an iteration follows the device count, which now holds only the
 macro and the testbench's drivers and loads. The cycles that test nothing
 that another cycle does not are the idle cycle after reset and the 6 ns
 after the closing edge, about 3.5 % of the run together. They were not cut
-or run, and no other lever that moves no figure was found.
+or run here, and no other lever that moves no figure was found. Section
+3.15 drops the idle cycle.
+
+3.15 Reads of every read stack at both values
+---------------------------------------------
+
+Each cell has a read stack for each port, and the march must read each
+stack at both stored values. In the march of section 3.12 port B read the
+word written in the cycle before, so it read word 15 first from the
+preload and word 0 first while it still held AAAA, and it never read word
+15 as AAAA or word 0 as 5555. The port B stacks of those 32 cells were read
+at one value only. The march now has one cycle between its two elements in
+which port B reads word 15 (AAAA) and port A word 0, and one scored cycle
+after the last write in which port B reads word 0 (5555) and port A word
+15. The eight closing reads, which read values already read, are dropped,
+and the closing edge, whose read is never captured, reads words 1 and 14
+instead of word 0 on both ports. The idle cycle after reset read words 0
+and 15 from the preload, as the first cycle of the ascending element does,
+so the element now starts at the first edge out of reset. The march has
+36 cycles and scores 68 reads. A test runs the pattern through a memory
+that follows its writes and fails unless every word is read at both values
+on each port and the ports read different words at every edge out of
+reset. It fails on the 43-cycle march.
+
+With fewer cycles the run's share of quiet time points grows, and device
+bypass makes those cheap, so the step bound was tried again. The following
+table gives each step, each from ``signoff sim signoff/diereg.toml march
+--corner C --samples 0 -j 1`` on the extracted slice. The runs of one batch
+ran side by side, four whole-macro runs on eight cores, so only minutes of
+the same batch compare. The accepted time points (the data rows that the
+run writes) do not depend on the load.
+
+==========================  ======  ======  ==========  ===========  =======  =====
+March                       Corner  Reads   tcq_max_ns  Time points  CPU min  Batch
+==========================  ======  ======  ==========  ===========  =======  =====
+43 cycles, 0.1 ns           tt      82      1.3494      6425         13.4     1
+37 cycles, 0.1 ns           tt      70      1.3494      5577         12.2     1
+43 cycles, 0.1 ns           ss      82      2.1887      5831         11.9     1
+37 cycles, 0.1 ns           ss      70      2.1933      5056         10.3     1
+37 cycles, 0.15 ns          tt      70      1.3551      4791         13.7     2
+36 cycles, 0.1 ns           tt      68      1.3494      5426         14.2     2
+37 cycles, 0.15 ns          ss      70      2.2076      4334         12.4     2
+36 cycles, 0.1 ns           ss      68      2.1887      4927         12.4     2
+37 cycles, 0.1 ns           tt      70      1.3494      5577         15.3     3
+37 cycles, 0.15 ns          tt      70      1.3551      4791         14.1     3
+37 cycles, 0.1 ns           ss      70      2.1933      5056         13.2     3
+37 cycles, 0.15 ns          ss      70      2.2076      4334         12.8     3
+43 cycles, 0.1 ns           tt      82      1.3494      6425         14.5     4
+36 cycles, 0.15 ns (kept)   tt      68      1.3554      4666         11.5     4
+43 cycles, 0.1 ns           ss      82      2.1887      5831         12.6     4
+36 cycles, 0.15 ns (kept)   ss      68      2.1973      4224         10.2     4
+==========================  ======  ======  ==========  ===========  =======  =====
+
+Every run gave 0 bit errors. Each step moved tcq_max_ns by less than 1 %
+from the run before it: the new cycles by 0 % at tt and +0.21 % at ss, the
+0.15 ns bound by +0.42 % and +0.65 %, and the idle cycle by 0 % and
+-0.21 %. Batch 4 ran the march before and after the whole change on one
+load, which moved tcq_max_ns by +0.44 % at tt and +0.39 % at ss and cut the
+CPU time by 21 % and 18 %. Against the 59-cycle march of section 3.12 the
+kept march is +0.31 % at tt and +0.65 % at ss. The 0.15 ns bound cut 14 %
+of the time points and 8 % and 3 % of the CPU time, because the points
+that it drops lie in the quiet parts of the cycle. The access and wake
+benches, which print the clock to output and hold that the datasheet
+gives, keep their 0.05 ns bound.
 
 4. Before and after
 ===================
@@ -683,3 +747,77 @@ at the five corners in the ``make model-params`` run, and 4.0 minutes at
 ss under the word line driver fault. The march took 183.5 minutes here
 against 146.5 in the run of 9983510 on the same circuits, so the machine's
 load moves it by about a fifth. The budget row stays open.
+
+8. Two-core sign-off
+====================
+
+The clean-clone CI run of commit df918df (the march of section 3.15) was
+run whole on two cores, as a machine with two cores runs it: ``taskset -c
+0,1 sh .ci/run`` in a fresh clone with CI=true, an empty HOME and the
+locked limits beside it. ``.ci/run`` exited 0 after 5158 s (86.0 minutes),
+against 103.5 minutes for commit c861450 in the same setting. It ran two
+simulations at a time. The whole ``signoff run signoff/diereg.toml`` took
+166.2 CPU minutes, against 201.0, and the slice configuration passed. The
+diereg configuration ended SIGNOFF OPEN with flow_setup its only failing
+item, as before. The march gave 0 bit errors in 68 reads at every corner
+and in every mismatch sample. Its two-core wall time is half the sign-off
+CPU time plus 2.9 minutes. Two cores now finish CI within the 100 minutes that
+landing needs, so the pending row sign_off_cpu_minutes is removed.
+
+The following table gives the minutes that ``.ci/run`` printed for each
+run, summed by bench, beside those of commit c861450.
+
+=========================================  ====  ============================================  =======  =======
+Bench                                      Runs  Each run (df918df)                            df918df  c861450
+=========================================  ====  ============================================  =======  =======
+march                                      9     tt 12.4, ss 11.6, ff 12.9, sf 13.1, fs 13.5,  114.1    145.1
+                                                 sf samples 13.5 and 12.3, fs samples 12.5
+                                                 and 12.3
+model                                      5     tt 3.5, ss 3.6, ff 3.9, sf 3.7, fs 4.2        18.9     20.9
+standby                                    1     ff 6.2                                        6.2      6.4
+access                                     2     ss 0 C 3.0, ss 70 C 3.0                       6.0      6.2
+wmargin                                    51    0.1 each, at ss                               5.1      5.1
+power                                      1     tt 4.3                                        4.3      5.0
+word line driver fault (model)             1     ss 4.2                                        4.2      4.3
+wake                                       5     0.5 to 0.6 each                               2.6      2.8
+dynmargin                                  21    0.1 to 0.2 each, at ff                        2.5      2.9
+flow                                       1     1.6                                           1.6      1.6
+write driver fault, latch phase fault      2     0.1 and 0.0                                   0.1
+All                                        100                                                 165.7
+=========================================  ====  ============================================  =======  =======
+
+The c861450 column gives the figures that its two-core run printed, by
+bench, as the design review records them. The march's 31.0 minutes are
+the whole cut. The other benches ran the same decks, and their minutes
+moved with the load of the run beside them, by 2.0 minutes for the five
+model runs together and by at most 0.7 for any other bench.
+
+8.1 Budget a run
+----------------
+
+The table of the plan's simulation time budget is rebuilt from this run.
+Each line gives the minutes that a run of the bench is budgeted for from
+now on, a little above the slowest run measured here. The budgets add up
+to 183.9 CPU minutes against a limit of 185 sign-off CPU minutes, which
+keeps CI's two-core wall time within 100 minutes with room for about one
+long run ending alone, so a new run must come with a cut of its own
+cost. The standby run keeps the
+6 minutes that the plan gave it, which its 6.2 minutes still miss (pending,
+standby_run_time).
+
+==================================  ======  ====  ============  =============
+Run                                 Cycles  Runs  Budget a run  Budget (min)
+==================================  ======  ====  ============  =============
+march                               36      9     14.0          126.0
+model (block benches, reference)    3       5     4.5           22.5
+access                              6       2     3.2           6.4
+standby                             14      1     6.0           6.0
+power                               13      1     4.5           4.5
+word line driver fault (model)      3       1     4.5           4.5
+wake (one column)                   2       5     0.7           3.5
+wmargin                             one     51    0.1           5.1
+dynmargin                           one     21    0.15          3.2
+flow                                        1     2.0           2.0
+write driver and latch faults               2     0.1           0.2
+All                                                             183.9
+==================================  ======  ====  ============  =============

@@ -18,13 +18,10 @@ proc hex {values} {
     lmap value $values {format %04X $value}
 }
 
-# Reads that a pattern misses, through a memory that follows its writes:
-# "values" gives each port and word not read at both 5555 and AAAA in a
-# scored cycle, "same" each edge out of reset where both ports read one word.
-proc coverage {pattern kind} {
-    set misses {}
+# Each port and word that a pattern never reads as 5555 or as AAAA in a
+# scored cycle, through a memory that follows its writes
+proc unread {pattern} {
     set seen [dict create]
-    set k 0
     foreach cycle [dict get $pattern cycles] expect [memory::expect $pattern] \
             fen [pattern::fenLevels $pattern] {
         foreach port {a b} {
@@ -32,22 +29,30 @@ proc coverage {pattern kind} {
                 dict lappend seen "$port [dict get $cycle r$port]" [format %04X [dict get $expect $port]]
             }
         }
-        if {$kind eq "same" && [dict get $cycle rst_n] && [dict get $cycle ra] == [dict get $cycle rb]} {
-            lappend misses "edge $k word [dict get $cycle ra]"
-        }
-        incr k
     }
-    if {$kind eq "values"} {
-        foreach port {a b} {
-            for {set word 0} {$word < 16} {incr word} {
-                set values [expr {[dict exists $seen "$port $word"] ? [dict get $seen "$port $word"] : {}}]
-                foreach value {5555 AAAA} {
-                    if {$value ni $values} {
-                        lappend misses "port [string toupper $port] word $word $value"
-                    }
+    set misses {}
+    foreach port {a b} {
+        for {set word 0} {$word < 16} {incr word} {
+            set values [expr {[dict exists $seen "$port $word"] ? [dict get $seen "$port $word"] : {}}]
+            foreach value {5555 AAAA} {
+                if {$value ni $values} {
+                    lappend misses "port [string toupper $port] word $word $value"
                 }
             }
         }
+    }
+    return $misses
+}
+
+# Each edge out of reset at which both ports read one word
+proc sameWord {pattern} {
+    set misses {}
+    set k 0
+    foreach cycle [dict get $pattern cycles] {
+        if {[dict get $cycle rst_n] && [dict get $cycle ra] == [dict get $cycle rb]} {
+            lappend misses "edge $k word [dict get $cycle ra]"
+        }
+        incr k
     }
     return $misses
 }
@@ -90,7 +95,7 @@ test pattern-1.6 {only the closing edge goes unscored} {
 } [concat [lrepeat 35 1] 0]
 
 test pattern-1.7 {out of reset the ports read different words at every edge} {
-    list [coverage [pattern::get march] same] [lindex [field march ra] 1] [lindex [field march rb] 1]
+    list [sameWord [pattern::get march]] [lindex [field march ra] 1] [lindex [field march rb] 1]
 } {{} 0 15}
 
 test pattern-1.8 {every word is written to both values} {
@@ -108,19 +113,19 @@ test pattern-1.8 {every word is written to both values} {
 } {{AAAA 5555}}
 
 test pattern-1.9 {every word is read at both values on each port} {
-    coverage [pattern::get march] values
+    unread [pattern::get march]
 } {}
 
 test pattern-1.10 {the 43-cycle march leaves 32 port B stacks read at one value} {
-    list [coverage [march43] values] [coverage [march43] same]
+    list [unread [march43]] [sameWord [march43]]
 } {{{port B word 0 5555} {port B word 15 AAAA}} {{edge 42 word 0}}}
 
-test pattern-1.11 {the coverage check sees a port that never reads a word} {
+test pattern-1.11 {the check sees a port that never reads a word} {
     set march [pattern::get march]
     set cycles [lmap cycle [dict get $march cycles] {
         expr {[dict get $cycle ra] == 7 ? [dict set cycle ra 6] : $cycle}
     }]
-    coverage [dict replace $march cycles $cycles] values
+    unread [dict replace $march cycles $cycles]
 } {{port A word 7 5555} {port A word 7 AAAA}}
 
 # ----------------------------------------------------------------------------
