@@ -566,12 +566,13 @@ that follows its writes and fails unless every word is read at both values
 on each port and the ports read different words at every edge out of
 reset. It fails on the 43-cycle march.
 
-With fewer cycles the run's share of quiet time points grows, and device
-bypass makes those cheap, so the step bound was tried again. The following
-table gives each step, each from ``signoff sim signoff/diereg.toml march
---corner C --samples 0 -j 1`` on the extracted slice. The runs of one batch
-ran side by side, four whole-macro runs on eight cores, so only minutes of
-the same batch compare. The accepted time points (the data rows that the
+The step bound was tried again on the new pattern, as the march's other
+lever. The following table gives each step, each from ``signoff sim
+signoff/diereg.toml march --corner C --samples 0 -j 1`` on the extracted
+slice. The 43-cycle runs are commit c861450, and the others working copies
+with the steps named, the kept one being commit df918df. The runs of one
+batch ran side by side, four whole-macro runs on eight cores, so only
+minutes of the same batch compare. The accepted time points (the data rows that the
 run writes) do not depend on the load.
 
 ==========================  ======  ======  ==========  ===========  =======  =====
