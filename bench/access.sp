@@ -1,8 +1,8 @@
-* access : clock to data out and output hold of the whole macro
 * ============================================================================
 * access.sp : clock to data out and output hold
 * ============================================================================
 .include harness.sp
+.include outputs.sp
 .include ../build/bench/access.spice
 
 * The run starts from the cell contents of the stimulus (uic), with every
@@ -12,15 +12,12 @@
 * not moved.
 .option bypass=1
 .tran 0.05n {tstop} uic
-.save v(clk)
-.save v(qa0) v(qa1) v(qa2) v(qa3) v(qa4) v(qa5) v(qa6) v(qa7) v(qa8) v(qa9) v(qa10) v(qa11) v(qa12) v(qa13) v(qa14) v(qa15)
-.save v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(qb8) v(qb9) v(qb10) v(qb11) v(qb12) v(qb13) v(qb14) v(qb15)
 
 .control
 set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata access.dat v(clk) v(qa0) v(qa1) v(qa2) v(qa3) v(qa4) v(qa5) v(qa6) v(qa7) v(qa8) v(qa9) v(qa10) v(qa11) v(qa12) v(qa13) v(qa14) v(qa15) v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(qb8) v(qb9) v(qb10) v(qb11) v(qb12) v(qb13) v(qb14) v(qb15)
+wrdata access.dat $outputs
 .endc
 .end

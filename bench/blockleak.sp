@@ -1,4 +1,3 @@
-* blockleak : standby current of each block of the macro
 * ============================================================================
 * blockleak.sp : standby current of each block in each standby state
 * ============================================================================

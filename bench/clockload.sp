@@ -1,4 +1,3 @@
-* clockload : clock pin edge under each candidate capture load
 * ============================================================================
 * clockload.sp : clock pin edge under each candidate capture load
 * ============================================================================

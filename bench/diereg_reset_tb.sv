@@ -1,5 +1,5 @@
 // ============================================================================
-// diereg_reset_tb.sv : unknown outputs after reset, clock running
+// diereg_reset_tb.sv : unknown outputs in and after reset, clock running
 // ============================================================================
 `timescale 1ns/1ps
 
@@ -9,7 +9,9 @@ module diereg_reset_tb;
   localparam real PERIOD  = 10.0;
   localparam real HIGH    = 5.0;
 
-  logic        clk, rst_n, fen, we;
+  // rst_n is low from time zero, so no event announces the reset.
+  logic        rst_n = 1'b0;
+  logic        clk, fen, we;
   logic [3:0]  ra, rb, wa;
   logic [15:0] wd;
   logic [15:0] qa [CORNERS];
@@ -80,7 +82,6 @@ module diereg_reset_tb;
   // controller that is itself still in reset.
   initial begin
     int count;
-    rst_n = 1'b0;
     {fen, we, ra, rb, wa, wd} = 'x;
     #(PERIOD);
     watching = 1;
@@ -111,7 +112,7 @@ module diereg_reset_tb;
     fen = 1'b0;
     #(4 * PERIOD);
     rst_n = 1'b0;
-    #(2.0);
+    #(PERIOD);
     {fen, we, ra, rb, wa, wd} = 'x;
     #(3 * PERIOD);
     {fen, we, ra, rb, wa, wd} = '0;

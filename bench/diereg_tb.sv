@@ -8,8 +8,6 @@ module diereg_tb;
   localparam int    CORNERS = 5;
   localparam real   PERIOD  = 10.0;
   localparam real   HIGH    = 5.0;
-  localparam real   SETUP   = 1.0;
-  localparam real   HOLD    = 1.0;
   localparam real   GUARD   = 0.02;
   localparam int    RANDOM_CYCLES = 3000;
 
@@ -24,6 +22,12 @@ module diereg_tb;
   logic [15:0] qb [CORNERS];
   real         tcq [CORNERS];
   real         hold [CORNERS];
+  real         setup_in [CORNERS];
+  real         hold_in [CORNERS];
+
+  // Input windows that every corner meets: the largest setup and hold, and
+  // a change after the edge inside the least hold
+  real         SETUP, HOLD, HOLD_INSIDE;
   int unsigned violations [CORNERS];
 
   diereg #(.CORNER("tt")) u_tt (.clk, .rst_n, .fen, .ra, .rb, .wa, .wd, .we, .qa(qa[0]), .qb(qb[0]));
@@ -35,11 +39,20 @@ module diereg_tb;
   string corner_name [CORNERS] = '{"tt", "ss", "ff", "sf", "fs"};
 
   initial begin
-    tcq[0] = u_tt.TCQ_NS;  hold[0] = u_tt.HOLD_NS;
-    tcq[1] = u_ss.TCQ_NS;  hold[1] = u_ss.HOLD_NS;
-    tcq[2] = u_ff.TCQ_NS;  hold[2] = u_ff.HOLD_NS;
-    tcq[3] = u_sf.TCQ_NS;  hold[3] = u_sf.HOLD_NS;
-    tcq[4] = u_fs.TCQ_NS;  hold[4] = u_fs.HOLD_NS;
+    tcq[0] = u_tt.TCQ_NS;  hold[0] = u_tt.HOLD_NS;  setup_in[0] = u_tt.SETUP_IN_NS;  hold_in[0] = u_tt.HOLD_IN_NS;
+    tcq[1] = u_ss.TCQ_NS;  hold[1] = u_ss.HOLD_NS;  setup_in[1] = u_ss.SETUP_IN_NS;  hold_in[1] = u_ss.HOLD_IN_NS;
+    tcq[2] = u_ff.TCQ_NS;  hold[2] = u_ff.HOLD_NS;  setup_in[2] = u_ff.SETUP_IN_NS;  hold_in[2] = u_ff.HOLD_IN_NS;
+    tcq[3] = u_sf.TCQ_NS;  hold[3] = u_sf.HOLD_NS;  setup_in[3] = u_sf.SETUP_IN_NS;  hold_in[3] = u_sf.HOLD_IN_NS;
+    tcq[4] = u_fs.TCQ_NS;  hold[4] = u_fs.HOLD_NS;  setup_in[4] = u_fs.SETUP_IN_NS;  hold_in[4] = u_fs.HOLD_IN_NS;
+    SETUP = setup_in[0];
+    HOLD  = hold_in[0];
+    HOLD_INSIDE = hold_in[0];
+    for (int corner = 1; corner < CORNERS; corner++) begin
+      if (setup_in[corner] > SETUP)      SETUP = setup_in[corner];
+      if (hold_in[corner] > HOLD)        HOLD = hold_in[corner];
+      if (hold_in[corner] < HOLD_INSIDE) HOLD_INSIDE = hold_in[corner];
+    end
+    HOLD_INSIDE = HOLD_INSIDE / 2.0;
   end
 
   always @* begin
@@ -335,10 +348,10 @@ module diereg_tb;
     drive(4'd5, 4'd6, 4'd7, 16'h7777, 1'b1, 1'b1, 1'b1);
     #(PERIOD - 2.0);
     edge_now();
-    #(0.5);
+    #(HOLD_INSIDE);
     wd = 16'h8888;
     expected_violations++;
-    #(HIGH - 0.5);
+    #(HIGH - HOLD_INSIDE);
     clk = 1'b0;
     written[7] = SPOILT;
 
@@ -354,6 +367,10 @@ module diereg_tb;
     logic [15:0] w_data;
     logic        w_enable, footer;
     real         offset;
+    int unsigned random_span;
+    // Inputs move after the falling edge and at least 0.05 ns outside the
+    // setup window of the next rising edge
+    random_span = int'((PERIOD - SETUP - 0.1 - HOLD) * 1000.0);
     state = $urandom(seed);
     for (int k = 0; k < RANDOM_CYCLES; k++) begin
       a         = $urandom;
@@ -362,7 +379,7 @@ module diereg_tb;
       w_data    = $urandom;
       w_enable  = $urandom % 2;
       footer    = $urandom % 8 != 0;
-      offset    = HOLD + 0.05 + ($urandom % 7800) / 1000.0;
+      offset    = HOLD + 0.05 + ($urandom % random_span) / 1000.0;
       case ($urandom % 100)
         0:       reset(1 + $urandom % 3, HOLD + 0.05 + ($urandom % 3000) / 1000.0);
         1:       stop_low(20.0 + $urandom % 200, footer);

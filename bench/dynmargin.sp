@@ -1,4 +1,3 @@
-* dynmargin : local bit line dynamic-node margin over a 5 ns evaluation
 * ============================================================================
 * dynmargin.sp : local bit line margin with the column's own blocks
 * ============================================================================

@@ -97,7 +97,9 @@ let margin_mv = ($lbl_min - vth_inv) * 1000
 let vth_inv_mv = vth_inv * 1000
 let vth_nand_mv = vth_nand * 1000
 let inv_over_nand_mv = (vth_inv - vth_nand) * 1000
+let vth_high = vth_inv + (vth_nand - vth_inv) * (vth_nand gt vth_inv)
+let margin_high_mv = ($lbl_min - vth_high) * 1000
 let aggressor_mv = $aggressor * 1000
 let window_ns = ($t_end - 4e-9) * 1e9
-print margin_mv vth_inv_mv vth_nand_mv inv_over_nand_mv aggressor_mv window_ns
+print margin_mv margin_high_mv vth_inv_mv vth_nand_mv inv_over_nand_mv aggressor_mv window_ns
 .endc

@@ -1,4 +1,3 @@
-* dynmargin_drawn : local bit line margin with drawn neighbours only
 * ============================================================================
 * dynmargin_drawn.sp : local bit line margin, kit cells around the slice
 * ============================================================================

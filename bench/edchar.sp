@@ -110,6 +110,33 @@ xc4 c4 c5 vdd inv wn=2.53 wp=5.06
 xc5 c5 c6 vdd inv wn=3.8  wp=7.59
 xc6 c6 c7 vdd inv wn=5.7  wp=11.39
 
+* ----------------------------------------------------------------------------
+* Local bit line load of the extracted slice
+* ----------------------------------------------------------------------------
+* Every stack is off with its cell node high and its footer on, as on an
+* unselected word. The line falls in 0.2 ns, about as fast as a read, so
+* that the keeper adds little charge. lblb stays at the supply, which counts
+* its coupling whole.
+vlblr lbl_ramp 0 pwl(0 {vdd} 12n {vdd} 12.2n 0 14n 0)
+vlbl  lbl_ramp lbl 0
+xs    vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++     vdd vdd vdd vdd lbl vdd vdd 0 diereg_slice
+xg    lbl vdd gbl vdd 0 vdd q vdd 0 diereg_gbl
+clbl  lbl 0 0.45f
+.ic v(xs.xc0_q)={vdd} v(xs.xc1_q)={vdd} v(xs.xc2_q)={vdd} v(xs.xc3_q)={vdd}
+.ic v(xs.xc4_q)={vdd} v(xs.xc5_q)={vdd} v(xs.xc6_q)={vdd} v(xs.xc7_q)={vdd}
+.ic v(xs.xc0_qb)=0 v(xs.xc1_qb)=0 v(xs.xc2_qb)=0 v(xs.xc3_qb)=0
+.ic v(xs.xc4_qb)=0 v(xs.xc5_qb)=0 v(xs.xc6_qb)=0 v(xs.xc7_qb)=0
+
+* ----------------------------------------------------------------------------
+* Read word line of the macro
+* ----------------------------------------------------------------------------
+.param wire=1
+vdut vdut 0 {vdd}
+vbn  vbn  0 {vdd}
+vss  vss  0 0
+.include model/wordline_chain.sp
+
 .control
 set num_threads=1
 tran 2p 14n
@@ -184,6 +211,16 @@ let t_t_ps = (r90 - r10)/0.8*1e12
 let t_t_stage3_ps = (s90 - s10)/0.8*1e12
 echo "t_t_ps = $&t_t_ps"
 echo "t_t_stage3_ps = $&t_t_stage3_ps"
+* local bit line to half supply, and the read word line edge
+let lbl_window = (time gt 11.9n) * (time lt 12.1n)
+let charge = integ(i(vlbl)*lbl_window)
+let c_lbl_ff = -charge[last]*1e15/(vs/2)
+echo "c_lbl_ff = $&c_lbl_ff"
+meas tran w10 when v(rwl15)=$&low rise=1
+meas tran w90 when v(rwl15)=$&high rise=1
+let t_t_wl_ps = (w90 - w10)/0.8*1e12
+echo "t_t_wl_ps = $&t_t_wl_ps"
+
 * stack current against word line voltage, 1 um stack, 0.5 to 1 of the supply
 let wl_start = 0.5*vs
 let wl_step = 0.05*vs

@@ -1,4 +1,3 @@
-* outload : output latch into each candidate capture load
 * ============================================================================
 * outload.sp : output latch into each candidate capture load
 * ============================================================================

@@ -1,4 +1,3 @@
-* power : supply power at 100 MHz, two reads and a write each cycle
 * ============================================================================
 * power.sp : supply power at 100 MHz
 * ============================================================================
@@ -14,12 +13,13 @@
 .tran 0.1n {tstop} uic
 .save v(clk) i(vdd) v(vdd)
 
-* Ten cycles from the first edge after reset, 25 ns to 125 ns
+* Four cycles from the first edge after reset, 25 ns to 65 ns, two periods
+* of the alternating data
 
 .control
 set num_threads=1
 run
-meas tran idd_avg avg i(vdd) from=25n to=125n
+meas tran idd_avg avg i(vdd) from=25n to=65n
 let power_mw = -idd_avg * v(vdd)[0] * 1e3
 print power_mw
 .endc

@@ -1,4 +1,3 @@
-* predec : predecoder delay into its final decoders
 * ============================================================================
 * predec.sp : predecoder delay into its final decoders
 * ============================================================================

@@ -1,4 +1,3 @@
-* readpath : port A read path of bit 15, stage by stage
 * ============================================================================
 * readpath.sp : port A read path, stage by stage
 * ============================================================================

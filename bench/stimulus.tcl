@@ -6,12 +6,13 @@ namespace eval stimulus {
     variable root  [file dirname [file dirname [file normalize [info script]]]]
     variable ramp  0.1
     variable high  5.0
-    variable usage "usage: tclsh bench/stimulus.tcl PATTERN OUTFILE ?-tsu NS? ?-th NS? ?-mode limits|plain?"
+    variable usage "usage: tclsh bench/stimulus.tcl PATTERN OUTFILE ?-tsu NS? ?-th NS|corner? ?-mode limits|plain?"
     variable fields {ra 4 rb 4 wa 4 wd 16 we 1}
     variable columnWords {14 15}
 }
 
 source [file join $stimulus::root meas pattern.tcl]
+source [file join $stimulus::root meas pins.tcl]
 
 # ----------------------------------------------------------------------------
 # Waveforms
@@ -20,12 +21,61 @@ source [file join $stimulus::root meas pattern.tcl]
 # change is a linear ramp centred on its time, so the half-supply crossing
 # falls exactly on it.
 
-proc stimulus::ns {time} {
+# A time is a number of ns, or "hold BASE" for BASE plus the input hold of
+# the corner, which the deck takes from its supply (input_hold). Order and
+# spacing are checked at the longest hold.
+proc stimulus::plainNs {time} {
     set text [string trimright [string trimright [format %.4f $time] 0] .]
     if {$text in {0 -0}} {
         return 0
     }
     return ${text}n
+}
+
+proc stimulus::ns {time} {
+    if {[lindex $time 0] eq "hold"} {
+        return "{[plainNs [lindex $time 1]]+input_hold}"
+    }
+    return [plainNs $time]
+}
+
+proc stimulus::value {time} {
+    if {[lindex $time 0] eq "hold"} {
+        return [expr {[lindex $time 1] + [longestHold]}]
+    }
+    return $time
+}
+
+proc stimulus::shift {time delta} {
+    if {[lindex $time 0] eq "hold"} {
+        return [list hold [expr {[lindex $time 1] + $delta}]]
+    }
+    return [expr {$time + $delta}]
+}
+
+proc stimulus::longestHold {} {
+    return [tcl::mathfunc::max {*}[dict values $pins::hold_ns]]
+}
+
+# The input hold as a parameter of the deck's supply. Corners of one supply
+# must share one hold.
+proc stimulus::holdParam {} {
+    set bySupply [dict create]
+    dict for {corner hold} $pins::hold_ns {
+        set supply [dict get $pins::supply $corner]
+        if {[dict exists $bySupply $supply] && [dict get $bySupply $supply] != $hold} {
+            error "corners at $supply V have different input holds"
+        }
+        dict set bySupply $supply $hold
+    }
+    set supplies [lsort -real [dict keys $bySupply]]
+    set expression "[dict get $bySupply [lindex $supplies end]]n"
+    for {set index [expr {[llength $supplies] - 2}]} {$index >= 0} {incr index -1} {
+        set low   [lindex $supplies $index]
+        set split [format %.3g [expr {($low + [lindex $supplies $index+1]) / 2.0}]]
+        set expression "vdd < $split ? [dict get $bySupply $low]n : ($expression)"
+    }
+    return ".param input_hold = {$expression}"
 }
 
 proc stimulus::level {bit} {
@@ -41,13 +91,13 @@ proc stimulus::points {pin initial changes} {
         if {$value == $level} {
             continue
         }
-        set start [expr {$time - $ramp / 2}]
-        if {$start <= $last} {
-            error "pin $pin changes again at [format %.3f $time] ns, within its own edge"
+        set start [shift $time [expr {-$ramp / 2}]]
+        if {[value $start] <= $last} {
+            error "pin $pin changes again at [format %.3f [value $time]] ns, within its own edge"
         }
-        lappend points $start $level [expr {$time + $ramp / 2}] $value
+        lappend points $start $level [shift $time [expr {$ramp / 2}]] $value
         set level $value
-        set last  [expr {$time + $ramp / 2}]
+        set last  [value [shift $time [expr {$ramp / 2}]]]
     }
     return $points
 }
@@ -58,10 +108,10 @@ proc stimulus::marked {pin points marks} {
     set pairs [lmap {time level} $points {list $time $level}]
     foreach mark $marks {
         set index 0
-        while {$index < [llength $pairs] && [lindex $pairs $index 0] < $mark} {
+        while {$index < [llength $pairs] && [value [lindex $pairs $index 0]] < $mark} {
             incr index
         }
-        if {$index < [llength $pairs] && [lindex $pairs $index 0] == $mark} {
+        if {$index < [llength $pairs] && [value [lindex $pairs $index 0]] == $mark} {
             continue
         }
         set level [lindex $pairs [expr {$index - 1}] 1]
@@ -100,7 +150,8 @@ proc stimulus::clock {edges} {
 
 # In limits mode each cycle's value stands on the pin only from the setup
 # time before its edge to the hold time after it, and the complement of the
-# next cycle's value stands between windows.
+# next cycle's value stands between windows. A hold of "corner" is the
+# corner's own (input_hold).
 proc stimulus::synchronous {values edges mode tsu th} {
     set first [lindex $values 0]
     if {$mode eq "plain"} {
@@ -117,7 +168,12 @@ proc stimulus::synchronous {values edges mode tsu th} {
         set value [lindex $values $k]
         set edge  [lindex $edges $k]
         set next  [expr {$k + 1 < $count ? [lindex $values $k+1] : $value}]
-        lappend changes [expr {$edge - $tsu}] $value [expr {$edge + $th}] [expr {!$next}]
+        if {$th eq "corner"} {
+            set release [list hold $edge]
+        } else {
+            set release [expr {$edge + $th}]
+        }
+        lappend changes [expr {$edge - $tsu}] $value $release [expr {!$next}]
     }
     return [list [expr {!$first}] $changes]
 }
@@ -129,10 +185,8 @@ proc stimulus::synchronous {values edges mode tsu th} {
 proc stimulus::text {name args} {
     variable fields
     variable high
-    # The hold time covers the clock buffer inside the control logic, which
-    # puts the register clock 0.35 ns behind the clk pin at ss.
-    set tsu  1.0
-    set th   1.0
+    set tsu  [pins::setup]
+    set th   corner
     set mode ""
     if {[llength $args] % 2} {
         error "option \"[lindex $args end]\" has no value"
@@ -146,7 +200,7 @@ proc stimulus::text {name args} {
         }
     }
     foreach {option value} [list -tsu $tsu -th $th] {
-        if {![string is double -strict $value]} {
+        if {![string is double -strict $value] && !($option eq "-th" && $value eq "corner")} {
             error "$option \"$value\" is not a number of ns"
         }
     }
@@ -172,6 +226,9 @@ proc stimulus::text {name args} {
         ""]
 
     # Sources
+    if {$th eq "corner"} {
+        lappend lines [holdParam]
+    }
     lappend lines [pwl clk {*}[clock $edges] [pattern::marks $pattern]]
     foreach {pin events} [list rst_n [pattern::resetEvents $pattern] \
                               fen [pattern::fenEvents $pattern $tsu]] {

@@ -1,10 +1,10 @@
-* wake : footers off to the first valid read, one column
 * ============================================================================
 * wake.sp : footers off to the first valid read, one column
 * ============================================================================
 .include ../spice/diereg_onecol.spice
 .include ../build/ctrl/diereg_ctrl.spice
 .include drivers.sp
+.include outputs.sp
 .include ../build/bench/wake.spice
 
 xdut clk rst_n fen ra0 ra1 ra2 ra3 rb0 rb1 rb2 rb3 wa0 wa1 wa2 wa3
@@ -18,11 +18,7 @@ xdut clk rst_n fen ra0 ra1 ra2 ra3 rb0 rb1 rb2 rb3 wa0 wa1 wa2 wa3
 * attempt of the operating point without gmin stepping never converges on
 * this circuit, so it is skipped.
 .option bypass=1 noopiter
-.save v(clk) v(fen)
-+ v(qa0) v(qa1) v(qa2) v(qa3) v(qa4) v(qa5) v(qa6) v(qa7)
-+ v(qa8) v(qa9) v(qa10) v(qa11) v(qa12) v(qa13) v(qa14) v(qa15)
-+ v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7)
-+ v(qb8) v(qb9) v(qb10) v(qb11) v(qb12) v(qb13) v(qb14) v(qb15)
+.save v(fen)
 
 .control
 set num_threads=1

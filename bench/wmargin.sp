@@ -1,4 +1,3 @@
-* wmargin : write margin of the bit cell
 * ============================================================================
 * wmargin.sp : write margin of the bit cell
 * ============================================================================

@@ -5,14 +5,11 @@ V {}
 S {}
 E {}
 T {diereg_cell.sch : storage cell, one write and two read ports} -400 -620 0 0 0.4 0.4 {}
-T {junction areas (ad, as, pd, ps) as drawn in the slice layout, shared regions split} -400 -590 0 0 0.2 0.2 {}
-T {hvt minimum: off side leaks in standby, weak so the access device wins a write} 40 -480 0 0 0.2 0.2 {}
-T {hvt minimum, as MPL} 240 -480 0 0 0.2 0.2 {}
-T {minimum: reads never load q, so no beta ratio is needed} 40 -300 0 0 0.2 0.2 {}
-T {minimum, as MNL} 240 -300 0 0 0.2 0.2 {}
-T {minimum: about 3x the hvt pull-up, flips the cell well below vdd} -360 -230 0 0 0.2 0.2 {}
-T {minimum, as MAL} 480 -230 0 0 0.2 0.2 {}
-T {read stacks at the energy-delay optimum width for n = 8 (wide-domino note)} -360 -40 0 0 0.2 0.2 {}
+T {Junction areas and perimeters (ad, as, pd, ps) are those of the slice layout, with shared regions split.} -400 -590 0 0 0.2 0.2 {}
+T {The pull-ups are hvt at minimum width, so that the off side leaks little in standby and the access device wins a write.} 40 -480 0 0 0.2 0.2 {}
+T {The pull-downs need no beta ratio, because reads never load q.} 40 -300 0 0 0.2 0.2 {}
+T {The access device is about three times as strong as the hvt pull-up, so a write flips the cell with the word line well below vdd.} -360 -230 0 0 0.2 0.2 {}
+T {The read stacks are within 5 % of the least energy-delay product of the drawn load, with eight stacks on a line.} -360 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -420 0 0 {name=MPL W=0.42 L=0.15 nf=1 mult=1 ad=0.1722 as=0.0609 pd=1.66 ps=0.71 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 -390 0 1 {name=l1 lab=q}
 C {lab_pin.sym} -20 -420 0 0 {name=l2 lab=qb}
@@ -43,22 +40,22 @@ C {lab_pin.sym} 420 -210 0 1 {name=l21 lab=blb}
 C {lab_pin.sym} 380 -180 0 0 {name=l22 lab=wlw}
 C {lab_pin.sym} 420 -150 0 1 {name=l23 lab=qb}
 C {lab_pin.sym} 420 -180 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 40 0 0 {name=MRA1 W=0.99 L=0.15 nf=1 mult=1 ad=0.2871 as=0.104 pd=2.56 ps=1.2 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 40 0 0 {name=MRA1 W=1.80 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.105'" pd="'2*(W+0.29)'" ps="'W+0.21'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 10 0 1 {name=l25 lab=lbla}
 C {lab_pin.sym} -20 40 0 0 {name=l26 lab=rwla}
 C {lab_pin.sym} 20 70 0 1 {name=l27 lab=sa}
 C {lab_pin.sym} 20 40 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=MRA2 W=0.99 L=0.15 nf=1 mult=1 ad=0.104 as=0.2871 pd=1.2 ps=2.56 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=MRA2 W=1.80 L=0.15 nf=1 mult=1 ad="'W*0.105'" as="'W*0.29'" pd="'W+0.21'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 110 0 1 {name=l29 lab=sa}
 C {lab_pin.sym} -20 140 0 0 {name=l30 lab=q}
 C {lab_pin.sym} 20 170 0 1 {name=l31 lab=vga}
 C {lab_pin.sym} 20 140 0 1 {name=l32 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 40 0 0 {name=MRB1 W=0.99 L=0.15 nf=1 mult=1 ad=0.2871 as=0.104 pd=2.56 ps=1.2 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 40 0 0 {name=MRB1 W=1.80 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.105'" pd="'2*(W+0.29)'" ps="'W+0.21'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 10 0 1 {name=l33 lab=lblb}
 C {lab_pin.sym} 180 40 0 0 {name=l34 lab=rwlb}
 C {lab_pin.sym} 220 70 0 1 {name=l35 lab=sb}
 C {lab_pin.sym} 220 40 0 1 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 140 0 0 {name=MRB2 W=0.99 L=0.15 nf=1 mult=1 ad=0.104 as=0.2871 pd=1.2 ps=2.56 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 140 0 0 {name=MRB2 W=1.80 L=0.15 nf=1 mult=1 ad="'W*0.105'" as="'W*0.29'" pd="'W+0.21'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 110 0 1 {name=l37 lab=sb}
 C {lab_pin.sym} 180 140 0 0 {name=l38 lab=q}
 C {lab_pin.sym} 220 170 0 1 {name=l39 lab=vgb}

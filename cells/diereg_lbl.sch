@@ -5,12 +5,11 @@ V {}
 S {}
 E {}
 T {diereg_lbl.sch : local bit line precharge, keeper, inverter, footer} -400 -620 0 0 0.4 0.4 {}
-T {junction areas (ad, as, pd, ps) as drawn in the slice layout, shared regions split} -400 -590 0 0 0.2 0.2 {}
-T {on in standby, so standard vt: restores the line within the low phase at ss} 40 -480 0 0 0.2 0.2 {}
-T {long channel: about a tenth of one stack current, holds off leakage at fs} 240 -480 0 0 0.2 0.2 {}
-T {hvt minimum: off in standby, drives only the keeper gate} 440 -480 0 0 0.2 0.2 {}
-T {long channel lifts the threshold above the NAND2 single-input threshold} 440 -300 0 0 0.2 0.2 {}
-T {2x the stack width: one stack conducts at a time, little added delay} 40 -120 0 0 0.2 0.2 {}
+T {Junction areas and perimeters (ad, as, pd, ps) are those of the slice layout, with shared regions split.} -400 -590 0 0 0.2 0.2 {}
+T {The precharge pfet is standard vt, because it is on in standby, and restores the line within the low phase at ss.} 40 -480 0 0 0.2 0.2 {}
+T {The keeper has a long channel. It carries under a tenth of one stack's current and still holds the line against leakage at fs.} 240 -480 0 0 0.2 0.2 {}
+T {The inverter pull-down has a long channel, which lifts its threshold to within 22 to 27 mV of the NAND2 single-input threshold at ss and sf.} 440 -300 0 0 0.2 0.2 {}
+T {The footer is twice the stack width. Only one stack conducts at a time, so it adds little delay.} 40 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -420 0 0 {name=MPC W=0.84 L=0.15 nf=1 mult=1 ad=0.1207 as=0.2226 pd=1.165 ps=2.21 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -390 0 1 {name=l1 lab=lbl}
 C {lab_pin.sym} -20 -420 0 0 {name=l2 lab=pch_b}
@@ -31,7 +30,7 @@ C {lab_pin.sym} 420 -270 0 1 {name=l13 lab=lbln}
 C {lab_pin.sym} 380 -240 0 0 {name=l14 lab=lbl}
 C {lab_pin.sym} 420 -210 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 420 -240 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=MF W=2.0 L=0.15 nf=1 mult=1 ad=0.53 as=0.53 pd=4.53 ps=4.53 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=MF W=3.60 L=0.15 nf=1 mult=1 ad="'W*0.265'" as="'W*0.265'" pd="'2*(W+0.265)'" ps="'2*(W+0.265)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -90 0 1 {name=l17 lab=vg}
 C {lab_pin.sym} -20 -60 0 0 {name=l18 lab=ftr}
 C {lab_pin.sym} 20 -30 0 1 {name=l19 lab=vss}

@@ -10,31 +10,26 @@ C {lab_pin.sym} 20 -470 0 1 {name=l1 lab=a0n}
 C {lab_pin.sym} -20 -500 0 0 {name=l2 lab=a0}
 C {lab_pin.sym} 20 -530 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 -500 0 1 {name=l4 lab=vdd}
-T {drives two NOR2 inputs at a stage ratio near 4} 50 -545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -320 0 0 {name=MA0N W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -350 0 1 {name=l5 lab=a0n}
 C {lab_pin.sym} -20 -320 0 0 {name=l6 lab=a0}
 C {lab_pin.sym} 20 -290 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 -320 0 1 {name=l8 lab=vss}
-T {minimum} 50 -365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 -500 0 0 {name=MA1P W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 320 -470 0 1 {name=l9 lab=a1n}
 C {lab_pin.sym} 280 -500 0 0 {name=l10 lab=a1}
 C {lab_pin.sym} 320 -530 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 320 -500 0 1 {name=l12 lab=vdd}
-T {as MA0P} 350 -545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -320 0 0 {name=MA1N W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -350 0 1 {name=l13 lab=a1n}
 C {lab_pin.sym} 280 -320 0 0 {name=l14 lab=a1}
 C {lab_pin.sym} 320 -290 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 320 -320 0 1 {name=l16 lab=vss}
-T {minimum} 350 -365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 -560 0 0 {name=MP0A W=1.26 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 620 -530 0 1 {name=l17 lab=m0}
 C {lab_pin.sym} 580 -560 0 0 {name=l18 lab=a0}
 C {lab_pin.sym} 620 -590 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 620 -560 0 1 {name=l20 lab=vdd}
-T {hvt series pair: four NAND2 inputs and the wire, stage ratio about 4} 650 -605 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 -440 0 0 {name=MP0B W=1.26 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 620 -410 0 1 {name=l21 lab=p0}
 C {lab_pin.sym} 580 -440 0 0 {name=l22 lab=a1}
@@ -45,7 +40,6 @@ C {lab_pin.sym} 620 -330 0 1 {name=l25 lab=p0}
 C {lab_pin.sym} 580 -300 0 0 {name=l26 lab=a0}
 C {lab_pin.sym} 620 -270 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 620 -300 0 1 {name=l28 lab=vss}
-T {minimum: pulls down through either input} 650 -345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 760 -300 0 0 {name=MN0B W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 -330 0 1 {name=l29 lab=p0}
 C {lab_pin.sym} 740 -300 0 0 {name=l30 lab=a1}

@@ -10,7 +10,6 @@ C {lab_pin.sym} 20 -530 0 1 {name=l1 lab=e0}
 C {lab_pin.sym} -20 -560 0 0 {name=l2 lab=clk}
 C {lab_pin.sym} 20 -590 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 -560 0 1 {name=l4 lab=vdd}
-T {NAND3 of clk, fen_l, rst_n: hvt minimum pull-ups} 50 -605 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -560 0 0 {name=MEBP W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 220 -530 0 1 {name=l5 lab=e0}
 C {lab_pin.sym} 180 -560 0 0 {name=l6 lab=fen_l}
@@ -26,7 +25,6 @@ C {lab_pin.sym} 20 -410 0 1 {name=l13 lab=e0}
 C {lab_pin.sym} -20 -380 0 0 {name=l14 lab=clk}
 C {lab_pin.sym} 20 -350 0 1 {name=l15 lab=n1}
 C {lab_pin.sym} 20 -380 0 1 {name=l16 lab=vss}
-T {3x series stack, one minimum pull-down} 50 -425 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -260 0 0 {name=MEBN W=1.26 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -290 0 1 {name=l17 lab=n1}
 C {lab_pin.sym} -20 -260 0 0 {name=l18 lab=fen_l}
@@ -42,7 +40,6 @@ C {lab_pin.sym} 720 -530 0 1 {name=l25 lab=e1}
 C {lab_pin.sym} 680 -560 0 0 {name=l26 lab=e0}
 C {lab_pin.sym} 720 -590 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 720 -560 0 1 {name=l28 lab=vdd}
-T {taper x4 toward the 51 fF enable line, hvt: off in standby} 750 -605 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -380 0 0 {name=M1N W=0.75 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -410 0 1 {name=l29 lab=e1}
 C {lab_pin.sym} 680 -380 0 0 {name=l30 lab=e0}
@@ -53,7 +50,7 @@ C {lab_pin.sym} 1020 -530 0 1 {name=l33 lab=en_b}
 C {lab_pin.sym} 980 -560 0 0 {name=l34 lab=e1}
 C {lab_pin.sym} 1020 -590 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 1020 -560 0 1 {name=l36 lab=vdd}
-T {drives 16 NOR2 inputs and the wire, on in standby} 1050 -605 0 0 0.2 0.2 {}
+T {The en_b pull-up is standard vt, because it is on in standby. It drives the 51 fF enable line of 16 NOR2 inputs and the wire.} 1050 -605 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -380 0 0 {name=M2N W=2.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -410 0 1 {name=l37 lab=en_b}
 C {lab_pin.sym} 980 -380 0 0 {name=l38 lab=e1}
@@ -64,7 +61,7 @@ C {lab_pin.sym} 1320 -530 0 1 {name=l41 lab=d1}
 C {lab_pin.sym} 1280 -560 0 0 {name=l42 lab=en_b}
 C {lab_pin.sym} 1320 -590 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 1320 -560 0 1 {name=l44 lab=vdd}
-T {delay pair: precharge waits for the word lines to fall} 1350 -605 0 0 0.2 0.2 {}
+T {The delay pair holds the precharge off until the word lines have fallen.} 1350 -605 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -380 0 0 {name=MD1N W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 -410 0 1 {name=l45 lab=d1}
 C {lab_pin.sym} 1280 -380 0 0 {name=l46 lab=en_b}
@@ -85,7 +82,6 @@ C {lab_pin.sym} 1820 -530 0 1 {name=l57 lab=ck_b}
 C {lab_pin.sym} 1780 -560 0 0 {name=l58 lab=clk}
 C {lab_pin.sym} 1820 -590 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 1820 -560 0 1 {name=l60 lab=vdd}
-T {clock inverter, on in standby} 1850 -605 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -380 0 0 {name=MCKN W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -410 0 1 {name=l61 lab=ck_b}
 C {lab_pin.sym} 1780 -380 0 0 {name=l62 lab=clk}
@@ -96,7 +92,7 @@ C {lab_pin.sym} 2120 -530 0 1 {name=l65 lab=c0}
 C {lab_pin.sym} 2080 -560 0 0 {name=l66 lab=ck_b}
 C {lab_pin.sym} 2120 -590 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 2120 -560 0 1 {name=l68 lab=vdd}
-T {precharge NAND2: turns off at the rising edge at once} 2150 -605 0 0 0.2 0.2 {}
+T {The precharge NAND2 ends the precharge at the rising clock edge, without the delay.} 2150 -605 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2300 -560 0 0 {name=MPBP W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 2320 -530 0 1 {name=l69 lab=c0}
 C {lab_pin.sym} 2280 -560 0 0 {name=l70 lab=d2}
@@ -117,7 +113,6 @@ C {lab_pin.sym} 2620 -530 0 1 {name=l81 lab=c1}
 C {lab_pin.sym} 2580 -560 0 0 {name=l82 lab=c0}
 C {lab_pin.sym} 2620 -590 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 2620 -560 0 1 {name=l84 lab=vdd}
-T {taper toward 85 fF of precharge gates} 2650 -605 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 -380 0 0 {name=M3N W=0.75 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 -410 0 1 {name=l85 lab=c1}
 C {lab_pin.sym} 2580 -380 0 0 {name=l86 lab=c0}
@@ -128,19 +123,17 @@ C {lab_pin.sym} 2920 -530 0 1 {name=l89 lab=pch_b}
 C {lab_pin.sym} 2880 -560 0 0 {name=l90 lab=c1}
 C {lab_pin.sym} 2920 -590 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 2920 -560 0 1 {name=l92 lab=vdd}
-T {hvt: off in standby while the precharge is on} 2950 -605 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2900 -380 0 0 {name=M4N W=2.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2920 -410 0 1 {name=l93 lab=pch_b}
 C {lab_pin.sym} 2880 -380 0 0 {name=l94 lab=c1}
 C {lab_pin.sym} 2920 -350 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 2920 -380 0 1 {name=l96 lab=vss}
-T {turns 48 precharge devices on within the low phase} 2950 -425 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 3200 -560 0 0 {name=MXAP W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 3220 -530 0 1 {name=l97 lab=x}
 C {lab_pin.sym} 3180 -560 0 0 {name=l98 lab=clk}
 C {lab_pin.sym} 3220 -590 0 1 {name=l99 lab=vdd}
 C {lab_pin.sym} 3220 -560 0 1 {name=l100 lab=vdd}
-T {latch enable: clk AND fen_l, opened by reset} 3250 -605 0 0 0.2 0.2 {}
+T {The latch enable is clk AND fen_l, and reset opens the latches.} 3250 -605 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 3400 -560 0 0 {name=MXBP W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 3420 -530 0 1 {name=l101 lab=x}
 C {lab_pin.sym} 3380 -560 0 0 {name=l102 lab=fen_l}
@@ -181,7 +174,7 @@ C {lab_pin.sym} 4220 -530 0 1 {name=l129 lab=le_b}
 C {lab_pin.sym} 4180 -560 0 0 {name=l130 lab=la}
 C {lab_pin.sym} 4220 -590 0 1 {name=l131 lab=vdd}
 C {lab_pin.sym} 4220 -560 0 1 {name=l132 lab=vdd}
-T {16 latch clocks and the wire, hvt at 1.5x: off under reset} 4250 -605 0 0 0.2 0.2 {}
+T {The le_b pull-up is hvt, because it is off under reset, and 1.5 times wider to keep its drive into 16 latch clocks and the wire.} 4250 -605 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4200 -380 0 0 {name=M5N W=1.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4220 -410 0 1 {name=l133 lab=le_b}
 C {lab_pin.sym} 4180 -380 0 0 {name=l134 lab=la}
@@ -192,7 +185,6 @@ C {lab_pin.sym} 4520 -530 0 1 {name=l137 lab=le}
 C {lab_pin.sym} 4480 -560 0 0 {name=l138 lab=le_b}
 C {lab_pin.sym} 4520 -590 0 1 {name=l139 lab=vdd}
 C {lab_pin.sym} 4520 -560 0 1 {name=l140 lab=vdd}
-T {hvt: off in standby} 4550 -605 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4500 -380 0 0 {name=M6N W=1.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4520 -410 0 1 {name=l141 lab=le}
 C {lab_pin.sym} 4480 -380 0 0 {name=l142 lab=le_b}
@@ -203,7 +195,6 @@ C {lab_pin.sym} 4820 -530 0 1 {name=l145 lab=f1}
 C {lab_pin.sym} 4780 -560 0 0 {name=l146 lab=fen_l}
 C {lab_pin.sym} 4820 -590 0 1 {name=l147 lab=vdd}
 C {lab_pin.sym} 4820 -560 0 1 {name=l148 lab=vdd}
-T {footer buffer, on in standby} 4850 -605 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4800 -380 0 0 {name=MF1N W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4820 -410 0 1 {name=l149 lab=f1}
 C {lab_pin.sym} 4780 -380 0 0 {name=l150 lab=fen_l}
@@ -214,13 +205,12 @@ C {lab_pin.sym} 5120 -530 0 1 {name=l153 lab=ftr}
 C {lab_pin.sym} 5080 -560 0 0 {name=l154 lab=f1}
 C {lab_pin.sym} 5120 -590 0 1 {name=l155 lab=vdd}
 C {lab_pin.sym} 5120 -560 0 1 {name=l156 lab=vdd}
-T {hvt: 32 footers, off in standby, sets the wake time} 5150 -605 0 0 0.2 0.2 {}
+T {The ftr pull-up is hvt, because it is off in standby, and its drive into the 32 footers sets the wake time.} 5150 -605 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5100 -380 0 0 {name=MF2N W=1.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5120 -410 0 1 {name=l157 lab=ftr}
 C {lab_pin.sym} 5080 -380 0 0 {name=l158 lab=f1}
 C {lab_pin.sym} 5120 -350 0 1 {name=l159 lab=vss}
 C {lab_pin.sym} 5120 -380 0 1 {name=l160 lab=vss}
-T {turns the footers off} 5150 -425 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -610 0 0 {name=p1 lab=clk}
 C {ipin.sym} -400 -580 0 0 {name=p2 lab=fen_l}
 C {ipin.sym} -400 -550 0 0 {name=p3 lab=rst_n}

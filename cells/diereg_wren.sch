@@ -10,7 +10,6 @@ C {lab_pin.sym} 20 -530 0 1 {name=l161 lab=ck_b}
 C {lab_pin.sym} -20 -560 0 0 {name=l162 lab=clk}
 C {lab_pin.sym} 20 -590 0 1 {name=l163 lab=vdd}
 C {lab_pin.sym} 20 -560 0 1 {name=l164 lab=vdd}
-T {clock inverter, on in standby} 50 -605 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -380 0 0 {name=MCKN W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -410 0 1 {name=l165 lab=ck_b}
 C {lab_pin.sym} -20 -380 0 0 {name=l166 lab=clk}
@@ -21,8 +20,8 @@ C {lab_pin.sym} 320 -530 0 1 {name=l169 lab=w0}
 C {lab_pin.sym} 280 -560 0 0 {name=l170 lab=ck_b}
 C {lab_pin.sym} 320 -590 0 1 {name=l171 lab=vdd}
 C {lab_pin.sym} 320 -560 0 1 {name=l172 lab=vdd}
-T {NAND3 arms the port while clk is low, hvt pull-ups: off after an armed write} 350 -605 0 0 0.2 0.2 {}
-T {MEAP 2x minimum: the rising edge disarms through it} 350 -585 0 0 0.2 0.2 {}
+T {The NAND3 arms the port while clk is low. Its pull-ups are hvt, because they are off after an armed write.} 350 -605 0 0 0.2 0.2 {}
+T {MEAP is twice minimum, because the rising edge disarms the port through it.} 350 -585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 -560 0 0 {name=MEBP W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 520 -530 0 1 {name=l173 lab=w0}
 C {lab_pin.sym} 480 -560 0 0 {name=l174 lab=we_q}
@@ -38,7 +37,6 @@ C {lab_pin.sym} 320 -410 0 1 {name=l181 lab=w0}
 C {lab_pin.sym} 280 -380 0 0 {name=l182 lab=ck_b}
 C {lab_pin.sym} 320 -350 0 1 {name=l183 lab=n1}
 C {lab_pin.sym} 320 -380 0 1 {name=l184 lab=vss}
-T {3x series stack} 350 -425 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -260 0 0 {name=MEBN W=1.26 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -290 0 1 {name=l185 lab=n1}
 C {lab_pin.sym} 280 -260 0 0 {name=l186 lab=we_q}
@@ -54,8 +52,6 @@ C {lab_pin.sym} 1020 -530 0 1 {name=l193 lab=w1}
 C {lab_pin.sym} 980 -560 0 0 {name=l194 lab=w0}
 C {lab_pin.sym} 1020 -590 0 1 {name=l195 lab=vdd}
 C {lab_pin.sym} 1020 -560 0 1 {name=l196 lab=vdd}
-T {drives both enable buffers, hvt: off in standby} 1050 -605 0 0 0.2 0.2 {}
-T {1.5x for the wider hvt enable buffers} 1050 -425 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -380 0 0 {name=M1N W=1.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -410 0 1 {name=l197 lab=w1}
 C {lab_pin.sym} 980 -380 0 0 {name=l198 lab=w0}
@@ -66,7 +62,7 @@ C {lab_pin.sym} 1320 -530 0 1 {name=l201 lab=enw_b}
 C {lab_pin.sym} 1280 -560 0 0 {name=l202 lab=w1}
 C {lab_pin.sym} 1320 -590 0 1 {name=l203 lab=vdd}
 C {lab_pin.sym} 1320 -560 0 1 {name=l204 lab=vdd}
-T {16 NOR2 inputs and the wire, hvt at 1.5x: off after an armed write} 1350 -605 0 0 0.2 0.2 {}
+T {The enw_b pull-up is hvt, because it is off after an armed write, and 1.5 times wider to keep its drive into 16 NOR2 inputs and the wire.} 1350 -605 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -380 0 0 {name=M2N W=2.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 -410 0 1 {name=l205 lab=enw_b}
 C {lab_pin.sym} 1280 -380 0 0 {name=l206 lab=w1}
@@ -77,7 +73,7 @@ C {lab_pin.sym} 1620 -530 0 1 {name=l209 lab=wen_b}
 C {lab_pin.sym} 1580 -560 0 0 {name=l210 lab=w1}
 C {lab_pin.sym} 1620 -590 0 1 {name=l211 lab=vdd}
 C {lab_pin.sym} 1620 -560 0 1 {name=l212 lab=vdd}
-T {16 driver pull-up gates, hvt at 2x: off after an armed write, releases the drivers before the data registers change} 1650 -605 0 0 0.2 0.2 {}
+T {The wen_b pull-up is hvt, because it is off after an armed write, and twice as wide to release the 16 drivers before the data registers change.} 1650 -605 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -380 0 0 {name=M3N W=1.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -410 0 1 {name=l213 lab=wen_b}
 C {lab_pin.sym} 1580 -380 0 0 {name=l214 lab=w1}
@@ -88,8 +84,7 @@ C {lab_pin.sym} 1920 -530 0 1 {name=l217 lab=wen}
 C {lab_pin.sym} 1880 -560 0 0 {name=l218 lab=wen_b}
 C {lab_pin.sym} 1920 -590 0 1 {name=l219 lab=vdd}
 C {lab_pin.sym} 1920 -560 0 1 {name=l220 lab=vdd}
-T {16 driver pull-down gates, hvt: off in standby} 1950 -605 0 0 0.2 0.2 {}
-T {releases the driver pull-downs before the data registers change} 1950 -425 0 0 0.2 0.2 {}
+T {The wen pull-down releases the driver pull-downs before the data registers change.} 1950 -425 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -380 0 0 {name=M4N W=2.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 -410 0 1 {name=l221 lab=wen}
 C {lab_pin.sym} 1880 -380 0 0 {name=l222 lab=wen_b}

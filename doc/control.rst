@@ -115,7 +115,8 @@ Step  Action
 3     ABC maps the write arming gate to a kit cell
 4     ``hilomap`` would map any constant to ``conb_1`` tie cells
 5     The converter writes the SPICE subcircuit in the kit's pin order
-6     The converter adds buffers to any net with more than 16 loads
+6     The converter places the input delay cells of ``flow/input_delay.tcl``
+7     The converter adds buffers to any net with more than 16 loads
 ====  ==========================================================================
 
 Low-power cells whose names hold ``lpflow`` and the probe cells are excluded
@@ -135,8 +136,39 @@ the kit cells.
 
 The clock and the reset each reach 30 storage elements. The converter splits
 each of these nets into two branches of 15 loads. The clock drives two
-``clkbuf_4`` cells and the reset drives two ``buf_4`` cells, so each port
-drives two inputs. No net in the netlist drives more than 15 inputs.
+``clkbuf_4`` cells, and the reset, after its delay cell, drives two
+``buf_4`` cells. No net in the netlist drives more than 15 inputs.
+
+5.2 Input delay cells
+---------------------
+
+Every input passes one kit cell before its register, the same cells that
+the OpenROAD flow places (layout flow document, section 1): ``buf_1`` on
+``ra``, ``rb`` and ``fen``, ``buf_2`` on ``rst_n`` and ``clkdlybuf4s15_1``
+on ``wa``, ``wd`` and ``we``. They hold the data at the registers past the
+clock buffer's delay, so that the input hold at the pins stays below a kit
+flip-flop's clock to output at every corner. The ctrlhold testbench moves
+the fall of each input bit after the edge in steps and shows which bits
+the registers still capture. The following table gives the least hold at
+the testbench's sources that every bit of a group met (``signoff sim
+signoff/diereg.toml ctrlhold --corner tt,ss,ff,sf,fs --samples 0``,
+schematic ports, kit cells from their extracted layout), against the
+datasheet's hold of each corner.
+
+======  ==============  ==============  ==============
+Corner  Flip-flops      Latches         Datasheet hold
+======  ==============  ==============  ==============
+tt      0.06 ns         0.10 ns         0.21 ns
+ss      0.06 ns         0.15 ns         0.31 ns
+ff      0.10 ns         0.10 ns         0.13 ns
+sf      -0.02 ns        0.10 ns         0.31 ns
+fs      0.10 ns         0.10 ns         0.13 ns
+======  ==============  ==============  ==============
+
+The steps are 0.04 ns for the flip-flops and 0.05 ns for the latches, so
+each figure is within one step above the least hold. Without the cells the
+same testbench gave 0.22 to 0.34 ns for the flip-flops and 0.15 to
+0.25 ns for the latches.
 
 5.2 Cell count
 --------------

@@ -36,11 +36,12 @@ ss wire      ss         1.62 V   0 C       0.7         ``--corner ss --at wire=0
 The wire loads of the schematic are estimates at 0.15 fF/um of metal1, and
 the kit's capacitor corners do not reach them, because they are ideal
 capacitors. The parameter ``wire`` (default 1) multiplies the estimates of
-the top level (diereg.spice), the read and write port levels
-(diereg_rport.spice, diereg_wport.spice) and the blockleak and wmargin
-benches. The scale of 1.3 and 0.7 covers the kit's own spread of field-oxide
-capacitance, 19 % either way in its high and low capacitor corners, and
-about 10 % more for an estimate made before any layout. High wire load is
+the top level (diereg_top.spice, shared by the macro and the one-column
+level), the read and write port levels (diereg_rport.spice,
+diereg_wport.spice) and the blockleak and wmargin benches. The scale of 1.3
+and 0.7 covers the kit's own spread of field-oxide capacitance, 19 % either
+way in its high and low capacitor corners, and about 10 % more for an
+estimate made before any layout. High wire load is
 set against ff devices, where it slows the fastest paths and the hold
 margins, and low wire load against ss devices.
 
@@ -52,12 +53,14 @@ crossings of the read path move only the port-level wires.
 3. Results
 ==========
 
-Every figure below comes from the schematic of the diereg cells with
-estimated wire loads, and the kit cells from their extracted layout. None
-comes from an extracted layout of the diereg cells or from the model. Each
-command is run from the project root as ``signoff sim signoff/diereg.toml``
-followed by the arguments given, and its CPU time is that of the whole
-command.
+Every figure of sections 3.1 to 3.4 comes from the schematic of the
+diereg cells with estimated wire loads, and the kit cells from their
+extracted layout. None comes from an extracted layout of the diereg cells
+or from the model. Each command is run from the project root as ``signoff
+sim signoff/diereg.toml`` followed by the arguments given, and its CPU time
+is that of the whole command. Sections 3.1 to 3.4 were run with the first
+cut's 0.99 um read stacks and the read word line driver sized for them, and
+were not run again at 1.80 um. Section 3.5, on the extracted slice, was.
 
 3.1 Bit cell, write driver and write word line driver
 ------------------------------------------------------
@@ -166,35 +169,41 @@ document (section 8). It was not run at 1.62 V.
 The dynmargin bench of the slice configuration simulates the extracted
 slice with kit cells as its neighbours: it holds port A's local bit line
 through the full 5 ns after the word line crossing while port B's line
-discharges beside it, and takes the threshold of the output inverter on the
-node itself. Its margin is the lowest dynamic node less that threshold, and
-the row holds it to at least 300 mV at ff. The following table gives it in
-mV, with the NAND2 threshold for comparison. These figures come from the
-extracted slice, and each command is ``signoff sim
-signoff/diereg_slice.toml`` followed by the arguments given and ``--out``
-a folder of its own.
+discharges beside it, and takes the thresholds of the output inverter and
+the NAND2 on the node itself. Its margin is the lowest dynamic node less
+the inverter's threshold, and the row holds it to at least 300 mV at ff.
+The NAND2 passes the data, so the bench also prints the margin to the
+higher of the two thresholds. The following table gives both in mV, with
+the thresholds. These figures come from the extracted slice at the 1.80 um
+stack width, and each command is ``signoff sim signoff/diereg_slice.toml``
+followed by the arguments given and ``--out`` a folder of its own.
 
-==========  ======  ===========  ========  =====  ========================================================  =========
-Crossing    Margin  Lowest node  Inverter  NAND2  Arguments                                                 CPU (min)
-==========  ======  ===========  ========  =====  ========================================================  =========
-ff          774.2   1704.4       930.2     914.6  ``dynmargin --corner ff --samples 0 -j 1``                1.0
-ss          718.4   1391.8       673.3     694.9  ``dynmargin --corner ss --samples 0 -j 1``                1.0
-ss hot      695.2   1398.7       703.5     730.6  ``dynmargin --corner ss --samples 0 -j 1 --at temp=70``   1.0
-ff low      629.4   1394.9       765.5     764.3  ``dynmargin --corner ff --samples 0 -j 1 --at vdd=1.62``  1.0
-ff cold     804.4   1695.2       890.7     881.0  ``dynmargin --corner ff --samples 0 -j 1 --at temp=0``    1.0
-sf hot      743.5   1385.7       642.3     665.1  ``dynmargin --corner sf --samples 0 -j 1 --at temp=70``   1.0
-fs cold     750.0   1710.4       960.4     959.1  ``dynmargin --corner fs --samples 0 -j 1 --at temp=0``    1.0
-ff wire     775.8   1706.0       930.2     914.6  ``dynmargin --corner ff --samples 0 -j 1 --at wire=1.3``  1.0
-ss wire     717.1   1390.5       673.3     694.9  ``dynmargin --corner ss --samples 0 -j 1 --at wire=0.7``  1.0
-==========  ======  ===========  ========  =====  ========================================================  =========
+==========  ======  ======  ===========  ========  =====  ========================================================  =========
+Crossing    Margin  Higher  Lowest node  Inverter  NAND2  Arguments                                                 CPU (min)
+==========  ======  ======  ===========  ========  =====  ========================================================  =========
+ff          752.8   752.8   1683.0       930.2     914.6  ``dynmargin --corner ff --samples 0 -j 1``                0.23
+ss          704.9   683.3   1378.2       673.3     694.9  ``dynmargin --corner ss --samples 0 -j 1``                0.24
+ss hot      680.8   653.7   1384.3       703.5     730.6  ``dynmargin --corner ss --samples 0 -j 1 --at temp=70``   0.31
+ff low      614.9   614.9   1380.4       765.5     764.3  ``dynmargin --corner ff --samples 0 -j 1 --at vdd=1.62``  0.28
+ff cold     785.2   785.2   1675.9       890.7     881.0  ``dynmargin --corner ff --samples 0 -j 1 --at temp=0``    0.23
+sf hot      729.3   706.5   1371.6       642.3     665.0  ``dynmargin --corner sf --samples 0 -j 1 --at temp=70``   0.31
+fs cold     728.7   728.7   1689.2       960.4     959.1  ``dynmargin --corner fs --samples 0 -j 1 --at temp=0``    0.22
+ff wire     754.2   754.2   1684.4       930.2     914.6  ``dynmargin --corner ff --samples 0 -j 1 --at wire=1.3``  0.24
+ss wire     703.9   682.3   1377.2       673.3     694.9  ``dynmargin --corner ss --samples 0 -j 1 --at wire=0.7``  0.23
+==========  ======  ======  ===========  ========  =====  ========================================================  =========
 
-The lowest margin is at ff low, 629 mV, where the node droops 225 mV below
-the 1.62 V supply and the fast inverter's threshold sits at 47 % of it; it
-is still 329 mV above the limit. At ss and sf the NAND2 switches up to 27 mV above the inverter,
-which the margin does not count, since the inverter is the gate on the
-node. The wire scale reaches only the bench's own wires outside the slice,
-so it moves the margin by less than 2 mV. CPU minutes are rounded to the
-whole command, about 1 minute each.
+The lowest margin is at ff low, 614.9 mV, where the node droops 240 mV
+below the 1.62 V supply and the fast inverter's threshold sits at 47 % of
+it; it is still 315 mV above the limit. At ss and sf the NAND2 switches
+22 to 27 mV above the inverter, so the margin to the higher threshold is
+653.7 mV at its lowest there (ss hot). The inverter was not resized, since
+that margin is more than twice the limit. The redrawn slice lowered the
+margins by 13 to 22 mV against the 0.99 um slice. The runs do not separate
+the wider stacks' leakage from the longer line's coupling as the cause. The
+wire scale reaches
+only the bench's own wires outside the slice, so it moves the margin by
+less than 2 mV. CPU minutes are those of the whole command, from
+``/usr/bin/time``.
 
 4. Outcome
 ==========

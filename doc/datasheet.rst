@@ -33,7 +33,8 @@ Pin        Direction  Width  Function
 clk        input      1      Reads evaluate while high, the write takes place
                              while low
 rst_n      input      1      Asynchronous reset, active low, clears every control
-                             register and holds every word line low
+                             register and holds every word line low; its release
+                             has a recovery and a removal time (section 5)
 fen        input      1      Footer enable, low for standby, latched while clk is
                              low
 ra, rb     input      4      Read addresses of ports A and B
@@ -62,31 +63,33 @@ line rises, so the word is written in the low phase. A read of the word
 being written in the same cycle returns the old data, and the next cycle
 returns the new data.
 
-The following diagram shows one cycle at the slow corner (ss, 1.62 V, 0 C).
-The inputs are ``ra``, ``rb``, ``wa``, ``wd``, ``we`` and ``fen``. The time
-axis is not to scale.
+The following diagram shows one cycle. The inputs are ``ra``, ``rb``,
+``wa``, ``wd``, ``we`` and ``fen``. The times tsu and th are the input setup
+and hold, toh the output hold and tcq the clock to data out, which section 5
+gives at each corner. The time axis is not to scale.
 
 .. code-block:: text
 
-   time (ns)             -1.0    0   0.91 1.0     2.16           5.0                10.0
-                           :     :     :   :        :             :                   :
-   clk             ______________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\___________________/~~~~
-                           :     :     :   :        :             :                   :
-   inputs          XXXXXXXX=================XXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXX======
-                           |setup|--hold---|        :             :                   :
-                           :     :     :   :        :             :                   :
-   qa qb           ==== previous word =0000000000000===== new word ========================
-                           :     |-hold|   :        :             :                   :
-                           :     |-------tcq--------|             :                   :
-                           :     :     :   :        :             :                   :
-   write word line __________________________________________________/~~~~~~~~~~~~~~\______
+   time (ns)               -tsu  0    th    toh        tcq           5                   10
+                           :     :    :     :          :             :                   :
+   clk             ______________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\___________________/~~~
+                           :     :    :     :          :             :                   :
+   inputs          XXXXXXXX===========XXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXX==========
+                           |setup|hold|     :          :             :                   :
+                           :     :    :     :          :             :                   :
+   qa qb           ==== previous word ======00000000000===== new word =======================
+                           :     |-out hold-|          :             :                   :
+                           :     |--------tcq----------|             :                   :
+                           :     :    :     :          :             :                   :
+   write word line ____________________________________________________/~~~~~~~~~~~~~~\______
 
 A write takes place only if ``we`` and ``fen`` are both high at its rising
 edge. Once armed, it completes in the low phase whatever ``fen`` does after
-the edge. While ``fen`` is latched low no word line rises and the output
+the input hold time. While ``fen`` is latched low no word line rises and the output
 latches stay closed, so ``qa`` and ``qb`` hold the last word read. During
 reset the output latches are open and the global bit lines precharged, so
-``qa`` and ``qb`` read 0 one cycle after reset.
+``qa`` and ``qb`` read 0 while ``rst_n`` is low, from power-up as well as
+after an assertion with the clock running or stopped.
 
 4. Operating conditions
 =======================
@@ -113,76 +116,72 @@ Models              the kit's combined device models
 5. Timing
 =========
 
-The input setup and hold times are taken at the macro pins. The setup time
-covers the address latch, the predecoder and the NAND2 of the final decoder,
-so that the decoder has settled before the port enable rises. They are the
-limits at which every march input is applied, with the complement of the
-next value between windows, at every corner. The march applies them ahead
-of the testbench's kit buffers, whose delays from source to pin differ by
-0.09 ns between clk (0.29 ns) and a data input (0.20 ns) at ss.
+The clock runs at 100 MHz with a 50 % duty cycle. ``ra``, ``rb``, ``wa``,
+``wd``, ``we`` and ``fen`` must be stable from the input setup time before
+the rising edge of ``clk`` to the input hold time after it. The setup covers
+the address latch, the predecoder and the NAND2 of the final decoder, so
+that the decoder has settled before the port enable rises, and it is the
+same at every corner. The hold grows with gate delay, as the clock path of
+the control logic does, so it is given for each corner. It is at most 80 %
+of the fastest clock to output of a kit flip-flop
+(sky130_fd_sc_hd__dfxtp_1) at that corner's supply and temperature, so an
+input launched by such a flip-flop on the same edge holds long enough. The
+rising edge of ``rst_n`` must come at least the recovery time before a
+rising edge of ``clk`` and at least the removal time after one. The recovery
+time equals the input setup and the removal time equals the corner's input
+hold.
 
-The following table gives the timing of the macro.
+.. include:: datasheet_tables.rst
+   :start-after: .. begin pins
+   :end-before: .. end pins
 
-=====================  =========  ======================================================
-Parameter              Value      Condition
-=====================  =========  ======================================================
-Clock period           10 ns      100 MHz, 50 % duty cycle
-Input setup            1.0 ns     ra, rb, wa, wd, we, fen before the rising edge
-Input hold             1.0 ns     after the rising edge, covers the clock buffer of
-                                  the control logic (0.35 ns at ss)
-Clock to output        3.5 ns     at most, ss, 1.62 V, 0 C and 70 C (specification)
-Clock to output        2.160 ns   ss, 1.62 V, 0 C (2.075 ns at 70 C), access bench
-Output hold            0.910 ns   ss, 1.62 V, 0 C (0.876 ns at 70 C), access bench
-Wake, fen to output    3.246 ns   ss, 1.62 V, 0 C, slowest of the five corners, fen
-                                  one input setup before the edge (section 10)
-=====================  =========  ======================================================
+``qa`` and ``qb`` are valid from the clock to data out time after an edge
+until the output hold time after the next one. The access testbench
+measures both over reads that alternate words 0 and 15 on the two ports
+from the first edge after reset, and the output hold of the macro is the
+least over its runs.
 
-The march starts with 5555 in every word, which stands for its first
-element's write of 0, and scores each read at the next rising edge over the
-capture window of a kit flip-flop (sky130_fd_sc_hd__dfxtp_1). The window
-runs from 0.919 ns before the edge at the clk pin to 0.211 ns after it,
-the largest setup and hold time of the kit's Liberty at the transition
-times of the testbench, and each output must stay above 80 % of the supply
-for a 1 and below 20 % for a 0 over the whole of it. The testbench loads
-each output with 10 fF and a kit buffer input in place of the flip-flop.
-The march also prints the slowest clock to output of its reads.
+.. include:: datasheet_tables.rst
+   :start-after: .. begin access
+   :end-before: .. end access
 
-The march has 36 cycles and scores 68 reads. Every read stack of both
-ports is read at both stored values, and out of reset the two ports read
-different words at every edge. The following table gives the slowest clock
-to output of its reads at each corner from the two-core clean-clone CI run
-of commit df918df.
+The march has 36 cycles. It starts with 5555 in every word, which stands
+for its first element's write of 0. Every read stack of both ports is read
+at both stored values, and out of reset the two ports read different words
+at every edge. Each read is scored at the next rising edge over the capture
+window of a kit flip-flop (sky130_fd_sc_hd__dfxtp_1), and each output must
+stay above 80 % of the supply for a 1 and below 20 % for a 0 over the whole
+of it (simulation times document, section 3.13). Each output is loaded with
+10 fF and a kit buffer input in place of the flip-flop. The march also
+prints the slowest clock to output of its reads.
 
-======================  ==================  ==========================================
-Corner                  Clock to output     Bit errors
-======================  ==================  ==========================================
-tt, 1.80 V, 25 C        1.355 ns            0 of 68 reads scored
-ss, 1.62 V, 0 C         2.197 ns            0
-ff, 1.98 V, 70 C        1.017 ns            0
-sf, 1.62 V, 0 C         1.989 ns            0
-fs, 1.98 V, 70 C        1.104 ns            0
-sf, mismatch            2.025, 2.046 ns     0 in each of 2 samples
-fs, mismatch            1.119, 1.118 ns     0 in each of 2 samples
-======================  ==================  ==========================================
+The march applies ``ra``, ``rb``, ``wa``, ``wd`` and ``we`` at exactly the
+input setup before each edge and the corner's hold after it, with the
+complement of the next value between windows, and raises ``fen`` one setup
+before its edge. It releases ``rst_n`` in the middle of a low phase, so its
+recovery and removal are not applied at their limits on transistors. They
+are met at both Liberty corners of the OpenROAD flow and checked by the
+timed model.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin march
+   :end-before: .. end march
 
 The timed model (model/diereg.sv) has the macro's pins and follows the same
 window. After a rising edge with ``fen`` latched high, ``qa`` and ``qb`` keep
-the last word until the latch opens (TCQ_FALL), read 0 from then, and the
-bits that read 1 rise at TCQ_RISE, the sum of the seven stages of the read
-path. A change of an input inside its 1.0 ns setup or hold window makes the
-word that the edge captures unknown, and the model counts it as a timing
-violation. The following table gives the model's clock to data out against
-the whole-macro read on the extracted slice, from the model bench at each
-corner (``make model-params``).
+the last word until OUTPUT_HOLD, the output hold of the model bench's
+whole-macro read at the same corner, read 0 from then, and the bits that
+read 1 rise at TCQ_RISE, the sum of the seven stages of the read path. A
+change of an input, ``fen`` included, inside its setup or hold window, or a
+release of ``rst_n`` inside its recovery or removal window, makes what the
+edge captures unknown, and the model counts it as a timing violation. The
+assertion of ``rst_n`` has no window, and a reset held from time zero gives
+``qa`` and ``qb`` of 0. ``make model-params`` runs the same model testbench at every
+corner and writes the model's parameters.
 
-======================  =========  =========  =========  =========  =========
-Figure                  tt         ss         ff         sf         fs
-======================  =========  =========  =========  =========  =========
-Model TCQ_RISE          1.331 ns   2.152 ns   0.984 ns   1.931 ns   1.088 ns
-Model TCQ_FALL          0.637 ns   1.025 ns   0.460 ns   0.865 ns   0.554 ns
-Transistor reference    1.306 ns   2.088 ns   0.977 ns   1.872 ns   1.075 ns
-Error                   1.92 %     3.06 %     0.80 %     3.16 %     1.24 %
-======================  =========  =========  =========  =========  =========
+.. include:: datasheet_tables.rst
+   :start-after: .. begin model
+   :end-before: .. end model
 
 6. Results
 ==========
@@ -194,50 +193,46 @@ Error                   1.92 %     3.06 %     0.80 %     3.16 %     1.24 %
 
 Standby is the clock stopped low with ``fen`` low. Every bit is retained,
 and ``qa`` and ``qb`` hold the last word read, or 0 under reset. Standby may
-be entered after a read, right after a write whose ``fen`` fell within the
-hold time after its edge, or with ``rst_n`` held low. In the second case the
+be entered after a read, after an armed write whose ``fen`` falls no earlier
+than the input hold time after its edge, or with ``rst_n`` held low. In the second case the
 write completes and its word line and the write drivers stay on until the
 next rising edge.
 
-The following table gives the whole-macro standby current for each entry
-at ff, 1.98 V and 70 C, beside the block sum of the same state, and the bits
-lost over all three. Each current is the mean over 100 ns, centred 1 us
-after the entry edge (the last rising edge of ``clk`` before standby), or
-ending at the end of a 10 us standby, where it moves by less than 2 % per
-microsecond.
+The standby testbench enters standby in each of the three ways, named read,
+write and reset, and reads every word back after the last. Each current is
+the mean over 100 ns, centred 1 us after the entry edge (the last rising
+edge of ``clk`` before standby), or ending at the end of a 10 us standby
+(settled). The drift is how far the current fell over the microsecond
+before the settled one, in % of the settled current.
 
-===============  ============  =============  ==============  ===========================
-Entry            At 1 us       After 10 us    Block sum       Condition
-===============  ============  =============  ==============  ===========================
-After a read     41.48 nA      30.10 nA       31.00 nA        clk low, fen low
-After a write    38.02 nA      29.78 nA       31.35 nA        clk low, fen low, write armed
-Under reset      41.53 nA      29.88 nA       32.16 nA        clk low, fen low, rst_n low
-Bits lost        0                                            every word read back after
-                                                              all three
-===============  ============  =============  ==============  ===========================
+.. include:: datasheet_tables.rst
+   :start-after: .. begin standby
+   :end-before: .. end standby
 
 The current falls after each entry, because the falling clock and footer
 enable couple the nodes that float in standby below ground and the nfets
 beside them conduct until those nodes recharge (the leakage document,
 section 8.3). Over a standby of a millisecond or more the mean current is
-the settled one. Every standby figure is taken at a simulator gmin of 1 fS
-with the kit's combined models.
+the settled one.
 
-The following table gives the current of each block in each state, from the
-blockleak testbench, which places one instance of each block in each state
-on its own supply and multiplies it by the count in the macro. Each block
-starts with its floating nodes at 0 V and has no entry tail, so the sums
-lie below the whole-macro figures 1 us after entry. They lie 0.9 to 2.3 nA
-above those after 10 us, by which time the virtual grounds of the read
-stacks have risen above ground.
+The following table gives the current of each block in each state at ff,
+1.98 V and 70 C on the schematic, from the blockleak run of the 1.80 um read
+stacks (``signoff sim signoff/diereg.toml blockleak --corner ff --samples 0
+-j 1``, leakage document, section 6.1). The testbench places one instance of
+each block in each state on its own supply and multiplies it by the count in
+the macro. Each block starts with its
+floating nodes at 0 V and has no entry tail, so the sums lie below the
+whole-macro figures 1 us after entry. In the clean-clone CI run of commit
+16da58a they lay 3.1 to 4.9 nA above the settled figures, by which time the
+virtual grounds of the read stacks have risen above ground.
 
 =============  =====  ===========  ===========  ===========
 Block          Count  Read (nA)    Write (nA)   Reset (nA)
 =============  =====  ===========  ===========  ===========
-diereg_cell    256    10.57        10.57        10.57
+diereg_cell    256    15.73        15.73        15.73
 diereg_lbl     64     0.726        0.726        0.726
 diereg_gbl     32     3.229        3.229        3.474
-diereg_wldrv   32     7.677        7.677        7.677
+diereg_wldrv   32     0.354        0.354        0.354
 diereg_wldrvw  16     3.837        3.626        3.837
 diereg_dec     48     0.651        0.744        0.651
 diereg_predec  6      0.329        0.329        0.329
@@ -245,81 +240,64 @@ diereg_wrdrv   16     0.286        0.683        0.532
 diereg_rden    2      0.421        0.421        0.396
 diereg_wren    1      0.144        0.179        0.122
 diereg_ctrl    1      3.139        3.176        3.855
-Total                 31.00        31.35        32.16
+Total                 28.85        29.20        30.01
 =============  =====  ===========  ===========  ===========
 
 The block currents come from the schematic with the kit's extracted
-standard cells in the control logic. An earlier blockleak run, recorded in
-the leakage document (section 6), gave 31.1, 31.5 and 32.3 nA for the three
-states.
+standard cells in the control logic. The cells leak more and the read word
+line drivers less than with the first cut's 0.99 um read stacks (leakage
+document, section 6.1).
 
 8. Supply power and read energy
 ===============================
 
-The following table gives the active supply figures of the macro.
+The supply power is that of the macro at 100 MHz with two reads and a write
+of alternating data each cycle.
 
-=======================  ==========  ============  ==========================================
-Parameter                Limit       Value         Condition
-=======================  ==========  ============  ==========================================
-Supply power             2.5 mW      1.272 mW      tt, 1.8 V, 25 C, 100 MHz, two reads and a
-                                                   write of alternating data each cycle
-Read energy              none        5.477 pJ      tt, 1.8 V, 25 C, one read of one port, a
-                                                   word of all 1s after all 0s (model bench)
-=======================  ==========  ============  ==========================================
+.. include:: datasheet_tables.rst
+   :start-after: .. begin power
+   :end-before: .. end power
 
-The read energy is a parameter of the timed model. The model bench takes
-it from the charge that each block bench's own supply delivers over one
-read cycle, counted as often as a read of one port switches that block.
-The predecoders, the address latches and the clock pin's load outside the
-port enable are left out. The following table gives it at each corner.
+The read energy is a parameter of the timed model, for one read of one
+port of a word of all 1s after all 0s. The model testbench takes it from the
+charge that each block testbench's own supply delivers over one read cycle,
+counted as often as a read of one port switches that block. The
+predecoders, the address latches and the clock pin's load outside the port
+enable are left out. The standby figure of the model is the sum of the
+blocks in the worst of the three standby entries, from the same block
+testbenches as the block table of section 7.
 
-======================  =========  =========  =========  =========  =========
-Figure                  tt         ss         ff         sf         fs
-======================  =========  =========  =========  =========  =========
-Read energy, one port   5.477 pJ   4.440 pJ   6.729 pJ   4.235 pJ   6.981 pJ
-Standby, block sum      1.855 nA   0.467 nA   32.16 nA   0.624 nA   16.32 nA
-======================  =========  =========  =========  =========  =========
-
-The standby figure of the model is the sum of the blocks in the worst of
-the three standby entries, from the same block benches as section 7.
+.. include:: datasheet_tables.rst
+   :start-after: .. begin energy
+   :end-before: .. end energy
 
 9. Area
 =======
 
 The drawn half-column slice (eight cells and both ports' local bit lines)
-is 3.30 um by 45.20 um, 149.2 um2 (160.78 um2 as the sign-off tool counts
+is 3.30 um by 53.28 um, 175.8 um2 (189.46 um2 as the sign-off tool counts
 it, with implants), at a column pitch of 3.30 um. The bit cell is 3.30 um
-by 4.69 um, 15.5 um2. The slice holds 90 devices and 84.49 fF of extracted
-wiring capacitance. The rest of the macro is not drawn, so no macro area is
-given.
+by 5.50 um, 18.2 um2, with read stacks of 1.80 um and footers of 3.60 um.
+The slice holds 90 devices and 92.91 fF of extracted wiring capacitance.
+These figures come from the layout of commit 16da58a, checked and extracted
+by the slice configuration's run beside the clean-clone CI run of that
+commit. The rest of the macro is not drawn, so no macro area is given.
 
 10. Wake
 ========
 
 Wake is the time from ``fen`` rising at its pin, with the macro in standby
 under reset, to the later of ``qa15`` and ``qb15`` crossing half the supply
-on the first read. ``fen`` rises one input setup time (1.0 ns) before the
-clock edge, the setup that section 5 gives every input. The first edge reads
-word 15 (FFFF) on port A and word 14 (AAAA) on port B, and the testbench
-fails unless every bit of both ports holds that data once the output latch
-has closed. The following table gives the wake at each corner, with the lead
-of ``fen`` over the clock edge at the pins.
+on the first read. ``fen`` rises one input setup time before the clock edge
+at the testbench's sources. The first edge reads word 15 (FFFF) on port A
+and word 14 (AAAA) on port B, and the testbench fails unless every bit of
+both ports holds that data once the output latch has closed. The fen lead
+is the time from ``fen`` to ``clk`` crossing half the supply at the pins.
+The results table of section 6 gives the stretch goal of the wake.
 
-======================  ==========  ===============
-Corner                  Wake        fen lead
-======================  ==========  ===============
-tt, 1.80 V, 25 C        2.402 ns    1.091 ns
-ss, 1.62 V, 0 C         3.246 ns    1.137 ns
-ff, 1.98 V, 70 C        2.061 ns    1.081 ns
-sf, 1.62 V, 0 C         3.040 ns    1.132 ns
-fs, 1.98 V, 70 C        2.157 ns    1.076 ns
-======================  ==========  ===============
-
-The setup is applied at the testbench's sources, as in the march, and the
-kit buffer on ``clk`` is slower than the one on ``fen``, so the lead at the
-pins exceeds 1.0 ns. The stretch goal is 5 ns. The wake testbench simulates
-the extracted slice in the one-column level, with the full footer enable
-buffer load.
+.. include:: datasheet_tables.rst
+   :start-after: .. begin wake
+   :end-before: .. end wake
 
 11. Plots
 =========
@@ -330,25 +308,23 @@ buffer load.
    extracted slice in the array, with each stage end at its half-supply
    crossing. Made by ``make plot-readpath``, which runs ``signoff sim
    signoff/diereg.toml readpath --corner ss --at temp=0 --samples 0 -j 1
-   --out build/plots/readpath``, with a kit flip-flop on ``qa15`` as the
-   testbench had it then.
+   --out build/plots/readpath``, with a kit buffer input and 10 fF on
+   ``qa15``.
 
 The following table gives the stages of the plot above, each from the end
-of the one before, in the same run. It was not run again with the buffer
-input that now loads the output, which moves the output stage by at most
-1.4 ps in the outload bench.
+of the one before, in the same run.
 
 ==========================================  ==========
 Stage                                       Delay
 ==========================================  ==========
 Clock through the port enable buffer        0.308 ns
-NOR2 into the word line driver              0.327 ns
-Word line driver, 16 stacks and the wire    0.322 ns
-Local bit line to half supply               0.229 ns
-NAND2                                       0.297 ns
-Global bit line                             0.096 ns
-Output latch into the flip-flop and 10 fF   0.584 ns
-Path                                        2.163 ns
+NOR2 into the word line driver              0.444 ns
+Word line driver, 16 stacks and the wire    0.335 ns
+Local bit line to half supply               0.172 ns
+NAND2                                       0.259 ns
+Global bit line                             0.094 ns
+Output latch into the buffer and 10 fF      0.579 ns
+Path                                        2.191 ns
 ==========================================  ==========
 
 .. figure:: plots/wmargin.png
@@ -356,7 +332,7 @@ Path                                        2.163 ns
    Write margin of the 50 fixed-seed mismatch samples at ss, 1.62 V and
    0 C, from the schematic, with the limit of the mean less four sigma
    (150 mV). Made by ``make plot-wmargin RUN=FOLDER`` from the wmargin runs
-   of the clean-clone CI run of commit 2b86629.
+   of the clean-clone CI run of commit 16da58a.
 
 .. figure:: plots/standby.png
 
@@ -374,52 +350,40 @@ Path                                        2.163 ns
    Clock to data out of the timed model (the sum of the block benches'
    stages) against the whole-macro read on the extracted slice at each
    corner, with the model's error. Made by ``make plot-model RUN=FOLDER``
-   from the model runs of the sign-off run named in section 12.
+   from the model runs of the clean-clone CI run of commit 16da58a.
 
 12. Sources
 ===========
 
-The following table names the run behind each figure and whether the
-figure comes from the model, the schematic or an extracted layout. The
-clean-clone CI run of commit 2b86629 is one ``signoff run
-signoff/diereg.toml`` of the same circuits as this datasheet, with the
-slice configuration ``signoff run signoff/diereg_slice.toml`` beside it.
-Its testbench still held the 32 capture flip-flops and the march of 59
-cycles. With the buffer loads and the capture window, the access bench at
-ss gave 2.162 ns and 0.907 ns at 0 C (2.076 ns and 0.871 ns at 70 C) and
-the power bench 1.272 mW at tt, each within 1 % of the figures below
-(``signoff sim signoff/diereg.toml BENCH --corner C --samples 0 -j 1``).
+The results table of section 6 and the tables of sections 5, 8 and 10 and
+the entry table of section 7 are generated by ``make results`` from one
+sign-off run, which each of them names, with the pin timing of the design.
+The following table names the run behind every other figure and whether it
+comes from the model, the schematic or an extracted layout. The clean-clone
+CI run of commit 16da58a is one ``signoff run signoff/diereg.toml`` with the
+slice configuration ``signoff run signoff/diereg_slice.toml`` beside it, on
+8 cores.
 
 =======================  ======================================================  ==================================
 Figures                  Run                                                     Source
 =======================  ======================================================  ==================================
-March                    two-core clean-clone CI run of commit df918df (march)   extracted slice in the array
-Clock to output, hold    clean-clone CI run of commit 2b86629 (access)           extracted slice in the array
-Standby by entry         ``signoff sim signoff/diereg.toml standby``             extracted slice in the array
-                         ``--corner ff --samples 0 -j 1``
-Supply power             clean-clone CI run of commit 2b86629 (power)            extracted slice in the array
-Wake                     ``signoff sim signoff/diereg.toml wake``                extracted slice in the one-column
-                         ``--corner tt,ss,ff,sf,fs --samples 0``                 level
-Dynamic-node margin      clean-clone CI run of commit 2b86629 (dynmargin,        extracted slice
-                         766.8 mV) and its slice configuration (774.2 mV)
-Write margin             clean-clone CI run of commit 2b86629 (wmargin)          schematic
 Read path stages         ``signoff sim signoff/diereg.toml readpath``            extracted slice in the array
                          ``--corner ss --at temp=0 --samples 0``
 Standby by block         ``signoff sim signoff/diereg.toml blockleak``           schematic, kit cells extracted
                          ``--corner ff --samples 0``
-Input setup and hold     the march at every corner                               extracted slice in the array
-Area                     the drawn slice, its LVS and extraction                 layout
-Model clock to output,   ``make model-params`` (the model bench at every         model from block benches on the
-read energy, standby     corner) and the sign-off run's model bench              schematic cells and the extracted
-sum                                                                              slice; reference on the extracted
+Area                     the layout of commit 16da58a and the slice              layout
+                         configuration's run beside its clean-clone CI run
+Dynamic-node margin of   the slice configuration's run beside the clean-clone    extracted slice
+the slice alone          CI run of commit 16da58a (752.8 mV)
+Write margin plot        clean-clone CI run of commit 16da58a (wmargin)          schematic
+Model plot               clean-clone CI run of commit 16da58a (model)            model from block benches on the
+                                                                                 schematic cells and the extracted
+                                                                                 slice; reference on the extracted
                                                                                  slice in the array
 =======================  ======================================================  ==================================
 
-The results table of section 6 comes from the two-core clean-clone CI run
-of commit df918df, of the same circuits and testbenches as this datasheet.
-
 Only the figures of the timed model in sections 5 and 8 come from the
-model. The sign-off tool's own tables label every row of the
-diereg configuration as schematic, including those whose testbenches
-simulate the extracted slice. The sources above follow the netlists that
-the testbenches simulate.
+model. The sign-off tool's own tables label every row of the diereg
+configuration as schematic, including those whose testbenches simulate the
+extracted slice. The sources above and in the generated tables follow the
+netlists that the testbenches simulate.

@@ -160,32 +160,49 @@ E1     medium    standby after a read or an armed write measured 57.8 and    eve
                  nodes coupled below ground by the falling clock and         taken again at the end of a 10 us gap; the tail is a line   after 10 us, moving by at most 1.2 % over the last
                  footer enable, and 1 pS of gmin added about 5 nA            of the leakage budget                                       microsecond; blockleak at ff 31.0, 31.4 and 32.2 nA;
                                                                                                                                          leakage document, section 8
-E2     medium    the read stack's 0.99 um came from an estimated load of     close the width as a loop through the extracted slice       open (stack_width_optimum)
-                 8.62 fF and a 72 ps edge, while the drawn slice gives
-                 about 16.7 fF and a slower word line
-E3     medium    the output hold is quoted at ss (0.910 ns), while ff        quote the least hold over the corners, with the access      open (output_hold_corners)
-                 gives 0.46 ns                                               bench at ff at both temperature ends
-E4     low       the output inverter's threshold lies 22 to 27 mV below      print the margin to the higher of the two thresholds, or    open (dynmargin_nand_threshold)
-                 the NAND2's at ss and sf, and the NAND2 passes the data     resize the inverter
-H1     high      a 1.0 ns input hold lets no kit flip-flop on the same       pin timing goals per corner, met in the flow at both        open (pin_timing)
-                 clock edge drive an input, and the flow misses the 1.0 ns   Liberty corners and by the march at every corner
-                 setup by 0.395 ns at the slow Liberty
-H2     medium    the model's outputs stay unknown under a reset held from    reset acts on the level; the reset test starts with rst_n   open (model_reset_and_fen)
-                 time zero                                                   low at time zero
-H3     medium    the model flags fen edges that the datasheet allows         one set of fen windows from the transistor benches in the   open (model_reset_and_fen); the wake lead of 25 to 81 ps is
-                                                                             model and the datasheet                                     gone (V4), standby after a write with fen falling inside
-                                                                                                                                         the hold time still differs
-H4     low       rst_n has no recovery or removal time                       recovery and removal in the datasheet, the SDC and the      open (pin_timing)
-                                                                             model
-H5     low       the model holds the old word 1.026 ns at ss, the datasheet  one output hold per corner from the access bench, used by   open (output_hold_corners)
-                 0.910 ns                                                    both
-V1     high      a hold bound at ff but applied at every corner breaks the   the hold goal set per corner against a kit dfxtp_1's        open (pin_timing)
-                 ss march, whose latches stay open longer                    fastest clock to output there
+E2     medium    the read stack's 0.99 um came from an estimated load of     close the width as a loop through the extracted slice:      edchar at tt, three passes (0.99, 1.66, 1.80 um): the
+                 8.62 fF and a 72 ps edge, while the drawn slice gives       load and edge measured on the drawn design, width at the    least product moved 2.2 % in the last, to 1.84 um, with
+                 about 16.7 fF and a slower word line                        least energy-delay product, slice redrawn at 1.80 um        19.73 fF and a 252.4 ps edge; wide-domino document,
+                                                                                                                                         section 4; slice configuration SIGNOFF PASS and every row but
+                                                                                                                                         flow_setup met in the clean-clone CI run of commit 16da58a
+E3     medium    the output hold is quoted at ss (0.910 ns), while ff gives  the access bench at ff at both temperature ends as well,    output_hold row (access at ff, 0 C and 70 C, at least the
+                 0.46 ns                                                     the datasheet quoting the least hold over its runs with     longest input hold of 0.31 ns) and the tcq row at ss;
+                                                                             the run that binds it                                       datasheet access table generated from the clean-clone CI run
+                                                                                                                                         of commit 90f40ba
+E4     low       the output inverter's threshold lies 22 to 27 mV below      the bench prints the margin to the higher of the two        dynmargin at nine crossings on the 1.80 um slice: 653.7 mV
+                 the NAND2's at ss and sf, and the NAND2 passes the data     thresholds beside the specification's margin; the           to the higher threshold at its lowest (ss hot); crossings
+                                                                             inverter is not resized                                     document, section 3.5
+H1     high      a 1.0 ns input hold lets no kit flip-flop on the same       a 1.35 ns setup that counts the port enable delay, a hold   flow at both Liberty corners with 0.42 and 0.13 ns holds:
+                 clock edge drive an input, and the flow misses the 1.0 ns   per corner, and a kit delay cell between each input and     worst hold or removal slack 0.051 and 0.032 ns, latched-
+                 setup by 0.395 ns at the slow Liberty                       its register, placed by the flow before the clock tree and  address setup slack 0.076 ns (layout flow document, section
+                                                                             by make ctrl in the simulated netlist; the capture scheme   3); march at every corner and mismatch sample at each corner's
+                                                                             is unchanged, so no new review                              hold, ctrlhold at five corners (control logic document,
+                                                                                                                                         section 5.2); failure note 36
+H2     medium    the model's outputs stay unknown under a reset held from    reset acts on the level; the reset test starts with rst_n   logic bench case reset_from_zero and the reset test, 0
+                 time zero                                                   low at time zero                                            failures at five corners (40 failures and 32 unknown outputs
+                                                                                                                                         on the old model); model document, section 2
+H3     medium    the model flags fen edges that the datasheet allows         fen takes the setup and hold of every input in the model    logic bench case fen_windows, 0 failures (45 on the old
+                                                                             and the datasheet; standby may start once the hold after a  model); standby bench with fen falling 1 ns after the write
+                                                                             write has passed, and the wake edge comes one setup after   edge, wake with fen one setup before the edge
+                                                                             fen
+H4     low       rst_n has no recovery or removal time                       recovery equal to the setup and removal equal to the        logic bench case pin_windows, 0 failures (60 on the old model,
+                                                                             corner's hold, in the datasheet, the SDC and the model      a release 0.3 ns after the edge at tt among them); flow
+                                                                                                                                         recovery and removal slack at both Liberty corners
+H5     low       the model holds the old word 1.026 ns at ss, the datasheet  one output hold per corner from a whole-macro read: the     logic bench case output_hold, 0 failures (10 on the old
+                 0.910 ns                                                    model takes the hold of the model bench's reference read,   model); OUTPUT_HOLD_NS from 0.392 (ff) to 0.914 ns (ss); at ss
+                                                                             and the datasheet gives the access runs                     and ff the model's hold lies 2 to 8 ps above the access runs'
+                                                                                                                                         least, because its reference read times bit 15 only, which
+                                                                                                                                         stays open
+V1     high      a hold bound at ff but applied at every corner breaks the   the hold goal set per corner against a kit dfxtp_1's        march of the clean-clone CI run of commit 90f40ba at 0.21
+                 ss march, whose latches stay open longer                    fastest clock to output there (flopcq bench at the five     (tt), 0.31 (ss, sf) and 0.13 ns (ff, fs); flow at 0.42 and
+                                                                             corners), and the march and the flow apply each corner's    0.13 ns
+                                                                             own figure
 V2     high      two cores give 240 CPU minutes in 120, and the sign-off     march of 43 cycles from a preload; kit buffer inputs and    two-core clean-clone CI and the run minutes in the simulation
                  took 260, the march alone 189                               a capture window in place of the 32 capture flip-flops;     time document, section 8
                                                                              one wake trial; standby from the cell contents; write
                                                                              driver fault on a one-run row
-V3     medium    the stack-width figures contradict each other               width and excess taken from one evaluated curve             open (stack_width_optimum)
+V3     medium    the stack-width figures contradict each other               width and excess taken from one evaluated curve             edchar at tt: the least product and the excess printed from
+                                                                                                                                         one curve (wide-domino document, section 4)
 V4     low       the wake edge came 25 to 81 ps after fen, which the         one trial a corner with fen one input setup (1.0 ns)        wake at the five corners: 2.402 (tt), 3.246 (ss), 2.061 (ff),
                  datasheet's setup forbids                                   before the edge                                             3.040 (sf) and 2.157 (fs) ns (one-column level, extracted
                                                                                                                                          slice)
@@ -209,7 +226,7 @@ C1     medium    port B read word 15 only as 5555 and word 0 only as AAAA,   one
                                                                              14: 36 cycles                                               in 68 reads (simulation time document, section 8)
 C2     low       a pending row quoted minutes from runs that shared the      each pending row quotes the last clean-clone CI with its    signoff/pending
                  machine (standby 8.2 to 9.6 against 6.4 in CI)              commit
-C3     medium    the next changes add runs to a budget with 3.5 minutes      each new run comes with a cut of its own cost; the march    open for the stack-width and pin timing work; budget a run in
-                 left on two cores                                           cuts of section 3.15 of the simulation time document        the simulation time document, section 8
-                                                                             leave room under the 185 CPU minutes
+C3     medium    the next changes add runs to a budget with 3.5 minutes      each new run comes with a cut of its own cost; the march    the 1.80 um read stacks added no run, and their CI took 172.7
+                 left on two cores                                           cuts of section 3.15 of the simulation time document        CPU minutes (simulation time document, sections 8.1 and 8.2);
+                                                                             leave room under the 185 CPU minutes                        open for the pin timing work
 =====  ========  ==========================================================  ==========================================================  ==============================================================

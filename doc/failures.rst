@@ -83,8 +83,8 @@ that follows the hold window. In the march every input holds its value for
 At ss the data pin changed 0.21 ns after the clk pin, but the register clock
 comes through the clock buffer of the control logic and arrived 0.35 ns
 after the clk pin. The registered write enable held, because its input
-passes an AND gate first. The input hold time is now 1.0 ns at the pins,
-which the datasheet gives, and the march applies it at every corner.
+passes an AND gate first. The input hold was raised to 1.0 ns, and the
+march applies it at every corner.
 
 8. Standard pfets off after an armed write and under reset
 ==========================================================
@@ -394,3 +394,53 @@ the flip-flops did. The harness now uses kit buffer inputs
 (sky130_fd_sc_hd__buf_2, 1.73 fF), one on each output and one on the clock
 for each flip-flop, which hold the output stage within 1.4 ps and the
 clock delay within 2.9 ps of the flip-flops' at every corner.
+
+35. Read stack sized for an estimated load
+==========================================
+
+The read stacks were drawn at 0.99 um, the width that Equation 4.19 of the
+reference thesis gave for an estimated 8.62 fF of fixed load (30 um of
+wire and 1.5 um gates) and a 71.5 ps inverter-chain edge. Measured on the
+extracted slice, the line's fixed load was 17.66 fF, 4.28 fF of it coupling
+to the other port's line, and the macro's read word line rose with a
+245.7 ps edge. At that load the energy-delay product at 0.99 um was 6.51 %
+above its least value, which lay at 1.66 um. Equation 4.19 also assumes
+that the stacks dominate the node, which the drawn slice does not satisfy,
+so it gave 1.04 um where the least product lay. The width is now the least
+point of the evaluated product, with the load and the edge measured on the
+drawn design in the characterisation bench, and the slice was redrawn until
+the width moved by less than 5 % (1.80 um after three passes, wide-domino
+document, section 4).
+
+36. Input hold set by the clock tree
+====================================
+
+The inputs needed 1.0 ns of hold at the pins, because every register took
+its clock through a buffer (0.15 ns at ff, 0.34 ns at ss in the netlist
+that the benches simulate, 0.20 and 0.52 to 0.57 ns through the flow's
+clock tree) while each input reached its register through wire only. A kit
+flip-flop clocked by the same edge changes its output after 0.17 ns at the
+fast Liberty, so no same-edge register could drive the macro. Measured with
+the ctrlhold bench, which moves each input bit's fall by a further step
+after the edge, the flip-flops needed 0.22 to 0.34 ns and the latches 0.15
+to 0.25 ns after the edge at the bench's sources, against goals of 0.13 ns
+at ff and fs. The flow's hold repair fixed the flip-flops' data inputs but
+acts neither on a latch's D pin nor on the removal of rst_n, whose repair
+it stopped where the recovery time would have gone negative. Each input
+now passes a kit cell before its register (``buf_1`` on the latch inputs,
+``buf_2`` on rst_n ahead of its fanout, ``clkdlybuf4s15_1`` on the
+flip-flop inputs), listed once in ``flow/input_delay.tcl``, placed before
+the clock tree by the flow and in the netlist by ``make ctrl``. The
+flip-flops then need at most 0.10 ns and the latches 0.15 ns (ss) at the
+sources, and the flow meets 0.42 ns at the slow Liberty and 0.13 ns at the
+fast one with a 1.35 ns setup.
+
+37. Port pattern of a single-bit input in the flow's hook
+=========================================================
+
+The first hook that placed the input delay cells asked OpenROAD for the
+ports ``fen`` and ``fen[*]`` in one call. OpenSTA parsed the bracket of a
+port that is not a bus as an index and stopped the flow with the message
+``stoi`` and no name, which first looked like a fault of
+``insert_buffer``'s instance names. The hook now asks for the bus pattern
+only where no single-bit port has the name.

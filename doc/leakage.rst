@@ -138,8 +138,8 @@ wen, wen_b    low, high: drivers float             high, low: drivers drive bl a
 le, le_b      low, high: output latches closed     low, high: output latches closed      high, low: output latches open
 ============  ===================================  ====================================  ======================================
 
-The armed write is the case where fen falls within the hold time after a
-write's rising edge and the clock then stops low. The write was armed at the
+The armed write is the case where fen falls 1 ns after a write's rising
+edge, once the input hold time has passed, and the clock then stops low. The write was armed at the
 edge, so it completes, and nothing ends it until the next rising edge: the
 write enable cell (diereg_wren) keeps enw_b, wen_b and wen active and the
 selected write word line driver keeps its word line high.
@@ -248,6 +248,33 @@ Total                                                                           
 
 At the typical corner (tt, 1.8 V, 25 C) the same bench gives 1.86 nA after
 a read, 1.84 nA after an armed write and 1.81 nA under reset.
+
+6.1 Read stacks at 1.80 um
+--------------------------
+
+The figures above are those of the 0.99 um read stacks. With the stacks at
+1.80 um, the footers at 3.60 um and the read word line driver resized for
+their load, the same bench at ff (``signoff sim signoff/diereg.toml
+blockleak --corner ff --samples 0 -j 1``) gives 28.85 nA after a read,
+29.20 nA after an armed write and 30.01 nA under reset. The following table
+gives the blocks that moved. The local bit lines and every other block are
+unchanged.
+
+=============  =====  ===========  ===========
+Block          Count  0.99 um      1.80 um
+=============  =====  ===========  ===========
+diereg_cell    256    10.57 nA     15.73 nA
+diereg_wldrv   32     7.677 nA     0.354 nA
+=============  =====  ===========  ===========
+
+The cells leak more through their wider read stacks. The read word line
+driver leaks less although each device is 1.53 times as wide, because its
+first-stage pull-down moved from 5.0 um to 7.66 um, out of the kit's
+nfet_01v8 model bin at 5 um. At ff, 1.98 V and 70 C an off nfet_01v8 of
+0.15 um length draws 0.258 nA at 5 um and 0.0087 nA at 7.66 um in a
+single-device operating point, and 0.0073 nA at 7 um. The budget table
+above and section 8 keep the figures of the 0.99 um stacks, and the
+datasheet gives the standby current of the 1.80 um stacks.
 
 7. Devices off in standby
 =========================

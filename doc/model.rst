@@ -10,14 +10,17 @@ diereg timed model parameters
 1. Parameters
 =============
 
-The timed SystemVerilog model takes its clock to data out, read energy and
-standby current from ``model/diereg_params.svh``, one real parameter per
-figure, selected by the model's ``CORNER`` parameter. The include also sets
-``CORNER_KNOWN``, which is false for any corner other than tt, ss, ff, sf
-and fs. Every figure comes from the model bench (``meas/model.tcl``), which
-simulates one block at a time at the corner's process, supply and
-temperature, and the include is written from its runs by
-``make model-params``.
+The timed SystemVerilog model takes its clock to data out, output hold, read
+energy and standby current from ``model/diereg_params.svh``, one real
+parameter per figure, selected by the model's ``CORNER`` parameter. The
+include also sets ``CORNER_KNOWN``, which is false for any corner other
+than tt, ss, ff, sf and fs. Every timing and energy figure comes from the
+model bench (``meas/model.tcl``), which simulates one block at a time at the
+corner's process, supply and temperature and reads the whole macro once
+(section 4), and the include is written from its runs by ``make
+model-params``. The input setup and hold are not simulated by the model
+bench: the same command writes them from ``meas/pins.tcl``, the one source
+of the macro's pin timing.
 
 The model adds the read path's stages as they follow one another. The rising
 output of a read of 1 is valid at
@@ -25,14 +28,22 @@ output of a read of 1 is valid at
    TCQ_RISE = ENABLE_NS + DECODE_NS + WORDLINE_NS + LOCAL_NS + NAND_NS +
    GLOBAL_NS + OUTPUT_NS
 
-and a read of 0 pulls the output low at TCQ_FALL = LATCH_ENABLE_NS +
-LATCH_NS, because the global bit line stays precharged and the latch only
-has to open. The model's clock to data out is the larger of the two, and
-TCQ_FALL is also its output hold time.
+and a read of 0 only has to open the latch, because the global bit line
+stays precharged: the block benches put its half-supply crossing at
+TCQ_FALL = LATCH_ENABLE_NS + LATCH_NS. The model's clock to data out is the
+larger of the two.
 
-The following table gives each parameter with the block bench that
-measures it. Every stage is taken between half-supply crossings, so that
-the stages add up.
+The outputs first move at OUTPUT_HOLD_NS after the edge, the output hold of
+the whole-macro read (section 4). Until then they keep the old word, from
+then they read the 0 that the opening latch passes, and the bits that read
+1 rise at TCQ_RISE. The output hold lies 0.07 to 0.11 ns before TCQ_FALL at
+every corner, because it is taken where an output that held 1 leaves 90 %
+of the supply rather than at half supply, and on the whole macro rather than
+the block benches.
+
+The following table gives each parameter with the bench or file that gives
+it. Every stage is taken between half-supply crossings, so that the stages
+add up.
 
 ================  ==========  ==================================  ==================
 Parameter         Bench       Start and end                       Unit
@@ -46,14 +57,83 @@ NAND_NS           slice       local bit line falls, nd rises      ns
 GLOBAL_NS         gbl         nd rises, global bit line falls     ns
 OUTPUT_NS         gbl         global bit line falls, q rises      ns
 LATCH_NS          gbl         lea rises, q falls (read of 0)      ns
+OUTPUT_HOLD_NS    reference   clk rises, an output that held 1    ns
+                              falls below 90 % of the supply
 READ_ENERGY_PJ    all five    supply charge of one port read      pJ
 STANDBY_NA        blockleak   largest of the three entries        nA
 STANDBY_READ_NA   blockleak   standby entered after a read        nA
 STANDBY_WRITE_NA  blockleak   after an armed write                nA
 STANDBY_RESET_NA  blockleak   under reset                         nA
+SETUP_IN_NS       pins.tcl    input setup, rst_n recovery         ns
+HOLD_IN_NS        pins.tcl    input hold, rst_n removal           ns
 ================  ==========  ==================================  ==================
 
-2. Block benches
+2. Reset and input windows
+==========================
+
+``rst_n`` acts on its level. Under reset the output latches are held open
+on the precharged global bit lines, so the outputs pass 0, and the model
+gives 0 on both ports for a reset held low from time zero as for one
+asserted later, clock running or stopped. Every process of the model's
+read path runs once at time zero and again on each change of what it reads,
+so that a reset which no event announces still clears the outputs. From
+time zero the outputs are 0 at TCQ_RISE, once the precharge has reached the
+model's sense word. A reset asserted later clears them at most TCQ_RISE
+after the assertion, and OUTPUT_HOLD_NS after it once the global bit line
+has precharged in the low phase.
+
+Every input, ``fen`` included, has the setup SETUP_IN_NS before the rising
+edge and the hold HOLD_IN_NS after it. A change inside either window makes
+what that edge captures unknown: the read word of its port for ``ra`` or
+``rb``, the written word for ``wd`` or ``we``, every word for ``wa``, and
+both read words and the written word for ``fen``. Each change is counted as
+a violation, and times are compared in whole ps, the model's time
+precision, so that a change exactly at the end of a window meets it.
+
+``fen`` has no window of its own. An armed write (``we`` and ``fen`` high
+at its edge, held in the control's ``we_q``) completes in the low phase
+however ``fen`` moves after the hold time, so standby may start as soon as
+the hold has passed. A wake with ``fen`` rising one setup before the edge
+reads at that edge.
+
+The release of ``rst_n`` has a recovery time equal to SETUP_IN_NS before a
+rising edge and a removal time equal to HOLD_IN_NS after one, checked on its
+rising edge alone. A release inside either window makes both read words of
+that edge unknown and, if ``we`` was high at the edge, every word of the
+store, since each control register may or may not leave reset at it. The
+assertion of ``rst_n`` is asynchronous and has no window. A release at a
+synchroniser's time after an edge, for example 0.3 ns at tt, where the
+removal is 0.21 ns, meets it.
+
+The following table gives the windows at each corner as ``meas/pins.tcl``
+gives them. The setup is one figure for every corner, and the hold grows
+with gate delay.
+
+================================  ======  ======  ======  ======  ======
+Figure                            tt      ss      ff      sf      fs
+================================  ======  ======  ======  ======  ======
+SETUP_IN_NS, rst_n recovery (ns)  1.20    1.20    1.20    1.20    1.20
+HOLD_IN_NS, rst_n removal (ns)    0.21    0.31    0.13    0.31    0.13
+================================  ======  ======  ======  ======  ======
+
+The Icarus logic bench (``make logic``) runs a directed case for each of
+these rules at each corner's own windows (``bench/diereg_cases_tb.sv``),
+beside the self-checking bench and the reset test, whose ``rst_n`` is low
+from time zero. The cases take every time from the include, never from the
+model under test: the outputs in a reset held from time zero, inputs and
+``rst_n`` at both ends of their windows and inside them, ``fen`` falling
+one hold after a write and rising one setup before a wake, and the outputs
+either side of OUTPUT_HOLD_NS and TCQ_RISE. Each case fails on the model
+before these rules (commit af31372), which left the outputs unknown under a
+reset held from time zero, checked every input and both edges of ``rst_n``
+against 1.0 ns windows and held the old word until TCQ_FALL. Run against
+that model in a scratch copy, with its two literal windows renamed so that
+it compiles with the new include, the cases counted 40 (reset), 60 (pin
+windows), 45 (fen windows) and 10 (output hold) failures of 300 checks over
+the five corners, and the reset test 32 unknown outputs. Each case also
+fails alone when only its own rule is taken back to the old model's.
+
+3. Block benches
 ================
 
 Each block bench (``bench/model``) holds one block with its own supply, the
@@ -100,7 +180,7 @@ Standby current is the block leakage bench (``bench/blockleak.sp``) run at
 the corner, which sums the leakage of each block in each of the three
 standby entries with its count in the macro.
 
-3. Transistor reference
+4. Transistor reference
 =======================
 
 The reference is one short whole-macro run in the harness (the kit clock
@@ -113,7 +193,14 @@ qa15 or qb15 crossing half supply over the four reads, and each output must
 end its read at the level read. The error of the model is the magnitude of
 the model less the reference, in per cent of the reference.
 
-4. Results
+The same run gives the output hold, measured as the access bench measures
+it (``readout::release`` of ``meas/readout.tcl``): the least time from clk
+at half supply at the edge at 25 ns to qa15 or qb15, which held 1 from the
+read of word 15, falling below 90 % of the supply. No edge follows that
+read, so the stop time bounds the search, as it bounds the clock to output
+of the read of word 0. The pattern needed no change.
+
+5. Results
 ==========
 
 The following table gives the stage delays in ns at each corner, from the
@@ -123,14 +210,14 @@ model bench on the schematic cells and the extracted slice.
 Figure       tt      ss      ff      sf      fs
 ===========  ======  ======  ======  ======  ======
 enable       0.1987  0.2998  0.1593  0.2569  0.1784
-decode       0.2249  0.3465  0.1767  0.3467  0.1661
-wordline     0.1794  0.3191  0.1241  0.2836  0.1408
-local        0.1469  0.2293  0.1096  0.1737  0.1436
-nand         0.1721  0.2977  0.1137  0.2670  0.1289
-global       0.0598  0.0948  0.0427  0.0754  0.0561
-output       0.3490  0.5648  0.2584  0.5282  0.2745
+decode       0.3037  0.4666  0.2396  0.4734  0.2242
+wordline     0.1805  0.3336  0.1240  0.2848  0.1438
+local        0.1087  0.1724  0.0807  0.1341  0.1029
+nand         0.1518  0.2598  0.1017  0.2406  0.1134
+global       0.0585  0.0929  0.0419  0.0744  0.0548
+output       0.3489  0.5649  0.2583  0.5280  0.2741
 latch enab.  0.5713  0.8924  0.4349  0.8084  0.4734
-latch        0.0657  0.1324  0.0246  0.0563  0.0808
+latch        0.0656  0.1324  0.0247  0.0550  0.0816
 ===========  ======  ======  ======  ======  ======
 
 The following table gives the model's clock to data out against the
@@ -140,36 +227,47 @@ whole-macro reference on the extracted slice. The limit on the error is
 ================================  ======  ======  ======  ======  ======
 Figure                            tt      ss      ff      sf      fs
 ================================  ======  ======  ======  ======  ======
-TCQ_RISE (ns)                     1.331   2.152   0.9844  1.931   1.088
-TCQ_FALL (ns)                     0.6370  1.025   0.4596  0.8648  0.5542
-Reference clock to output (ns)    1.306   2.088   0.9765  1.872   1.075
-Error (%)                         1.92    3.06    0.80    3.16    1.24
-Read energy, one port (pJ)        5.477   4.440   6.729   4.235   6.981
-Standby, largest entry (nA)       1.855   0.467   32.16   0.624   16.32
+TCQ_RISE (ns)                     1.351   2.190   1.006   1.992   1.092
+TCQ_FALL (ns)                     0.6369  1.025   0.4596  0.8634  0.5550
+Reference clock to output (ns)    1.332   2.151   1.004   1.968   1.096
+Error (%)                         1.43    1.79    0.11    1.25    0.38
+OUTPUT_HOLD_NS, reference (ns)    0.5527  0.9140  0.3922  0.7652  0.4659
+Read energy, one port (pJ)        6.285   5.119   7.749   4.799   8.153
+Standby, largest entry (nA)       1.823   0.466   30.01   0.613   16.18
 ================================  ======  ======  ======  ======  ======
 
-The model is slower than the reference at every corner, by 0.8 to 3.2 %.
-The rising path sets the model's clock to data out everywhere.
+The model is slower than the reference at four corners, by 0.1 to 1.8 %,
+and faster at fs by 0.4 %. The rising path sets the model's clock to data
+out everywhere.
 
-5. What was run
+The output hold at ss, 0.914 ns, lies 8 ps above the access bench's
+0.906 ns at ss and 0 C, which takes the least over all 32 outputs and
+every edge of the access pattern, where the reference reads bit 15 alone.
+Before OUTPUT_HOLD_NS the model held the old word until TCQ_FALL, 1.025 ns
+at ss.
+
+6. What was run
 ===============
 
 The figures above were printed by one run of the model bench at all five
 corners, at each corner's own supply and temperature (tt 1.8 V 25 C, ss and
-sf 1.62 V 0 C, ff and fs 1.98 V 70 C):
+sf 1.62 V 0 C, ff and fs 1.98 V 70 C), and the parameters were written from
+it:
 
 .. code-block:: sh
 
-   make model-params
-   # runs: signoff sim signoff/diereg.toml model --corner tt,ss,ff,sf,fs \
-   #           --samples 0 -j 2 --out build/model/runs
+   signoff sim signoff/diereg.toml model --corner tt,ss,ff,sf,fs \
+       --samples 0 -j 2 --out build/model/runs
+   make model-params MODEL_RUNS=build/model/runs
 
-That run took 34.9 CPU minutes for the five corners, two corners side by
-side, with one or two other whole-macro runs on the machine (16.9 before
-the testbench's capture flip-flops were replaced, on a quieter machine). The slow corner and the typical corner were also run alone
-(``signoff sim signoff/diereg.toml model --corner C --samples 0 -j 1``) to
-time one corner. The following table gives those CPU minutes, of which the
-whole-macro reference takes about 1.5.
+That run, on the 1.80 um read stacks with two corners side by side, took
+21.5 CPU minutes for the five corners (20.5 user and 1.0 system) and 12.9
+minutes of wall time. Its stage, energy and standby figures are those of
+the run before the output hold was measured, and of the model bench of the
+clean-clone CI run of commit 16da58a, to the digits printed. The tt corner
+run alone (``-j 1``) took 4.0 CPU minutes, of which the whole-macro
+reference took 1.2. The following table gives the CPU minutes of the slow
+and typical corners run alone on the earlier 0.99 um slice.
 
 =====  ======  ======
        tt      ss

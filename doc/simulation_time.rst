@@ -822,3 +822,138 @@ flow                                        1     2.0           2.0
 write driver and latch faults               2     0.1           0.2
 All                                                             183.9
 ==================================  ======  ====  ============  =============
+
+8.2 Read stacks at 1.80 um
+--------------------------
+
+The clean-clone CI run of commit 16da58a (read stacks at 1.80 um, footers
+at 3.60 um, the read word line driver resized for their load) ran on all 8
+cores with four simulations at a time, in a fresh clone with CI=true, an
+empty HOME and the locked limits beside it. It added no run. ``.ci/run``
+exited 0 after 2878 s (48.0 minutes), and the whole ``signoff run
+signoff/diereg.toml`` took 172.7 CPU minutes, within the 185 of the
+budget. A blockleak run and a readpath run, stopped after a minute, shared
+the machine for part of its march. It was not run on two cores. The following table gives the minutes
+that it printed for each run against the budget of section 8.1.
+
+==================================  ====  ==========================================  =====  ======
+Run                                 Runs  Each run                                    Sum    Budget
+==================================  ====  ==========================================  =====  ======
+march                               9     tt 13.3, ss 12.6, ff 12.9, sf 12.9, fs      116.4  126.0
+                                          12.8, sf samples 13.0 and 12.9, fs
+                                          samples 13.0 and 13.0
+model (block benches, reference)    5     tt 4.2, ss 4.4, ff 3.9, sf 3.7, fs 4.5      20.7   22.5
+access                              2     ss 0 C 3.1, ss 70 C 3.1                     6.2    6.4
+standby                             1     ff 7.0                                      7.0    6.0
+power                               1     tt 4.8                                      4.8    4.5
+word line driver fault (model)      1     ss 4.0                                      4.0    4.5
+wake (one column)                   5     0.5 to 0.6 each                             2.8    3.5
+wmargin                             51    0.1 each, at ss                             5.3    5.1
+dynmargin                           21    0.1 each, at ff                             2.6    3.2
+flow                                1     1.1                                         1.1    2.0
+write driver and latch faults       2     0.1 and 0.1                                 0.2    0.2
+All                                 100                                               171.1  183.9
+==================================  ====  ==========================================  =====  ======
+
+Every bench but three kept within its budget. The standby run took 7.0
+minutes against 6.0 (pending, standby_run_time), the power run 4.8 against
+4.5 and the 51 wmargin runs 5.3 against 5.1. They ran beside three others
+here, where the two-core run of
+section 8 ran two at a time, and the machine's load moves a run's minutes
+by up to a fifth (section 7.1), so these figures do not show that the wider
+stacks slowed them. The whole sign-off stays 12.3 minutes under the 185.
+
+A second clean-clone CI run, of commit dfa295b (the same circuits and
+testbenches with these records), on the same machine with no other
+simulation beside it and in the same setting, exited 0 after 3000 s and took 179.7 CPU minutes. Its march runs
+took 12.7 to 14.2 minutes (tt 14.2, over the 14.0 of its budget), the model
+runs 4.3 to 4.6, standby 7.1 and power 5.0. The same decks thus moved by
+7.0 CPU minutes between two runs on the same machine, and the sign-off
+keeps 5.3 minutes of room under the 185 at the slower of the two.
+
+8.3 Pin timing for a same-edge pipeline
+---------------------------------------
+
+The clean-clone CI run of commit 90f40ba (the input delay cells in the
+control logic, the march at each corner's input hold, the access bench at
+ff at both temperature ends for the output hold row, the power bench
+averaged over four cycles) ran on all 8 cores with four simulations at a
+time, in a fresh clone with CI=true, an empty HOME and the locked limits
+beside it. Its ``.ci/run`` exited 1 after 3046 s, because the patches of
+two planted faults no longer applied to the schematics, whose device notes
+had been shortened; every spec row passed. The whole ``signoff run
+signoff/diereg.toml`` took 194.2 CPU minutes without those two fault runs
+(the word line driver fault reruns the model bench at ss, about 5
+minutes). The following table gives the minutes that it printed for each
+run against the budget of section 8.1.
+
+==================================  ====  ==========================================  =====  ======
+Run                                 Runs  Each run                                    Sum    Budget
+==================================  ====  ==========================================  =====  ======
+march                               9     tt 14.6, ss 13.7, ff 14.5, sf 14.9, fs      128.5  126.0
+                                          13.4, sf samples 14.5 and 14.8, fs
+                                          samples 13.6 and 14.5
+model (block benches, reference)    5     tt 5.1, ss 5.2, ff 5.5, sf 4.8, fs 5.1      25.7   22.5
+access                              4     ss 0 C 3.4, ss 70 C 3.3, ff 0 C 3.5,        13.5   6.4
+                                          ff 70 C 3.3
+standby                             1     ff 8.0                                      8.0    6.0
+power                               1     tt 3.1                                      3.1    4.5
+wake (one column)                   5     0.6 to 0.8 each                             3.4    3.5
+wmargin and dynmargin               72    0.1 to 0.2 each                             8.7    8.3
+flow                                1     1.3                                         1.3    2.0
+==================================  ====  ==========================================  =====  ======
+
+Every run of the same decks was slower than in the runs of section 8.2:
+the march by 7 to 15 %, the model bench by 13 to 30 % and the access runs
+at ss by 8 %. The march at tt took 12.7 CPU minutes on the same commit's
+deck as one of three runs outside CI, against 14.6 here, and 13.3 and
+14.2 in the two runs of section 8.2, so most of the rise follows the load
+of the host. The input delay cells add 31 kit cells to the 5920 devices of
+a run, and their share was not separated from the host's.
+
+Three cuts were tried against the two new access runs (about 6.8
+minutes). The power bench now averages four cycles in place of ten, two
+periods of its alternating data, which cut its run from 4.8 to 3.1
+minutes and moved the supply power from 1.390 to 1.412 mW (+1.6 %, well
+within its 2.5 mW limit). It was kept. The access pattern with two reads
+in place of four failed its own measurement, because the first read after
+reset finds every output already at 0, so no bit shows a falling edge
+until the third read. It was not kept, and three reads would save about one
+cycle in six. The model bench's whole-macro read at a 0.1 ns step bound in
+place of 0.05 ns took 76 s against 104 s at ss, but moved its output hold
+from 0.914 to 0.896 ns (-2.0 %), past the 1 % rule of section 3.4. It was
+not kept. The sign-off therefore stays above the 185 CPU minutes of
+section 8.1, and the row sign_off_cpu_minutes is back in the pending list
+with the figure of the final run.
+
+A second clean-clone CI run, of commit c162fae (the fault patches rebased
+on the schematics and the records of the run above, no circuit or bench
+changed), on the same machine in the same setting, exited 0 after 3120 s
+with SIGNOFF PASS on both configurations. Its sign-off took 187.9 CPU
+minutes with all three fault runs (the word line driver fault 4.5). The
+march runs took 11.8 to 15.4 minutes (tt 12.4, ss 11.8, ff 12.2, sf 12.5,
+fs 12.7, sf samples 13.5 and 13.4, fs samples 12.8 and 15.4), the model
+runs 4.8 to 5.7, the four access runs 3.2 to 3.5, standby 8.3, power 3.2,
+the wake runs 0.6 to 1.0, and the 52 wmargin and 21 dynmargin runs 5.5 and
+2.6. The sign-off stays 2.9 minutes above the 185 of section 8.1
+(pending, sign_off_cpu_minutes).
+
+9. Testbench drivers
+====================
+
+The datasheet gives its timing at the macro pins, while the testbenches
+apply their stimuli at ideal sources. Every input reaches its pin through a
+kit buffer (clkbuf_8 on ``clk``, buf_2 on the others), and the setup and
+hold that a testbench applies are timed at the sources. At ss the buffers'
+delays from source to pin are 0.29 ns on ``clk`` and 0.20 ns on a data
+input, so at the pins a data input's setup is 0.09 ns longer and its hold
+0.09 ns shorter than at the sources.
+
+The wake testbench raises ``fen`` one setup time before the wake edge at the
+sources. The buffer on ``clk`` is slower than the one on ``fen``, so the lead
+of ``fen`` at the pins, which the datasheet's wake table gives, exceeds the
+setup. The testbench runs the extracted slice in the one-column level of
+section 3.3, with the full load of the footer enable buffers. The march
+keeps its 0.15 ns step bound and the access and wake testbenches their
+0.05 ns bound (section 3.15), and every standby figure is taken at a gmin
+of 1 fS (leakage document, section 8.1).

@@ -30,7 +30,16 @@ export PLACE_DENSITY = 0.45
 # ----------------------------------------------------------------------------
 # Timing repair
 # ----------------------------------------------------------------------------
-export SETUP_SLACK_MARGIN = 0.05
-export HOLD_SLACK_MARGIN  = 0.10
+export SETUP_SLACK_MARGIN = 0.0
+export HOLD_SLACK_MARGIN  = 0.02
 
 export DONT_BUFFER_PORTS = 1
+
+# The input delay cells are buffers to the resizer, which would take them out
+export SKIP_BUFFER_REMOVAL = 1
+
+# ----------------------------------------------------------------------------
+# Input delay cells
+# ----------------------------------------------------------------------------
+export PROJECT_ROOT
+export PRE_CTS_TCL = $(PROJECT_ROOT)/flow/pre_cts.tcl

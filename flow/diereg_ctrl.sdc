@@ -3,12 +3,24 @@
 # ============================================================================
 
 set period    10.0
-set setup     1.0
-set hold      1.0
+set setup     1.35
+
+# The hold is given per corner, and run.sh times each Liberty corner with its
+# own figure through FLOW_HOLD. The delay cells of input_delay.tcl meet the
+# fast corner's figure, so the flow itself repairs against the slow one.
+set hold 0.42
+if {[info exists ::env(FLOW_HOLD)]} {
+    set hold $::env(FLOW_HOLD)
+}
 
 # Slowest predecoded line into its four decoders, ss, 1.62 V, 0 C (predec
 # bench, schematic, 0.466 ns)
 set predecode 0.47
+
+# The decoded lines need to settle only before the port enable rises, which
+# follows the clk pin by 0.2998 ns at ss (enable block of the model bench,
+# schematic). It is counted with the early derate.
+set enable    [expr {0.95 * 0.2998}]
 
 # ----------------------------------------------------------------------------
 # Clock
@@ -33,12 +45,12 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
 # ----------------------------------------------------------------------------
 # Outputs
 # ----------------------------------------------------------------------------
-# The predecoded read lines must settle by the rising edge, so ra_l and rb_l
+# The predecoded read lines must settle by the port enable, so ra_l and rb_l
 # must arrive a predecoder delay ahead of it. fen_l enters the port enable's
 # NAND3 beside clk and needs only to be there at the edge. None of the three
 # may change before the latches open at the falling edge.
 set latched [get_ports {ra_l[*] rb_l[*] fen_l}]
-set_output_delay -clock clk -max $predecode [get_ports {ra_l[*] rb_l[*]}]
+set_output_delay -clock clk -max [expr {$predecode - $enable}] [get_ports {ra_l[*] rb_l[*]}]
 set_output_delay -clock clk -max 0 [get_ports fen_l]
 set_output_delay -clock clk -clock_fall -min 0 $latched -add_delay
 

@@ -20,12 +20,14 @@ if ! make $design NUM_CORES="${NUM_CORES:-2}" > "$work/flow.txt" 2>&1; then
     exit 1
 fi
 
-# Each corner in its own session
+# Each corner in its own session, with its own input hold
 for corner in slow fast; do
     key=$(echo "$corner" | tr a-z A-Z)_LIB_FILES
     lib=$(make -s $design "print-$key" | sed -n "s/^$key: //p")
     test -n "$lib"
-    FLOW_RESULTS=$results FLOW_LIB=$lib FLOW_SDC=$root/flow/diereg_ctrl.sdc \
+    hold=$(printf 'source %s; puts [pins::liberty_hold %s]\n' "$root/meas/pins.tcl" "$corner" | tclsh)
+    test -n "$hold"
+    FLOW_RESULTS=$results FLOW_LIB=$lib FLOW_SDC=$root/flow/diereg_ctrl.sdc FLOW_HOLD=$hold \
         openroad -no_init -threads 1 -exit "$root/flow/slack.tcl" > "$work/sta_$corner.txt" 2>&1
 done
 

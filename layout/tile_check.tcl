@@ -8,7 +8,11 @@
 units internal
 snap internal
 set pitch_x 660
-set bottom  -1536
+
+# The bit line ends are the bottom of the slice's box.
+load diereg_slice
+select top cell
+set bottom [lindex [box values] 1]
 
 load diereg_tile
 for {set column 0} {$column < 2} {incr column} {

@@ -16,41 +16,32 @@ source [file join $access::here readout.tcl]
 # the model fails the run.
 
 proc access::measure {name path} {
-    set run     [readout::load $name $path]
-    set expects [dict get $run expect]
-    set tcq     ""
-    set hold    ""
+    set run   [readout::load $name $path]
+    set reads [readout::reads $run]
+    set hold  ""
 
     # Clock to output over both edges
-    set k 0
-    foreach expect $expects {
-        foreach port {a b} {
-            if {![dict get $expect scored_$port]} {
-                continue
-            }
-            set expected [dict get $expect $port]
-            lassign [readout::captured $run $k $port] captured unresolved
-            if {$unresolved} {
-                error [format "%s: edge %d port %s has no valid level on bits %04X" \
-                           [dict get $run path] $k [string toupper $port] $unresolved]
-            }
-            if {$captured != $expected} {
-                error [format "%s: edge %d port %s read %04X, expected %04X" \
-                           [dict get $run path] $k [string toupper $port] $captured $expected]
-            }
-            for {set bit 0} {$bit < 16} {incr bit} {
-                set level [expr {($expected >> $bit) & 1}]
-                set delay [readout::settle $run $k $port $bit $level]
-                if {$delay eq ""} {
-                    continue
-                }
-                set seen($port$bit,$level) 1
-                if {$tcq eq "" || $delay > $tcq} {
-                    set tcq $delay
-                }
-            }
+    foreach read $reads {
+        set k          [dict get $read edge]
+        set port       [dict get $read port]
+        set expected   [dict get $read expected]
+        set captured   [dict get $read captured]
+        set unresolved [dict get $read unresolved]
+        if {$unresolved} {
+            error [format "%s: edge %d port %s has no valid level on bits %04X" \
+                       [dict get $run path] $k [string toupper $port] $unresolved]
         }
-        incr k
+        if {$captured != $expected} {
+            error [format "%s: edge %d port %s read %04X, expected %04X" \
+                       [dict get $run path] $k [string toupper $port] $captured $expected]
+        }
+        set bit 0
+        foreach delay [dict get $read delays] {
+            if {$delay ne ""} {
+                set seen($port$bit,[expr {($expected >> $bit) & 1}]) 1
+            }
+            incr bit
+        }
     }
     foreach port {a b} {
         for {set bit 0} {$bit < 16} {incr bit} {
@@ -61,23 +52,20 @@ proc access::measure {name path} {
             }
         }
     }
+    set tcq [readout::slowest $reads]
 
-    # Output hold after each edge that follows a scored read
-    for {set k 1} {$k < [llength $expects]} {incr k} {
-        set previous [lindex $expects [expr {$k - 1}]]
-        foreach port {a b} {
-            if {![dict get $previous scored_$port]} {
+    # Output hold after the edge that follows each scored read
+    foreach read $reads {
+        set k    [expr {[dict get $read edge] + 1}]
+        set port [dict get $read port]
+        set word [dict get $read expected]
+        for {set bit 0} {$bit < 16} {incr bit} {
+            if {!(($word >> $bit) & 1)} {
                 continue
             }
-            set word [dict get $previous $port]
-            for {set bit 0} {$bit < 16} {incr bit} {
-                if {!(($word >> $bit) & 1)} {
-                    continue
-                }
-                set delay [readout::release $run $k $port $bit]
-                if {$delay ne "" && ($hold eq "" || $delay < $hold)} {
-                    set hold $delay
-                }
+            set delay [readout::release $run $k $port $bit]
+            if {$delay ne "" && ($hold eq "" || $delay < $hold)} {
+                set hold $delay
             }
         }
     }

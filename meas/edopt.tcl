@@ -3,21 +3,18 @@
 # ============================================================================
 
 namespace eval edopt {
-    namespace export read_figures fit_alpha load_capacitance optimal_width \
-        product_width delay energy drawable_width
+    namespace export read_figures fit_alpha slice_load optimal_width \
+        product_width delay energy drawable_width curve
 
-    # Local bit line load outside the stacks, widths in um
-    variable load {
-        wire_um         30
-        wire_ff_per_um  0.15
-        precharge_um    0.84
-        keeper_um       0.42
-        inverter_um     1.5
-        nand_um         1.5
-    }
-
+    variable fan_in        8
     variable minimum_width 0.42
+
+    # Widths of the evaluated curve, in um
+    variable sweep {0.42 3.00 0.01}
 }
+
+source [file join [file dirname [file normalize [info script]]] textfile.tcl]
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 
 # ----------------------------------------------------------------------------
 # Input checks
@@ -45,20 +42,12 @@ proc edopt::positive {name value} {
 # of a vector that a failed measurement never set prints the name alone.
 
 proc edopt::read_figures {path} {
-    if {![file readable $path]} {
-        error "no log at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
     set figures [dict create]
-    foreach line [split $text \n] {
+    foreach line [split [textfile::read $path] \n] {
         if {![regexp {^\s*([a-z][a-z0-9_]*)\s*=\s*(.*?)\s*$} $line -> name value]} {
             continue
         }
-        if {![string match k_* $name] && ![string match i_wl* $name]
-                && ![string match t_t* $name] && $name ne "supply_v"} {
+        if {![regexp {^(k_|i_wl|t_t|c_)} $name] && $name ne "supply_v"} {
             continue
         }
         dict set figures $name [number $name $value]
@@ -159,22 +148,57 @@ proc edopt::fit_alpha {volts currents} {
 }
 
 # ----------------------------------------------------------------------------
-# Fixed load on the local bit line
+# Extracted slice
 # ----------------------------------------------------------------------------
-# Each gate's width is taken as half nfet and half pfet_01v8_hvt, since the
-# inverter and the NAND2 are not yet sized.
+# The drawn stack width is that of the devices between lbla and a read word
+# line. Every capacitor on lbla is wiring, split by the net at its other end.
 
-proc edopt::load_capacitance {k_gd_pfet k_g_nfet k_g_pfet} {
-    variable load
-    foreach name {k_gd_pfet k_g_nfet k_g_pfet} {
-        positive $name [set $name]
+proc edopt::slice_load {path} {
+    set text [textfile::read $path]
+    if {[catch {
+        set elements   [netlist::elements $text diereg_slice]
+        set capacitors [netlist::capacitors $text diereg_slice]
+    } message]} {
+        error "$path: $message"
     }
-    set gate [expr {($k_g_nfet + $k_g_pfet) / 2.0}]
-    dict with load {
-        return [expr {$wire_um * $wire_ff_per_um
-            + $k_gd_pfet * ($precharge_um + $keeper_um)
-            + $gate * ($inverter_um + $nand_um)}]
+
+    set widths {}
+    foreach fields $elements {
+        lassign [string tolower $fields] name drain gate source
+        if {[string index $name 0] eq "x" && [regexp {^rwla\d+$} $gate]
+                && "lbla" in [list $drain $source]} {
+            if {![regexp -nocase {\mw=(\S+)} [join $fields] -> width]} {
+                error "$path: stack $name has no width"
+            }
+            lappend widths [netlist::number $width]
+        }
     }
+
+    set wire [dict create ground 0.0 other_line 0.0 rest 0.0]
+    foreach capacitor $capacitors {
+        lassign $capacitor one two value
+        if {"lbla" ni [list $one $two]} {
+            continue
+        }
+        set other [expr {$one eq "lbla" ? $two : $one}]
+        set part rest
+        if {$other eq "vss"} {
+            set part ground
+        } elseif {$other eq "lblb"} {
+            set part other_line
+        }
+        dict set wire $part [expr {[dict get $wire $part] + $value * 1e15}]
+    }
+
+    if {[llength $widths] == 0} {
+        error "$path: no read stack on lbla"
+    }
+    if {[llength [lsort -unique -real $widths]] != 1} {
+        error "$path: read stacks differ in width: $widths"
+    }
+    dict set wire stacks [llength $widths]
+    dict set wire width [lindex $widths 0]
+    return $wire
 }
 
 # ----------------------------------------------------------------------------
@@ -204,14 +228,14 @@ proc edopt::check_model {c_load k_i k_gd vdd vth alpha t_t n} {
     }
 }
 
-# Equation 4.19, with the keeper's drain inside c_load
+# Equation 4.19, with the keeper's drain inside c_load, for comparison
 proc edopt::optimal_width {c_load k_i k_gd vdd vth alpha t_t n} {
     check_model $c_load $k_i $k_gd $vdd $vth $alpha $t_t $n
     set slope [slope_capacitance $k_i $vdd $vth $alpha $t_t]
     return [expr {$c_load / ($slope + $n * $k_gd)}]
 }
 
-# Least energy-delay product of the same energy and delay model, for comparison
+# Least energy-delay product of the model, in closed form
 proc edopt::product_width {c_load k_i k_gd k_g vdd vth alpha t_t n} {
     check_model $c_load $k_i $k_gd $vdd $vth $alpha $t_t $n
     positive k_g $k_g
@@ -245,60 +269,132 @@ proc edopt::drawable_width {width} {
 }
 
 # ----------------------------------------------------------------------------
+# Evaluated curve
+# ----------------------------------------------------------------------------
+# Energy-delay product in fJ ps at each width of the sweep
+
+proc edopt::product {c_load k_i k_gd k_g vdd vth alpha t_t n width} {
+    expr {[delay $c_load $k_i $k_gd $vdd $vth $alpha $t_t $n $width]
+        * [energy $c_load $k_gd $k_g $vdd $n $width]}
+}
+
+proc edopt::curve {c_load k_i k_gd k_g vdd vth alpha t_t n} {
+    variable sweep
+    lassign $sweep first last step
+    set points {}
+    set count [expr {round(($last - $first) / $step)}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set width [format %.2f [expr {$first + $i * $step}]]
+        lappend points [list $width \
+            [product $c_load $k_i $k_gd $k_g $vdd $vth $alpha $t_t $n $width]]
+    }
+    return $points
+}
+
+proc edopt::least {points} {
+    set best [lindex $points 0]
+    foreach point $points {
+        if {[lindex $point 1] < [lindex $best 1]} {
+            set best $point
+        }
+    }
+    if {$best eq [lindex $points 0] || $best eq [lindex $points end]} {
+        error "the least product lies at the end of the sweep: [lindex $best 0] um"
+    }
+    return $best
+}
+
+# ----------------------------------------------------------------------------
 # Figures from a characterisation run
 # ----------------------------------------------------------------------------
+# The load is the measured local bit line less its eight stack drains, and
+# the edge is the macro's read word line. The netlist is the run's own,
+# beside its log.
 
-proc edopt::report {path} {
+proc edopt::model {path {netlist ""}} {
+    variable fan_in
+    if {$netlist eq ""} {
+        set netlist [file join [file dirname $path] cells.spice]
+    }
     set figures [read_figures $path]
-    set vdd [positive supply_v [figure $figures supply_v]]
-    set k_i [figure $figures k_i_ua_per_um]
-    set k_gd [figure $figures k_gd_ff_per_um]
-    set k_g [figure $figures k_g_ff_per_um]
-    set t_t [figure $figures t_t_ps]
+    set slice [slice_load $netlist]
+    if {[dict get $slice stacks] != $fan_in} {
+        error "$netlist: [dict get $slice stacks] stacks on lbla, not $fan_in"
+    }
+    set model [dict create \
+        vdd   [positive supply_v [figure $figures supply_v]] \
+        k_i   [figure $figures k_i_ua_per_um] \
+        k_gd  [figure $figures k_gd_ff_per_um] \
+        k_g   [figure $figures k_g_ff_per_um] \
+        t_t   [figure $figures t_t_wl_ps] \
+        drawn [dict get $slice width] \
+        slice $slice figures $figures]
 
     lassign [wl_sweep $figures] volts currents
     set fit [fit_alpha $volts $currents]
-    set alpha [dict get $fit alpha]
-    set vth [dict get $fit vth]
+    dict set model alpha [dict get $fit alpha]
+    dict set model vth [dict get $fit vth]
+    dict set model rms [dict get $fit rms]
 
-    set c_load [load_capacitance [figure $figures k_gd_pfet_ff_per_um] \
-        $k_g [figure $figures k_g_pfet_hvt_ff_per_um]]
+    set c_lbl [positive c_lbl_ff [figure $figures c_lbl_ff]]
+    set stacks [expr {$fan_in * [dict get $model k_gd] * [dict get $model drawn]}]
+    dict set model c_lbl $c_lbl
+    dict set model c_stacks $stacks
+    dict set model c_load [positive "load less the stacks" [expr {$c_lbl - $stacks}]]
+    return $model
+}
+
+proc edopt::report {path {netlist ""}} {
+    variable fan_in
+    set model [model $path $netlist]
+    dict with model {}
+    set n $fan_in
+    set wire [expr {[dict get $slice ground] + [dict get $slice other_line]
+        + [dict get $slice rest]}]
 
     set lines {}
     lappend lines [list alpha $alpha]
     lappend lines [list vth_v $vth]
-    lappend lines [list fit_rms_pct [expr {100.0 * [dict get $fit rms]}]]
-    lappend lines [list slope_ff_per_um [slope_capacitance $k_i $vdd $vth $alpha $t_t]]
+    lappend lines [list fit_rms_pct [expr {100.0 * $rms}]]
+    lappend lines [list stack_width_drawn_um $drawn]
+    lappend lines [list c_wire_ff $wire]
+    lappend lines [list c_wire_ground_ff [dict get $slice ground]]
+    lappend lines [list c_wire_other_line_ff [dict get $slice other_line]]
+    lappend lines [list c_wire_rest_ff [dict get $slice rest]]
+    lappend lines [list c_stacks_ff $c_stacks]
+    lappend lines [list c_devices_ff [expr {$c_load - $wire}]]
     lappend lines [list c_load_ff $c_load]
-    foreach n {4 8 16} {
-        lappend lines [list wopt_n${n}_um \
-            [optimal_width $c_load $k_i $k_gd $vdd $vth $alpha $t_t $n]]
+    lappend lines [list edge_ps $t_t]
+    lappend lines [list slope_ff_per_um [slope_capacitance $k_i $vdd $vth $alpha $t_t]]
+    foreach fan {4 8 16} {
+        lappend lines [list wedp_n${fan}_um \
+            [product_width $c_load $k_i $k_gd $k_g $vdd $vth $alpha $t_t $fan]]
     }
+    lappend lines [list weq419_n8_um [optimal_width $c_load $k_i $k_gd $vdd $vth $alpha $t_t $n]]
 
     # sensitivity at n = 8
-    set k_i_footer2 [figure $figures k_i_footer2_ua_per_um]
-    lappend lines [list wopt_n8_step_um \
-        [optimal_width $c_load $k_i $k_gd $vdd $vth $alpha 0 8]]
-    lappend lines [list wopt_n8_slow_edge_um \
-        [optimal_width $c_load $k_i $k_gd $vdd $vth $alpha [expr {2 * $t_t}] 8]]
-    lappend lines [list wopt_n8_footer2_um \
-        [optimal_width $c_load $k_i_footer2 $k_gd $vdd $vth $alpha $t_t 8]]
-    lappend lines [list wedp_n8_um \
-        [product_width $c_load $k_i $k_gd $k_g $vdd $vth $alpha $t_t 8]]
+    set chain [figure $figures t_t_ps]
+    set footer2 [figure $figures k_i_footer2_ua_per_um]
+    lappend lines [list wedp_n8_step_um \
+        [product_width $c_load $k_i $k_gd $k_g $vdd $vth $alpha 0 $n]]
+    lappend lines [list wedp_n8_chain_edge_um \
+        [product_width $c_load $k_i $k_gd $k_g $vdd $vth $alpha $chain $n]]
+    lappend lines [list wedp_n8_slow_edge_um \
+        [product_width $c_load $k_i $k_gd $k_g $vdd $vth $alpha [expr {2 * $t_t}] $n]]
+    lappend lines [list wedp_n8_footer2_um \
+        [product_width $c_load $footer2 $k_gd $k_g $vdd $vth $alpha $t_t $n]]
 
-    set wopt [optimal_width $c_load $k_i $k_gd $vdd $vth $alpha $t_t 8]
-    set width [drawable_width $wopt]
+    # the width and both excesses from one curve
+    set points [curve $c_load $k_i $k_gd $k_g $vdd $vth $alpha $t_t $n]
+    lassign [least $points] width minimum
+    set at_drawn [product $c_load $k_i $k_gd $k_g $vdd $vth $alpha $t_t $n $drawn]
     lappend lines [list width_um $width]
-
-    # the chosen width against the least product
-    set wedp [product_width $c_load $k_i $k_gd $k_g $vdd $vth $alpha $t_t 8]
-    set delay [delay $c_load $k_i $k_gd $vdd $vth $alpha $t_t 8 $width]
-    set energy [energy $c_load $k_gd $k_g $vdd 8 $width]
-    set least [expr {[delay $c_load $k_i $k_gd $vdd $vth $alpha $t_t 8 $wedp]
-        * [energy $c_load $k_gd $k_g $vdd 8 $wedp]}]
-    lappend lines [list delay_n8_ps $delay]
-    lappend lines [list energy_n8_fj $energy]
-    lappend lines [list edp_excess_pct [expr {100.0 * ($delay * $energy / $least - 1.0)}]]
+    lappend lines [list width_move_pct [expr {100.0 * ($width - $drawn) / $drawn}]]
+    lappend lines [list delay_n8_ps [delay $c_load $k_i $k_gd $vdd $vth $alpha $t_t $n $width]]
+    lappend lines [list energy_n8_fj [energy $c_load $k_gd $k_g $vdd $n $width]]
+    lappend lines [list drawn_delay_n8_ps [delay $c_load $k_i $k_gd $vdd $vth $alpha $t_t $n $drawn]]
+    lappend lines [list drawn_energy_n8_fj [energy $c_load $k_gd $k_g $vdd $n $drawn]]
+    lappend lines [list drawn_edp_excess_pct [expr {100.0 * ($at_drawn / $minimum - 1.0)}]]
     return $lines
 }
 

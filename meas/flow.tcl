@@ -3,19 +3,11 @@
 # ============================================================================
 
 namespace eval flow {
-    namespace export read_text route_violations drc_violations \
-        antenna_violations worst_slack worst report
+    namespace export route_violations drc_violations antenna_violations \
+        worst_slack worst report
 }
 
-proc flow::read_text {path} {
-    if {![file readable $path]} {
-        error "no file at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join [file dirname [file normalize [info script]]] textfile.tcl]
 
 proc flow::count {name value} {
     if {![string is digit -strict $value]} {
@@ -120,9 +112,9 @@ proc flow::report {route_log drc_report corners} {
     if {[llength $corners] == 0 || [llength $corners] % 2} {
         error "corners must be given as name and report pairs"
     }
-    set log [read_text $route_log]
+    set log [textfile::read $route_log]
     set routed [route_violations $log]
-    set listed [drc_violations [read_text $drc_report]]
+    set listed [drc_violations [textfile::read $drc_report]]
     if {$routed != $listed} {
         error "the route log counts $routed violations and its report $listed"
     }
@@ -132,7 +124,7 @@ proc flow::report {route_log drc_report corners} {
     set setups {}
     set holds {}
     foreach {corner path} $corners {
-        set text [read_text $path]
+        set text [textfile::read $path]
         set setup [worst_slack $text max]
         set hold [worst_slack $text min]
         lappend setups $setup

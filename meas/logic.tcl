@@ -7,7 +7,12 @@ namespace eval logic {
     variable seeds {1 2}
     variable usage "usage: tclsh meas/logic.tcl ?WORKDIR?"
     variable sources {model/diereg.sv rtl/diereg_ctrl.sv}
+
+    # Directed cases, each a count of failures over the five corners
+    variable cases {reset_from_zero pin_windows fen_windows output_hold}
 }
+
+source [file join [file dirname [file normalize [info script]]] textfile.tcl]
 
 # ----------------------------------------------------------------------------
 # Report lines
@@ -67,23 +72,17 @@ proc logic::compile {work top bench} {
 
 proc logic::simulate {work image log args} {
     set code [catch {exec vvp -n $image {*}$args > [file join $work $log] 2>@1} message]
-    set text [read_file [file join $work $log]]
+    set text [textfile::read [file join $work $log]]
     if {$code} {
         error "vvp $image $args failed: $message"
     }
     return $text
 }
 
-proc logic::read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc logic::main {arguments} {
     variable usage
     variable seeds
+    variable cases
     if {[llength $arguments] > 1} {
         error $usage
     }
@@ -121,6 +120,30 @@ proc logic::main {arguments} {
         error "the bench made no checks"
     }
 
+    # Directed cases at each corner's own windows, counted with the bench
+    set image [compile $work diereg_cases_tb bench/diereg_cases_tb.sv]
+    set text [simulate $work $image diereg_cases_tb.log]
+    set figures [parse $text [concat {failures checks} $cases]]
+    if {[dict get $figures checks] == 0} {
+        error "the directed cases made no checks"
+    }
+    set sum 0
+    foreach name $cases {
+        incr sum [dict get $figures $name]
+    }
+    if {$sum != [dict get $figures failures]} {
+        error "the directed cases report [dict get $figures failures] failures, their counts $sum"
+    }
+    incr failures [dict get $figures failures]
+    incr checks [dict get $figures checks]
+    set caseFigures $figures
+    puts "cases: [dict get $figures checks] checks, [dict get $figures failures] failures"
+    foreach line [split $text \n] {
+        if {[string match "FAIL*" $line]} {
+            puts $line
+        }
+    }
+
     # Reset test
     set image [compile $work diereg_reset_tb bench/diereg_reset_tb.sv]
     set text [simulate $work $image diereg_reset_tb.log]
@@ -136,6 +159,9 @@ proc logic::main {arguments} {
 
     puts "checks = $checks"
     puts "failures = $failures"
+    foreach name $cases {
+        puts "$name = [dict get $caseFigures $name]"
+    }
     puts "unknown_outputs = [dict get $figures unknown_outputs]"
 }
 

@@ -17,47 +17,35 @@ source [file join $march::here readout.tcl]
 proc march::measure {name path} {
     variable shown
     set run    [readout::load $name $path]
+    set reads  [readout::reads $run]
     set errors 0
-    set scored 0
-    set tcq    ""
     set misses {}
 
-    set k 0
-    foreach expect [dict get $run expect] {
-        foreach port {a b} {
-            if {![dict get $expect scored_$port]} {
-                continue
+    foreach read $reads {
+        set expected   [dict get $read expected]
+        set captured   [dict get $read captured]
+        set unresolved [dict get $read unresolved]
+        set wrong [readout::bitCount [expr {($expected ^ $captured) | $unresolved}]]
+        if {$wrong} {
+            incr errors $wrong
+            set miss [format "edge %d port %s: expected %04X, captured %04X" \
+                          [dict get $read edge] [string toupper [dict get $read port]] \
+                          $expected $captured]
+            if {$unresolved} {
+                append miss [format ", no valid level on bits %04X" $unresolved]
             }
-            incr scored
-            set expected [dict get $expect $port]
-            lassign [readout::captured $run $k $port] captured unresolved
-            set wrong [readout::bitCount [expr {($expected ^ $captured) | $unresolved}]]
-            if {$wrong} {
-                incr errors $wrong
-                set miss [format "edge %d port %s: expected %04X, captured %04X" \
-                              $k [string toupper $port] $expected $captured]
-                if {$unresolved} {
-                    append miss [format ", no valid level on bits %04X" $unresolved]
-                }
-                lappend misses $miss
-            }
-            for {set bit 0} {$bit < 16} {incr bit} {
-                set delay [readout::settle $run $k $port $bit [expr {($expected >> $bit) & 1}]]
-                if {$delay ne "" && ($tcq eq "" || $delay > $tcq)} {
-                    set tcq $delay
-                }
-            }
+            lappend misses $miss
         }
-        incr k
     }
 
-    if {$scored == 0} {
+    if {[llength $reads] == 0} {
         error "[dict get $run path]: the [dict get $run name] pattern scores no read"
     }
+    set tcq [readout::slowest $reads]
     if {$tcq eq ""} {
         error "[dict get $run path]: no output settles in any scored read"
     }
-    return [dict create errors $errors tcq $tcq scored $scored idle [readout::idle $run] \
+    return [dict create errors $errors tcq $tcq scored [llength $reads] idle [readout::idle $run] \
                 misses [lrange $misses 0 [expr {$shown - 1}]] missed [llength $misses]]
 }
 

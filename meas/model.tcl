@@ -61,6 +61,8 @@ namespace eval model {
     variable outputs   {qa15 qb15}
 }
 
+source [file join $model::here textfile.tcl]
+source [file join $model::here netlist.tcl]
 source [file join $model::here wave.tcl]
 source [file join $model::here crossing.tcl]
 source [file join $model::here readout.tcl]
@@ -78,16 +80,6 @@ proc model::subcircuits {text} {
     return $names
 }
 
-proc model::readText {path} {
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # A deck with its includes inlined, each relative path taken from the file
 # that names it. A subcircuit that the netlist supplies (the extracted slice,
 # the cells listed for the bench) is dropped, as is every .end but the deck's
@@ -96,7 +88,7 @@ proc model::expand {path cells {nested 0}} {
     set path  [file normalize $path]
     set lines {}
     set skip  ""
-    foreach line [split [readText $path] \n] {
+    foreach line [split [textfile::read $path] \n] {
         if {$skip ne ""} {
             if {[regexp -nocase {^\s*\.ends\M} $line]} {
                 set skip ""
@@ -129,7 +121,7 @@ proc model::expand {path cells {nested 0}} {
 # Run deck of a bench: its title line, the corner's header and the bench's
 # cells, then the bench with its includes inlined
 proc model::deck {bench header netlist params} {
-    set cells [subcircuits [readText $netlist]]
+    set cells [subcircuits [textfile::read $netlist]]
     set body  [expand $bench $cells]
     set lines [list [lindex $body 0] ".include $header" ".include $netlist"]
     dict for {name value} $params {
@@ -140,35 +132,16 @@ proc model::deck {bench header netlist params} {
 
 # Total capacitance on each named net of a subcircuit, both ends counted
 proc model::netCaps {text subcircuit nets} {
-    set inside 0
-    set found  0
     foreach net $nets {
         set total($net) 0.0
     }
-    foreach line [split $text \n] {
-        if {[regexp -nocase "^\\s*\\.subckt\\s+$subcircuit\\s" $line]} {
-            set inside 1
-            set found 1
-            continue
-        }
-        if {!$inside} {
-            continue
-        }
-        if {[regexp -nocase {^\s*\.ends} $line]} {
-            break
-        }
-        if {![regexp -nocase {^\s*c\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b value]} {
-            continue
-        }
-        set value [number $value]
+    foreach capacitor [netlist::capacitors $text $subcircuit] {
+        lassign $capacitor one two value
         foreach net $nets {
-            if {$a eq $net || $b eq $net} {
+            if {[string tolower $net] in [list $one $two]} {
                 set total($net) [expr {$total($net) + $value}]
             }
         }
-    }
-    if {!$found} {
-        error "no subcircuit $subcircuit in the netlist"
     }
     set result {}
     foreach net $nets {
@@ -178,20 +151,6 @@ proc model::netCaps {text subcircuit nets} {
         lappend result $net $total($net)
     }
     return $result
-}
-
-# A SPICE number with an optional scale suffix
-proc model::number {text} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*$} \
-              $text -> mantissa scale]} {
-        error "\"$text\" is not a number"
-    }
-    set value [expr {double($mantissa)}]
-    if {$scale ne ""} {
-        set value [expr {$value * [dict get $scales [string tolower $scale]]}]
-    }
-    return $value
 }
 
 # ----------------------------------------------------------------------------
@@ -222,7 +181,7 @@ proc model::simulate {name text} {
         exec env SPICE_USERINIT_DIR=$directory ngspice -b $deck >$log 2>@1
     } result]
     cd $start
-    set output [readText $log]
+    set output [textfile::read $log]
     foreach line [split $output \n] {
         if {[regexp -nocase {\m(pp)?error\M|fatal|timestep too small|aborted|singular matrix} $line]} {
             error "$name: $line (log in $log)"
@@ -291,8 +250,13 @@ proc model::block {name path vdd} {
     return $result
 }
 
-# Clock to output of bit 15 on both ports, over the read of a 1 and the read
-# of a 0 that follows it. Each output must end its read at the level read.
+# Clock to output and output hold of bit 15 on both ports, as a dict of
+# tcq_ns and hold_ns. Clock to output is the worst over the read of a 1 and
+# the read of a 0 that follows it, and each output must end its read at the
+# level read. The output hold is measured as the access bench does
+# (readout::release): the least time after edge 2 at which an output that
+# held 1 from the read of edge 1 falls below the hold level. No edge
+# follows edge 2, so the stop time bounds both searches after it.
 proc model::reference {path vdd} {
     variable pattern
     variable outputs
@@ -327,7 +291,26 @@ proc model::reference {path vdd} {
             }
         }
     }
-    return $worst
+
+    # Output hold at edge 2, over the outputs that held the 1s of edge 1
+    set run [dict create path $path wave $wave times $times vdd $vdd edges [list {*}$clock $stop]]
+    set hold ""
+    foreach output $outputs {
+        if {![regexp {^q([ab])([0-9]+)$} $output -> port bit]} {
+            error "output $output is not a data output"
+        }
+        set delay [readout::release $run 2 $port $bit]
+        if {$delay eq ""} {
+            error "$path: $output does not move after the edge at [format %.3f [lindex $clock 2]] ns"
+        }
+        if {$hold eq "" || $delay < $hold} {
+            set hold $delay
+        }
+    }
+    if {$hold <= 0} {
+        error "$path: an output that held 1 moves [format %.4f $hold] ns after edge 2, before it"
+    }
+    return [dict create tcq_ns $worst hold_ns $hold]
 }
 
 # Standby totals that the block leakage bench prints, in nA
@@ -420,7 +403,7 @@ proc model::run {} {
 
     # Extracted slice rows
     set params {}
-    set caps [netCaps [readText $netlist] diereg_slice [dict values $sliceNets]]
+    set caps [netCaps [textfile::read $netlist] diereg_slice [dict values $sliceNets]]
     dict for {param net} $sliceNets {
         dict set params $param [dict get $caps $net]
     }
@@ -444,9 +427,10 @@ proc model::run {} {
     # Whole-macro reference
     set text [deck [file join $root bench model reference.sp] $header $netlist {}]
     simulate reference $text
-    set tcq [reference [file join $::env(SIGNOFF_DIR) reference.dat] $vdd]
+    set reference [reference [file join $::env(SIGNOFF_DIR) reference.dat] $vdd]
 
-    set figures [figures $stages $charges $vdd $tcq]
+    set figures [figures $stages $charges $vdd [dict get $reference tcq_ns]]
+    dict set figures hold_ns [dict get $reference hold_ns]
     return [list $stages $charges $figures $standby]
 }
 

@@ -2,12 +2,13 @@
 # pattern.tcl : cycle patterns of the diereg benches
 # ============================================================================
 
+source [file join [file dirname [file normalize [info script]]] pins.tcl]
+
 namespace eval pattern {
     variable period      10.0
     variable firstEdge   5.0
     variable resetLead   5.0
     variable stopLead    6.0
-    variable defaultTsu  1.0
     variable standbyGap  10000.0
     variable idleAt      1000.0
     variable idleSpan    100.0
@@ -213,7 +214,7 @@ proc pattern::power {} {
     variable zero
     variable one
     set cycles [reset]
-    for {set k 0} {$k < 10} {incr k} {
+    for {set k 0} {$k < 4} {incr k} {
         lappend cycles [cycle ra [expr {($k - 1) % 16}] rb [expr {($k - 2) % 16}] \
                             wa $k wd [expr {$k % 2 ? $one : $zero}] we 1]
     }
@@ -385,9 +386,8 @@ proc pattern::stop {pattern} {
 # Each cycle sets fen at its own edge less the setup time, or at fen_at
 # from its edge, as a list of time and level pairs.
 proc pattern::fenEvents {pattern {tsu ""}} {
-    variable defaultTsu
     if {$tsu eq ""} {
-        set tsu $defaultTsu
+        set tsu [pins::setup]
     }
     set events {}
     set last ""

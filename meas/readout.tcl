@@ -229,6 +229,49 @@ proc readout::release {run k port bit} {
 }
 
 # ----------------------------------------------------------------------------
+# Scored reads
+# ----------------------------------------------------------------------------
+
+# Every scored read of a run in edge order, each a dict of its edge k, its
+# port, the expected and captured words, the mask of unresolved bits and
+# the settling delay of each bit (empty where the output does not settle at
+# the expected level)
+proc readout::reads {run} {
+    set reads {}
+    set k 0
+    foreach expect [dict get $run expect] {
+        foreach port {a b} {
+            if {![dict get $expect scored_$port]} {
+                continue
+            }
+            set expected [dict get $expect $port]
+            lassign [captured $run $k $port] word unresolved
+            set delays {}
+            for {set bit 0} {$bit < 16} {incr bit} {
+                lappend delays [settle $run $k $port $bit [expr {($expected >> $bit) & 1}]]
+            }
+            lappend reads [dict create edge $k port $port expected $expected \
+                               captured $word unresolved $unresolved delays $delays]
+        }
+        incr k
+    }
+    return $reads
+}
+
+# Largest settling delay over a list of reads, empty if no output settles
+proc readout::slowest {reads} {
+    set slowest ""
+    foreach read $reads {
+        foreach delay [dict get $read delays] {
+            if {$delay ne "" && ($slowest eq "" || $delay > $slowest)} {
+                set slowest $delay
+            }
+        }
+    }
+    return $slowest
+}
+
+# ----------------------------------------------------------------------------
 # Standby current
 # ----------------------------------------------------------------------------
 

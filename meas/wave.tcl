@@ -7,6 +7,8 @@ namespace eval wave {
     variable row    "^\[ \t\]*(?:$number\[ \t\]+)*$number\[ \t\]*\$"
 }
 
+source [file join [file dirname [file normalize [info script]]] textfile.tcl]
+
 # ----------------------------------------------------------------------------
 # Column names
 # ----------------------------------------------------------------------------
@@ -45,12 +47,7 @@ proc wave::load {path args} {
         error "stop time \"$stop\" is not a number"
     }
 
-    if {![file isfile $path]} {
-        error "$path: no such waveform file"
-    }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
+    set text [textfile::read $path]
 
     # Header
     if {[string trim $text] eq ""} {

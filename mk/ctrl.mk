@@ -38,9 +38,9 @@ $(CTRL_DIR)/diereg_ctrl.json: rtl/diereg_ctrl.sv mk/ctrl.mk | $(CTRL_DIR)
 # SPICE netlist
 # ----------------------------------------------------------------------------
 
-$(CTRL_DIR)/diereg_ctrl.spice: $(CTRL_DIR)/diereg_ctrl.json scripts/kit_netlist.tcl
+$(CTRL_DIR)/diereg_ctrl.spice: $(CTRL_DIR)/diereg_ctrl.json scripts/kit_netlist.tcl flow/input_delay.tcl
 	tclsh scripts/kit_netlist.tcl -json $< -kit $(CTRL_KIT) -top diereg_ctrl \
-	    -fanout 16 -o $@
+	    -fanout 16 -delay flow/input_delay.tcl -o $@
 
 $(CTRL_DIR):
 	mkdir -p $@

@@ -5,15 +5,17 @@
 // edit: run make model-params again. The figures come from the model
 // bench (signoff sim signoff/diereg.toml model --corner C --samples 0) at
 // tt, ss, ff, sf, fs, whose block benches simulate the schematic cells and
-// the extracted slice. Runs read: build/model/runs
+// the extracted slice, and OUTPUT_HOLD_NS from its whole-macro read.
+// SETUP_IN_NS and HOLD_IN_NS are the pin timing of meas/pins.tcl. Runs
+// read: build/model/runs
 
 // Agreement with the whole-macro read on the extracted slice
 //   corner  model tcq (ns)  macro tcq (ns)  error (%)
-//   tt      1.331           1.306           1.92
-//   ss      2.152           2.088           3.06
-//   ff      0.9844          0.9765          0.80
-//   sf      1.931           1.872           3.16
-//   fs      1.088           1.075           1.24
+//   tt      1.351           1.333           1.32
+//   ss      2.190           2.163           1.24
+//   ff      1.006           1.005           0.08
+//   sf      1.992           1.969           1.16
+//   fs      1.091           1.096           0.39
 
 localparam real ENABLE_NS =
     CORNER == "ss" ? 0.2998 :
@@ -23,46 +25,46 @@ localparam real ENABLE_NS =
                      0.1987;
 
 localparam real DECODE_NS =
-    CORNER == "ss" ? 0.3465 :
-    CORNER == "ff" ? 0.1767 :
-    CORNER == "sf" ? 0.3467 :
-    CORNER == "fs" ? 0.1661 :
-                     0.2249;
+    CORNER == "ss" ? 0.4666 :
+    CORNER == "ff" ? 0.2396 :
+    CORNER == "sf" ? 0.4734 :
+    CORNER == "fs" ? 0.2242 :
+                     0.3037;
 
 localparam real WORDLINE_NS =
-    CORNER == "ss" ? 0.3191 :
-    CORNER == "ff" ? 0.1241 :
-    CORNER == "sf" ? 0.2836 :
-    CORNER == "fs" ? 0.1408 :
-                     0.1794;
+    CORNER == "ss" ? 0.3336 :
+    CORNER == "ff" ? 0.1240 :
+    CORNER == "sf" ? 0.2848 :
+    CORNER == "fs" ? 0.1438 :
+                     0.1805;
 
 localparam real LOCAL_NS =
-    CORNER == "ss" ? 0.2293 :
-    CORNER == "ff" ? 0.1096 :
-    CORNER == "sf" ? 0.1737 :
-    CORNER == "fs" ? 0.1436 :
-                     0.1469;
+    CORNER == "ss" ? 0.1724 :
+    CORNER == "ff" ? 0.08070 :
+    CORNER == "sf" ? 0.1341 :
+    CORNER == "fs" ? 0.1029 :
+                     0.1087;
 
 localparam real NAND_NS =
-    CORNER == "ss" ? 0.2977 :
-    CORNER == "ff" ? 0.1137 :
-    CORNER == "sf" ? 0.2670 :
-    CORNER == "fs" ? 0.1289 :
-                     0.1721;
+    CORNER == "ss" ? 0.2598 :
+    CORNER == "ff" ? 0.1017 :
+    CORNER == "sf" ? 0.2406 :
+    CORNER == "fs" ? 0.1134 :
+                     0.1518;
 
 localparam real GLOBAL_NS =
-    CORNER == "ss" ? 0.09480 :
-    CORNER == "ff" ? 0.04270 :
-    CORNER == "sf" ? 0.07540 :
-    CORNER == "fs" ? 0.05610 :
-                     0.05980;
+    CORNER == "ss" ? 0.09290 :
+    CORNER == "ff" ? 0.04190 :
+    CORNER == "sf" ? 0.07440 :
+    CORNER == "fs" ? 0.05480 :
+                     0.05850;
 
 localparam real OUTPUT_NS =
-    CORNER == "ss" ? 0.5648 :
-    CORNER == "ff" ? 0.2584 :
-    CORNER == "sf" ? 0.5282 :
-    CORNER == "fs" ? 0.2745 :
-                     0.3490;
+    CORNER == "ss" ? 0.5649 :
+    CORNER == "ff" ? 0.2583 :
+    CORNER == "sf" ? 0.5280 :
+    CORNER == "fs" ? 0.2741 :
+                     0.3489;
 
 localparam real LATCH_ENABLE_NS =
     CORNER == "ss" ? 0.8924 :
@@ -73,45 +75,66 @@ localparam real LATCH_ENABLE_NS =
 
 localparam real LATCH_NS =
     CORNER == "ss" ? 0.1324 :
-    CORNER == "ff" ? 0.02460 :
-    CORNER == "sf" ? 0.05630 :
-    CORNER == "fs" ? 0.08080 :
-                     0.06570;
+    CORNER == "ff" ? 0.02470 :
+    CORNER == "sf" ? 0.05500 :
+    CORNER == "fs" ? 0.08160 :
+                     0.06560;
+
+localparam real OUTPUT_HOLD_NS =
+    CORNER == "ss" ? 0.9140 :
+    CORNER == "ff" ? 0.3922 :
+    CORNER == "sf" ? 0.7652 :
+    CORNER == "fs" ? 0.4659 :
+                     0.5527;
 
 localparam real READ_ENERGY_PJ =
-    CORNER == "ss" ? 4.440 :
-    CORNER == "ff" ? 6.729 :
-    CORNER == "sf" ? 4.235 :
-    CORNER == "fs" ? 6.981 :
-                     5.477;
+    CORNER == "ss" ? 5.119 :
+    CORNER == "ff" ? 7.749 :
+    CORNER == "sf" ? 4.799 :
+    CORNER == "fs" ? 8.153 :
+                     6.285;
 
 localparam real STANDBY_NA =
-    CORNER == "ss" ? 0.4670 :
-    CORNER == "ff" ? 32.16 :
-    CORNER == "sf" ? 0.6240 :
-    CORNER == "fs" ? 16.32 :
-                     1.855;
+    CORNER == "ss" ? 0.4820 :
+    CORNER == "ff" ? 31.75 :
+    CORNER == "sf" ? 0.6400 :
+    CORNER == "fs" ? 17.08 :
+                     1.905;
 
 localparam real STANDBY_READ_NA =
-    CORNER == "ss" ? 0.4670 :
-    CORNER == "ff" ? 31.00 :
-    CORNER == "sf" ? 0.6080 :
-    CORNER == "fs" ? 16.08 :
-                     1.855;
+    CORNER == "ss" ? 0.4820 :
+    CORNER == "ff" ? 30.57 :
+    CORNER == "sf" ? 0.6230 :
+    CORNER == "fs" ? 16.85 :
+                     1.905;
 
 localparam real STANDBY_WRITE_NA =
-    CORNER == "ss" ? 0.4650 :
-    CORNER == "ff" ? 31.35 :
-    CORNER == "sf" ? 0.6060 :
-    CORNER == "fs" ? 16.32 :
-                     1.837;
+    CORNER == "ss" ? 0.4800 :
+    CORNER == "ff" ? 30.92 :
+    CORNER == "sf" ? 0.6210 :
+    CORNER == "fs" ? 17.08 :
+                     1.887;
 
 localparam real STANDBY_RESET_NA =
-    CORNER == "ss" ? 0.4480 :
-    CORNER == "ff" ? 32.16 :
-    CORNER == "sf" ? 0.6240 :
-    CORNER == "fs" ? 16.15 :
-                     1.808;
+    CORNER == "ss" ? 0.4640 :
+    CORNER == "ff" ? 31.75 :
+    CORNER == "sf" ? 0.6400 :
+    CORNER == "fs" ? 16.92 :
+                     1.859;
+
+localparam real SETUP_IN_NS =
+    CORNER == "ss" ? 1.350 :
+    CORNER == "ff" ? 1.350 :
+    CORNER == "sf" ? 1.350 :
+    CORNER == "fs" ? 1.350 :
+                     1.350;
+
+localparam real HOLD_IN_NS =
+    CORNER == "ss" ? 0.3100 :
+    CORNER == "ff" ? 0.1300 :
+    CORNER == "sf" ? 0.3100 :
+    CORNER == "fs" ? 0.1300 :
+                     0.2100;
 
 localparam bit CORNER_KNOWN =
     CORNER == "tt" ||

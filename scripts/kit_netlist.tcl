@@ -5,6 +5,8 @@
 package require Tcl 8.6
 package require json
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] meas textfile.tcl]
+
 namespace eval kit_netlist {
     variable rails      {VPWR vdd VPB vdd VGND vss VNB vss}
     variable clockPins  {CLK CLK_N GATE GATE_N}
@@ -17,9 +19,7 @@ namespace eval kit_netlist {
 # ----------------------------------------------------------------------------
 
 proc kit_netlist::read_kit {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [textfile::read $path]
 
     set lines [split $text \n]
     lappend lines ""
@@ -227,11 +227,28 @@ proc kit_netlist::loads {instances} {
     return $loads
 }
 
+# A one-input kit cell from A to X, named after its output net
+proc kit_netlist::single {kit type input output role} {
+    variable rails
+    set pins [dict create]
+    foreach pin [dict get $kit $type] {
+        if {[dict exists $rails $pin]} {
+            dict set pins $pin [dict get $rails $pin]
+        } elseif {$pin eq "A"} {
+            dict set pins $pin $input
+        } elseif {$pin eq "X"} {
+            dict set pins $pin $output
+        } else {
+            error "$role $type has an extra pin $pin"
+        }
+    }
+    return [list X$output $type $pins {A input X output}]
+}
+
 proc kit_netlist::buffer {instances ports kit limit} {
     variable clockPins
     variable clockBuf
     variable dataBuf
-    variable rails
 
     if {$limit < 2} {
         error "fan-out limit $limit is below 2"
@@ -281,19 +298,7 @@ proc kit_netlist::buffer {instances ports kit limit} {
                     set instance [lindex $instances $index]
                     lset instances $index 2 [dict replace [lindex $instance 2] $pin $branch]
                 }
-                set pins [dict create]
-                foreach pin [dict get $kit $type] {
-                    if {[dict exists $rails $pin]} {
-                        dict set pins $pin [dict get $rails $pin]
-                    } elseif {$pin eq "A"} {
-                        dict set pins $pin $net
-                    } elseif {$pin eq "X"} {
-                        dict set pins $pin $branch
-                    } else {
-                        error "buffer $type has an extra pin $pin"
-                    }
-                }
-                lappend instances [list X$branch $type $pins {A input X output}]
+                lappend instances [single $kit $type $net $branch buffer]
                 lappend next [list [expr {[llength $instances] - 1}] A]
                 incr start $size
             }
@@ -301,6 +306,64 @@ proc kit_netlist::buffer {instances ports kit limit} {
         }
     }
     return $instances
+}
+
+# ----------------------------------------------------------------------------
+# Input delay cells
+# ----------------------------------------------------------------------------
+# Each input port whose name, less its bit number, is listed passes the
+# listed kit cell before its loads, as the flow places it.
+
+proc kit_netlist::delay {instances ports kit cells} {
+    set moved [dict create]
+    foreach port $ports {
+        lassign $port net direction
+        regexp {^(.*?)(\d*)$} $net -> field
+        if {$direction ne "input" || ![dict exists $cells $field]} {
+            continue
+        }
+        set type [dict get $cells $field]
+        if {![dict exists $kit $type] || "A" ni [dict get $kit $type] || "X" ni [dict get $kit $type]} {
+            error "delay cell $type is not a kit cell with pins A and X"
+        }
+        set delayed ${net}_d
+        set index 0
+        foreach instance $instances {
+            lassign $instance name cellType pins directions
+            dict for {pin node} $pins {
+                if {$node eq $net && [dict exists $directions $pin]
+                        && [dict get $directions $pin] eq "input"} {
+                    dict set pins $pin $delayed
+                }
+            }
+            lset instances $index 2 $pins
+            incr index
+        }
+        lappend instances [single $kit $type $net $delayed "delay cell"]
+        dict set moved $field 1
+    }
+    foreach field [dict keys $cells] {
+        if {![dict exists $moved $field]} {
+            error "no input port $field for its delay cell"
+        }
+    }
+    return $instances
+}
+
+proc kit_netlist::read_delays {path} {
+    set interpreter [interp create -safe]
+    set text [textfile::read $path]
+    $interpreter eval $text
+    if {![$interpreter eval {info exists input_delay}]} {
+        interp delete $interpreter
+        error "$path sets no input_delay"
+    }
+    set cells [$interpreter eval {set input_delay}]
+    interp delete $interpreter
+    if {[llength $cells] % 2} {
+        error "$path: input_delay is not a list of input and cell"
+    }
+    return $cells
 }
 
 # ----------------------------------------------------------------------------
@@ -347,10 +410,11 @@ proc kit_netlist::spice {top ports instances kit} {
     return $text
 }
 
-proc kit_netlist::convert {jsonText kit top limit} {
+proc kit_netlist::convert {jsonText kit top limit {delays {}}} {
     set design [read_design $jsonText $top]
     set names [name_nets $design]
     set instances [instances $design $names $kit]
+    set instances [delay $instances [dict get $design ports] $kit $delays]
     set instances [buffer $instances [dict get $design ports] $kit $limit]
     return [spice $top [dict get $design ports] $instances $kit]
 }
@@ -362,10 +426,10 @@ proc kit_netlist::convert {jsonText kit top limit} {
 proc kit_netlist::main {arguments} {
     set options [dict create -fanout 16]
     if {[llength $arguments] % 2} {
-        error "usage: kit_netlist.tcl -json FILE -kit FILE -top NAME -o FILE ?-fanout N?"
+        error "usage: kit_netlist.tcl -json FILE -kit FILE -top NAME -o FILE ?-fanout N? ?-delay FILE?"
     }
     foreach {key value} $arguments {
-        if {$key ni {-json -kit -top -o -fanout}} {
+        if {$key ni {-json -kit -top -o -fanout -delay}} {
             error "unknown option $key"
         }
         dict set options $key $value
@@ -376,11 +440,13 @@ proc kit_netlist::main {arguments} {
         }
     }
 
-    set channel [open [dict get $options -json] r]
-    set jsonText [read $channel]
-    close $channel
+    set jsonText [textfile::read [dict get $options -json]]
     set kit [read_kit [dict get $options -kit]]
-    set text [convert $jsonText $kit [dict get $options -top] [dict get $options -fanout]]
+    set delays {}
+    if {[dict exists $options -delay]} {
+        set delays [read_delays [dict get $options -delay]]
+    }
+    set text [convert $jsonText $kit [dict get $options -top] [dict get $options -fanout] $delays]
 
     set output [dict get $options -o]
     set channel [open $output.tmp w]

@@ -3,6 +3,7 @@
 # ============================================================================
 
 namespace eval params {
+    variable root    [file dirname [file dirname [file normalize [info script]]]]
     variable usage   "usage: tclsh scripts/model_params.tcl -runs FOLDER -o FILE ?-corners LIST?"
     variable corners {tt ss ff sf fs}
     variable figures {
@@ -15,6 +16,7 @@ namespace eval params {
         OUTPUT_NS        output_ns
         LATCH_ENABLE_NS  latch_enable_ns
         LATCH_NS         latch_ns
+        OUTPUT_HOLD_NS   hold_ns
         READ_ENERGY_PJ   read_energy_pj
         STANDBY_NA       standby_na
         STANDBY_READ_NA  standby_read_na
@@ -22,7 +24,11 @@ namespace eval params {
         STANDBY_RESET_NA standby_reset_na
     }
     variable checks {model_tcq_ns tcq_ns tcq_error_pct}
+
 }
+
+source [file join $params::root meas pins.tcl]
+source [file join $params::root meas textfile.tcl]
 
 # ----------------------------------------------------------------------------
 # Run logs
@@ -37,9 +43,7 @@ proc params::load {runs corner} {
     if {![file isfile $path]} {
         error "$path: no model bench log for corner $corner"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [textfile::read $path]
 
     set values {}
     foreach line [split $text \n] {
@@ -60,6 +64,19 @@ proc params::load {runs corner} {
         }
         if {[dict get $values $name] < 0} {
             error "$path: $name is negative"
+        }
+    }
+    return $values
+}
+
+# Pin timing of a corner from meas/pins.tcl rather than from a run: the one
+# input setup and the corner's input hold, which rst_n also takes as its
+# recovery and removal times
+proc params::pinTiming {corner} {
+    set values [dict create SETUP_IN_NS [pins::setup] HOLD_IN_NS [pins::hold $corner]]
+    dict for {parameter value} $values {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "meas/pins.tcl gives $parameter \"$value\" at corner $corner"
         }
     }
     return $values
@@ -99,7 +116,9 @@ proc params::text {runs corners} {
         "// edit: run make model-params again. The figures come from the model" \
         "// bench (signoff sim signoff/diereg.toml model --corner C --samples 0) at" \
         "// [join $corners {, }], whose block benches simulate the schematic cells and" \
-        "// the extracted slice. Runs read: $runs" \
+        "// the extracted slice, and OUTPUT_HOLD_NS from its whole-macro read." \
+        "// SETUP_IN_NS and HOLD_IN_NS are the pin timing of meas/pins.tcl. Runs" \
+        "// read: $runs" \
         "" \
         "// Agreement with the whole-macro read on the extracted slice" \
         "//   corner  model tcq (ns)  macro tcq (ns)  error (%)"]
@@ -111,14 +130,24 @@ proc params::text {runs corners} {
                            [format %.2f [dict get $values tcq_error_pct]]]
     }
 
-    # One parameter a figure, selected by corner
-    foreach {parameter name} $figures {
+    # One parameter a figure, selected by corner: the model bench's figures,
+    # then the pin timing
+    set parameters {}
+    foreach corner $corners {
+        foreach {parameter name} $figures {
+            dict set parameters $parameter $corner [dict get $data $corner $name]
+        }
+        dict for {parameter value} [pinTiming $corner] {
+            dict set parameters $parameter $corner $value
+        }
+    }
+    dict for {parameter values} $parameters {
         lappend lines "" "localparam real $parameter ="
         foreach corner $others {
             lappend lines [format "    CORNER == %-4s ? %s :" "\"$corner\"" \
-                               [format4 [dict get $data $corner $name]]]
+                               [format4 [dict get $values $corner]]]
         }
-        lappend lines "                     [format4 [dict get $data tt $name]];"
+        lappend lines "                     [format4 [dict get $values tt]];"
     }
 
     set known [join [lmap corner $corners {format "CORNER == \"%s\"" $corner}] " ||\n    "]

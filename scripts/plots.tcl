@@ -3,12 +3,14 @@
 # ============================================================================
 
 set here [file dirname [file normalize [info script]]]
+source [file join [file dirname $here] meas textfile.tcl]
 source [file join [file dirname $here] meas wave.tcl]
+source [file join [file dirname $here] meas edopt.tcl]
 
 namespace eval plots {
     variable here   [file dirname [file normalize [info script]]]
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-    variable usage  "usage: plots.tcl readpath|wmargin|standby|model ARGS... -out FOLDER"
+    variable usage  "usage: plots.tcl readpath|wmargin|standby|model|stackwidth ARGS... -out FOLDER"
 }
 
 # ----------------------------------------------------------------------------
@@ -21,11 +23,7 @@ proc plots::figures {args} {
     variable number
     set figures [dict create]
     foreach path $args {
-        if {![file isfile $path]} {
-            error "$path: no such log"
-        }
-        set channel [open $path r]
-        foreach line [split [read $channel] \n] {
+        foreach line [split [textfile::read $path] \n] {
             if {[regexp {^(\w+)\s+=\s+(\S+)} $line -> name value]} {
                 if {![regexp "^$number\$" $value]} {
                     error "$path: $name is \"$value\", not a number"
@@ -33,7 +31,6 @@ proc plots::figures {args} {
                 dict set figures $name $value
             }
         }
-        close $channel
     }
     return $figures
 }
@@ -287,6 +284,35 @@ proc plots::model {run out} {
 }
 
 # ----------------------------------------------------------------------------
+# Stack width
+# ----------------------------------------------------------------------------
+# The energy-delay curve of the characterisation run, relative to its least
+# value, with the drawn and the least widths marked.
+
+proc plots::stackwidth {folder out} {
+    set log [file join $folder run.log]
+    set model [edopt::model $log]
+    dict with model {}
+    set points [edopt::curve $c_load $k_i $k_gd $k_g $vdd $vth $alpha $t_t $edopt::fan_in]
+    lassign [edopt::least $points] width minimum
+
+    set lines [list "# width_um product_rel"]
+    foreach point $points {
+        lappend lines [format "%.2f %.5f" [lindex $point 0] [expr {[lindex $point 1] / $minimum}]]
+    }
+    write [file join $out stackwidth.dat] $lines
+
+    set at_drawn [edopt::product $c_load $k_i $k_gd $k_g $vdd $vth $alpha $t_t \
+        $edopt::fan_in $drawn]
+    # the narrower point first, so that its label can sit to its left
+    set marks [lsort -real -index 0 [list \
+        [format "%.2f 1.0 least" $width] \
+        [format "%.2f %.5f drawn" $drawn [expr {$at_drawn / $minimum}]]]]
+    write [file join $out stackwidth_points.dat] [list "# width_um product_rel label" {*}$marks]
+    return [list [file join $out stackwidth.dat] [file join $out stackwidth_points.dat]]
+}
+
+# ----------------------------------------------------------------------------
 # gnuplot
 # ----------------------------------------------------------------------------
 
@@ -351,6 +377,12 @@ proc plots::main {argv} {
             model [lindex $rest 0] $data
             gnuplot model.gp $out [file join $out model.png] \
                 [dict create data [file join $data model.dat]]
+        }
+        stackwidth {
+            if {[llength $rest] != 1} { error "usage: plots.tcl stackwidth EDCHAR_FOLDER" }
+            lassign [stackwidth [lindex $rest 0] $data] curve points
+            gnuplot stackwidth.gp $out [file join $out stackwidth.png] \
+                [dict create curve $curve points $points]
         }
         default {
             error $usage

@@ -5,40 +5,50 @@
 package require csv
 package require json
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] meas textfile.tcl]
+
 namespace eval results {
-    variable usage "usage: results.tcl -run NAME ?-limits FILE? ?-config FILE? ?-rst FILE? ?-readme FILE? ?FOLDER?"
+    variable usage "usage: results.tcl -run NAME ?-limits FILE? ?-config FILE? ?-rst FILE? ?-readme FILE? ?-tables FILE? ?-pins FILE? ?FOLDER?"
     variable begin "<!-- results: begin -->"
     variable end   "<!-- results: end -->"
-    variable counts {bits checks outputs violations}
+    variable counts {bits checks outputs violations reads}
 }
 
 # ----------------------------------------------------------------------------
 # Sources of each row
 # ----------------------------------------------------------------------------
-# Each pattern is matched in order, so model_tcq is taken before the rest.
+# A row is known by its figure, BENCH.NAME, and never by its own name. The
+# patterns are matched in order, so the model's error is taken first.
 
-proc results::source {name} {
-    switch -glob -- $name {
-        model_tcq      { return "model, against the extracted slice" }
-        model_tcq_limit { return "model, from block benches" }
-        march*         -
-        tcq            -
-        standby*       -
-        power          { return "extracted slice in the array" }
-        dyn_margin*    { return "extracted slice" }
-        wake           { return "extracted slice in the one-column level" }
-        write_margin*  { return "schematic" }
-        logic_*        { return "Icarus" }
-        flow_*         { return "OpenROAD flow" }
+proc results::source {figure} {
+    switch -glob -- $figure {
+        model.tcq_error_pct { return "model, against the extracted slice" }
+        model.*             { return "model, from block benches" }
+        march.*             -
+        access.*            -
+        standby.*           -
+        power.*             { return "extracted slice in the array" }
+        dynmargin.*         { return "extracted slice" }
+        wake.*              { return "extracted slice in the one-column level" }
+        wmargin.*           { return "schematic" }
+        logic.*             { return "Icarus" }
+        flow.*              { return "OpenROAD flow" }
     }
-    error "row $name has no known source"
+    return ""
+}
+
+proc results::figure_of {spec} {
+    if {[dict exists $spec figure]} {
+        return [dict get $spec figure]
+    }
+    return ""
 }
 
 # Rows whose runs take no corner of the configuration
-proc results::cornerless {name} {
-    switch -glob -- $name {
-        logic_* { return "Icarus, no corner" }
-        flow_*  { return "the flow's own slow and fast corners" }
+proc results::cornerless {figure} {
+    switch -glob -- $figure {
+        logic.* { return "Icarus, no corner" }
+        flow.*  { return "the flow's own slow and fast corners" }
     }
     return ""
 }
@@ -53,9 +63,7 @@ proc results::read_limits {path} {
     if {![file isfile $path]} {
         error "$path: no such limits file"
     }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [textfile::read $path] \n]
 
     set records {}
     set current ""
@@ -123,9 +131,7 @@ proc results::read_values {path} {
     if {![file isfile $path]} {
         error "$path: no such file"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [textfile::read $path]
 
     set lines [split [string trimright $text \n] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
@@ -163,9 +169,7 @@ proc results::read_table {path} {
     if {![file isfile $path]} {
         error "$path: no such file"
     }
-    set channel [open $path r]
-    set lines [split [string trimright [read $channel] \n] \n]
-    close $channel
+    set lines [split [string trimright [textfile::read $path] \n] \n]
 
     set header {Row Limit Worst Unit Where Least Greatest Status}
     set cells [lmap cell [lrange [split [lindex $lines 0] |] 1 end-1] {string trim $cell}]
@@ -207,9 +211,7 @@ proc results::read_goals {path} {
     if {![file isfile $path]} {
         error "$path: no such file"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [textfile::read $path]
     if {[catch {json::json2dict $text} report]} {
         error "$path: not JSON ($report)"
     }
@@ -314,9 +316,13 @@ proc results::rows {folder limits run} {
             error "row $name (\"$about\") is not in the run's table"
         }
         set entry [dict get $table $about]
+        set figureName [figure_of $spec]
+        if {[set from [source $figureName]] eq ""} {
+            error "row $name has no known source"
+        }
         set row [dict create name $name about $about \
             limit [limit [dict get $entry Limit] $unit] \
-            source [source $name] unit $unit]
+            source $from unit $unit]
 
         set status [status [dict get $entry Status]]
         if {$status eq "not measured, pending"} {
@@ -349,7 +355,7 @@ proc results::rows {folder limits run} {
             error "row $name: the table's worst at \"$worst\" is not in values.csv"
         }
 
-        set place [cornerless $name]
+        set place [cornerless $figureName]
         if {$place eq ""} {
             set place [where $worst $corners]
         }
@@ -396,6 +402,7 @@ proc results::goals {rows folder limits run} {
         set measured 1
         set where ""
         set unit ""
+        set from ""
         foreach wanted $used {
             set index -1
             for {set i 0} {$i < [llength $rows]} {incr i} {
@@ -414,6 +421,7 @@ proc results::goals {rows folder limits run} {
             if {$unit eq ""} {
                 set unit  [dict get $row unit]
                 set where [dict get $row where]
+                set from  [dict get $row source]
             }
         }
         if {[dict exists $goal min]} {
@@ -425,7 +433,7 @@ proc results::goals {rows folder limits run} {
         }
 
         set row [dict create name $name about [dict get $goal value] limit $limit \
-            source [source [lindex $used 0]] unit $unit]
+            source $from unit $unit]
         if {!$measured} {
             dict set row figure "not measured"
             dict set row where  "none"
@@ -543,10 +551,361 @@ proc results::replace_section {text section} {
 }
 
 # ----------------------------------------------------------------------------
+# Runs of a bench
+# ----------------------------------------------------------------------------
+# The runs of a bench are the places in values.csv of every row whose figure
+# is on that bench, whatever the row's name. Each run's folder is its place
+# with every character other than a word character, ".", "+" and "-" made
+# "_", as the sign-off tool names it.
+
+proc results::bench_runs {folder bench limits values table} {
+    set places {}
+    set checks [dict create]
+    foreach spec [dict get $limits rows] {
+        if {![regexp {^(\w+)\.(\w+)$} [figure_of $spec] -> measured quantity] || $measured ne $bench} {
+            continue
+        }
+        set name [dict get $spec name]
+        set status [status [dict get $table [dict get $spec about] Status]]
+        if {$status eq "not measured, pending" || ![dict exists $values $name]} {
+            error "row $name of the $bench bench was not measured, and the datasheet needs its runs"
+        }
+        foreach figure [dict get $values $name] {
+            lassign $figure where value
+            if {[string first , $where] >= 0} {
+                error "row $name gives \"$where\", which is not one run of the $bench bench"
+            }
+            dict lappend checks $where [list $name $quantity $value]
+            if {$where ni $places} {
+                lappend places $where
+            }
+        }
+    }
+    if {[llength $places] == 0} {
+        error "no row of the run uses the $bench bench"
+    }
+
+    set runs {}
+    foreach where $places {
+        set path [file join $folder spec $bench [regsub -all {[^\w.+-]} $where _]]
+        set figures [printed $path]
+        foreach check [dict get $checks $where] {
+            lassign $check name quantity value
+            set logged [value [dict create path $path figures $figures] $quantity $bench]
+            if {abs($logged - $value) > 1e-9 * max(abs($logged), abs($value))} {
+                error "$path: $quantity is $logged in the log and $value in values.csv (row $name)"
+            }
+        }
+        lappend runs [dict create where $where path $path figures $figures]
+    }
+    return $runs
+}
+
+# Lines "name = value" of the run's logs, as the sign-off tool reads them. A
+# later line and a later log override an earlier one.
+proc results::printed {path} {
+    set logs {}
+    foreach name {run.log post.log command.log} {
+        if {[file isfile [file join $path $name]]} {
+            lappend logs [file join $path $name]
+        }
+    }
+    if {[llength $logs] == 0} {
+        error "$path: no run.log or command.log"
+    }
+    set figures [dict create]
+    foreach log $logs {
+        set text [textfile::read $log]
+        foreach line [split $text \n] {
+            if {[regexp {^\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S*)} $line -> name value]} {
+                dict set figures [string tolower $name] $value
+            }
+        }
+    }
+    return $figures
+}
+
+proc results::value {run name table} {
+    set figures [dict get $run figures]
+    if {![dict exists $figures $name]} {
+        error "[dict get $run path]: no figure $name, which the datasheet's $table table needs"
+    }
+    set value [dict get $figures $name]
+    if {![string is double -strict $value] || [string tolower $value] in {nan inf -inf +inf}} {
+        error "[dict get $run path]: $name is \"$value\", not a number"
+    }
+    return $value
+}
+
+# ----------------------------------------------------------------------------
+# Pin timing
+# ----------------------------------------------------------------------------
+# The file is read in an interpreter of its own, so that it cannot change
+# this one.
+
+proc results::read_pins {path corners} {
+    if {![file isfile $path]} {
+        error "$path: no such pin timing file"
+    }
+    set reader [interp create]
+    set code [catch {
+        $reader eval [list source $path]
+        list [$reader eval {set ::pins::setup_ns}] [$reader eval {set ::pins::hold_ns}] \
+            [$reader eval {set ::pins::supply}]
+    } result]
+    interp delete $reader
+    if {$code} {
+        error "$path: $result"
+    }
+    lassign $result setup hold supply
+    if {![string is double -strict $setup] || $setup <= 0} {
+        error "$path: setup_ns \"$setup\" is not a time"
+    }
+    if {[catch {dict size $hold}] || [catch {dict size $supply}]} {
+        error "$path: hold_ns and supply must be lists of corner and value"
+    }
+
+    set holds {}
+    dict for {corner entry} $corners {
+        if {![dict exists $hold $corner]} {
+            error "$path: no input hold for corner $corner"
+        }
+        set value [dict get $hold $corner]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$path: the input hold of corner $corner is \"$value\", not a time"
+        }
+        if {![dict exists $supply $corner] || [dict get $supply $corner] != [dict get $entry vdd]} {
+            error "$path: corner $corner is not at [dict get $entry vdd] V, as in the limits file"
+        }
+        lappend holds $corner $value
+    }
+    return [dict create setup $setup hold $holds]
+}
+
+# ----------------------------------------------------------------------------
+# Datasheet tables
+# ----------------------------------------------------------------------------
+# Each table is written between a begin and an end comment line, and the
+# datasheet includes it by those lines.
+
+proc results::wrap {text} {
+    set lines {}
+    set line ""
+    foreach word [split $text " "] {
+        if {$line ne "" && [string length "$line $word"] > 76} {
+            lappend lines $line
+            set line $word
+        } elseif {$line eq ""} {
+            set line $word
+        } else {
+            append line " " $word
+        }
+    }
+    lappend lines $line
+    return [join $lines \n]
+}
+
+proc results::block {name paragraphs header cells {after ""}} {
+    set parts [list ".. begin $name" "" [wrap [join $paragraphs " "]] "" [rst_table $header $cells]]
+    if {$after ne ""} {
+        lappend parts "" [wrap $after]
+    }
+    lappend parts "" ".. end $name"
+    return [join $parts \n]
+}
+
+proc results::sheet_pins {pins corners run} {
+    set cells [list [list "Input setup" "every corner" [dict get $pins setup]]]
+    dict for {corner hold} [dict get $pins hold] {
+        lappend cells [list "Input hold" [where $corner $corners] $hold]
+    }
+    block pins [list \
+        "The following table gives the input setup and hold at the pins at each" \
+        "corner of the sign-off run \"$run\". They are limits of the design, not" \
+        "figures that the run simulated."] \
+        {Parameter Corner {Value (ns)}} $cells
+}
+
+proc results::sheet_access {runs corners run} {
+    set cells {}
+    set least ""
+    foreach entry $runs {
+        set hold [value $entry hold_ns access]
+        lappend cells [list [where [dict get $entry where] $corners] \
+            [number [value $entry tcq_ns access] ns] [number $hold ns]]
+        if {$least eq "" || $hold < $least} {
+            set least $hold
+            set binding [dict get $entry where]
+        }
+    }
+    block access [list \
+        "The following table gives the clock to data out and the output hold of" \
+        "the access testbench at each corner and temperature of the sign-off run" \
+        "\"$run\", from the extracted slice in the array."] \
+        {Corner {Clock to data out (ns)} {Output hold (ns)}} $cells \
+        "The output hold of the macro is the least of these, [number $least ns] ns,\
+        from the access run at [where $binding $corners]."
+}
+
+proc results::sheet_march {runs corners run} {
+    set cells {}
+    foreach entry $runs {
+        lappend cells [list [where [dict get $entry where] $corners] \
+            [number [value $entry tcq_max_ns march] ns] \
+            [number [value $entry bit_errors march] bits] \
+            [number [value $entry reads_scored march] reads]]
+    }
+    block march [list \
+        "The following table gives the slowest clock to output of the march's" \
+        "reads, its bit errors and the reads that it scored, at each corner and" \
+        "mismatch sample of the sign-off run \"$run\", from the extracted slice in" \
+        "the array."] \
+        {Corner {Clock to output (ns)} {Bit errors} {Reads scored}} $cells
+}
+
+proc results::sheet_model {runs corners run} {
+    set cells {}
+    foreach entry $runs {
+        lappend cells [list [where [dict get $entry where] $corners] \
+            [number [value $entry tcq_rise_ns model] ns] \
+            [number [value $entry tcq_fall_ns model] ns] \
+            [number [value $entry tcq_ns model] ns] \
+            [number [value $entry tcq_error_pct model] %]]
+    }
+    block model [list \
+        "The following table gives the clock to data out of the timed model," \
+        "from its block testbenches, against the whole-macro reference read on" \
+        "the extracted slice in the array, from the model testbench at each" \
+        "corner of the sign-off run \"$run\". The error is that of the larger of" \
+        "TCQ_RISE and TCQ_FALL."] \
+        {Corner {Model TCQ_RISE (ns)} {Model TCQ_FALL (ns)} {Transistors (ns)} {Error (%)}} $cells
+}
+
+# Entries are the names E of the figures idd_E_settled_na, in the order
+# printed. Every other figure idd_E_... of an entry needs a column here.
+namespace eval results {
+    variable entry_columns {
+        na         {{1 us after entry (nA)} nA}
+        settled_na {{Settled (nA)} nA}
+        drift_pct  {{Drift (%)} %}
+    }
+}
+
+proc results::sheet_standby {runs corners run} {
+    variable entry_columns
+    set cells {}
+    set lost {}
+    foreach entry $runs {
+        set figures [dict get $entry figures]
+        set entries {}
+        foreach name [dict keys $figures] {
+            if {[regexp {^idd_(\w+)_settled_na$} $name -> state]} {
+                lappend entries $state
+            }
+        }
+        if {[llength $entries] == 0} {
+            error "[dict get $entry path]: no standby entry (idd_ENTRY_settled_na)"
+        }
+        foreach name [dict keys $figures] {
+            foreach state $entries {
+                if {[string match idd_${state}_* $name] &&
+                    ![dict exists $entry_columns [string range $name [string length idd_${state}_] end]]} {
+                    error "[dict get $entry path]: $name has no column in the datasheet's standby table"
+                }
+            }
+        }
+        set place [where [dict get $entry where] $corners]
+        foreach state $entries {
+            set row [list $place $state]
+            dict for {suffix column} $entry_columns {
+                lappend row [number [value $entry idd_${state}_$suffix standby] [lindex $column 1]]
+            }
+            lappend cells $row
+        }
+        lappend lost "[number [value $entry retention_errors standby] bits] bits lost at $place"
+    }
+    set header [list Corner Entry {*}[lmap {suffix column} $entry_columns {lindex $column 0}]]
+    block standby [list \
+        "The following table gives the whole-macro standby current of each entry" \
+        "at each corner of the sign-off run \"$run\", from the extracted slice in" \
+        "the array."] \
+        $header $cells \
+        "Every word was read back after the entries, with [join $lost {, and }]."
+}
+
+proc results::sheet_power {runs corners run} {
+    set cells {}
+    foreach entry $runs {
+        lappend cells [list [where [dict get $entry where] $corners] \
+            [number [value $entry power_mw power] mW]]
+    }
+    block power [list \
+        "The following table gives the supply power of the power testbench in" \
+        "the sign-off run \"$run\", from the extracted slice in the array."] \
+        {Corner {Supply power (mW)}} $cells
+}
+
+proc results::sheet_energy {runs corners run} {
+    set cells {}
+    foreach entry $runs {
+        lappend cells [list [where [dict get $entry where] $corners] \
+            [number [value $entry read_energy_pj model] pJ] \
+            [number [value $entry standby_na model] nA]]
+    }
+    block energy [list \
+        "The following table gives the read energy of one port and the standby" \
+        "block sum of the timed model at each corner of the sign-off run" \
+        "\"$run\". Both are model figures from its block testbenches, not from a" \
+        "whole-macro run."] \
+        {Corner {Read energy, one port (pJ)} {Standby, block sum (nA)}} $cells
+}
+
+proc results::sheet_wake {runs corners run} {
+    set cells {}
+    foreach entry $runs {
+        lappend cells [list [where [dict get $entry where] $corners] \
+            [number [value $entry wake_ns wake] ns] \
+            [number [value $entry wake_lead_ns wake] ns]]
+    }
+    block wake [list \
+        "The following table gives the wake and the lead of fen over the clock" \
+        "edge at the pins, at each corner of the sign-off run \"$run\", from the" \
+        "extracted slice in the one-column level."] \
+        {Corner {Wake (ns)} {fen lead (ns)}} $cells
+}
+
+# Every table is made before any is written, so a missing figure leaves
+# the file as it was.
+proc results::sheet {folder limits run pins} {
+    set values  [read_values [file join $folder spec values.csv]]
+    set table   [read_table  [file join $folder spec table.md]]
+    set corners [dict get $limits corners]
+    set runs [dict create]
+    foreach bench {access march model standby power wake} {
+        dict set runs $bench [bench_runs $folder $bench $limits $values $table]
+    }
+
+    set blocks [list [sheet_pins [read_pins $pins $corners] $corners $run]]
+    foreach {name bench} {access access march march model model standby standby
+                          power power energy model wake wake} {
+        lappend blocks [sheet_$name [dict get $runs $bench] $corners $run]
+    }
+    set text [join [list \
+        ".. Generated by scripts/results.tcl (make results) from the sign-off run" \
+        "   \"$run\". Do not edit by hand. The datasheet includes each table by" \
+        "   its begin and end lines." \
+        "" \
+        [join $blocks \n\n] \
+        ""] \n]
+    return $text
+}
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
-# Both files are written only once every row has been read, so a failed run
-# leaves them as they were.
+# Every file is written only once every row and table has been read, so a
+# failed run leaves them as they were. An empty -tables leaves the
+# datasheet tables out.
 
 proc results::main {argv} {
     variable usage
@@ -555,12 +914,14 @@ proc results::main {argv} {
     set config signoff/diereg.toml
     set rst    doc/results.rst
     set readme README.md
+    set tables doc/datasheet_tables.rst
+    set pins   meas/pins.tcl
     set folder build/signoff/diereg
     set rest {}
     for {set i 0} {$i < [llength $argv]} {incr i} {
         set option [lindex $argv $i]
         switch -- $option {
-            -run - -limits - -config - -rst - -readme {
+            -run - -limits - -config - -rst - -readme - -tables - -pins {
                 if {$i + 1 >= [llength $argv]} {
                     error "option $option has no value\n$usage"
                 }
@@ -595,13 +956,14 @@ proc results::main {argv} {
         }
     }
     set rows [rows $folder $table $run]
+    if {$tables ne ""} {
+        set sheet [sheet $folder $table $run $pins]
+    }
 
     if {![file isfile $readme]} {
         error "$readme: no such file"
     }
-    set channel [open $readme r]
-    set text [read $channel]
-    close $channel
+    set text [textfile::read $readme]
     set text [replace_section $text [markdown $rows $run]]
 
     set channel [open $rst w]
@@ -610,6 +972,11 @@ proc results::main {argv} {
     set channel [open $readme w]
     puts -nonewline $channel $text
     close $channel
+    if {$tables ne ""} {
+        set channel [open $tables w]
+        puts -nonewline $channel $sheet
+        close $channel
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -5,10 +5,9 @@
 * Column 15 is whole. Every other column keeps what loads the nets that the
 * wake read drives: its four local bit lines (precharge and footer gates),
 * both merges and output latches, and the cells of words 14 and 15 on the
-* word lines that the wake bench reads. The wire estimates of the array and
-* of the top level stand as they are in those levels.
+* word lines that the wake bench reads.
 
-* Wire-load scale of the estimates here and in the port levels
+* Wire-load scale of the top-level and port estimates
 .param wire=1
 
 .include diereg_slice.spice
@@ -51,19 +50,7 @@ xgb lb0 lb1 gblb pchb_b leb leb_b qb vdd vss diereg_gbl
 + qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15
 + vdd vss
 
-* Control logic, kit cells
-xctrl clk rst_n fen ra0 ra1 ra2 ra3 rb0 rb1 rb2 rb3 wa0 wa1 wa2 wa3
-+ wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14 wd15 we
-+ ra_l0 ra_l1 ra_l2 ra_l3 rb_l0 rb_l1 rb_l2 rb_l3 fen_l wa_q0 wa_q1 wa_q2 wa_q3
-+ wd_q0 wd_q1 wd_q2 wd_q3 wd_q4 wd_q5 wd_q6 wd_q7 wd_q8 wd_q9 wd_q10 wd_q11 wd_q12 wd_q13 wd_q14 wd_q15 we_q vdd vss diereg_ctrl
-
-* Ports
-xporta ra_l0 ra_l1 ra_l2 ra_l3 clk fen_l rst_n rwla0 rwla1 rwla2 rwla3 rwla4 rwla5 rwla6 rwla7 rwla8 rwla9 rwla10 rwla11 rwla12 rwla13 rwla14 rwla15
-+ pcha_b lea lea_b ftra vdd vss diereg_rport
-xportb rb_l0 rb_l1 rb_l2 rb_l3 clk fen_l rst_n rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
-+ pchb_b leb leb_b ftrb vdd vss diereg_rport
-xportw wa_q0 wa_q1 wa_q2 wa_q3 clk we_q rst_n wlw0 wlw1 wlw2 wlw3 wlw4 wlw5 wlw6 wlw7 wlw8 wlw9 wlw10 wlw11 wlw12 wlw13 wlw14 wlw15
-+ wen wen_b vdd vss diereg_wport
+.include diereg_top.spice
 
 * Column 15
 xcol15 wd_q15 wen wen_b wlw0 wlw1 wlw2 wlw3 wlw4 wlw5 wlw6 wlw7 wlw8 wlw9 wlw10 wlw11 wlw12 wlw13 wlw14 wlw15
@@ -88,13 +75,11 @@ xload12 wlw14 wlw15 rwla14 rwla15 rwlb14 rwlb15 pcha_b pchb_b ftra ftrb lea lea_
 xload13 wlw14 wlw15 rwla14 rwla15 rwlb14 rwlb15 pcha_b pchb_b ftra ftrb lea lea_b leb leb_b qa13 qb13 vdd vss diereg_colload
 xload14 wlw14 wlw15 rwla14 rwla15 rwlb14 rwlb15 pcha_b pchb_b ftra ftrb lea lea_b leb leb_b qa14 qb14 vdd vss diereg_colload
 
-* Wire loads of the top level: data registers 40 um, latched controls 70 um
-cwd15    wd_q15  vss  6f
-cfen     fen_l   vss  10f
-cweq     we_q    vss  10f
-cclk     clk     vss  15f
-
-* Wire loads of the array: word lines 74 um, clock and enable rows
+* Wire loads of the array: word lines 74 um, clock and enable rows of 74 um
+* with a 70 um spine. The load columns carry no extracted wiring, so the
+* word, precharge and footer lines keep their whole runs, which the array
+* level trims to what its slices do not carry. Column 15's share of each
+* run is counted twice.
 crwla0    rwla0   vss  11f
 crwlb0    rwlb0   vss  11f
 cwlw0     wlw0    vss  11f

@@ -146,7 +146,7 @@ test access-4.1 {a truncated run fails} {
 
 test access-4.2 {a missing file fails} {
     lassign [run access [file join $work absent.txt]] code output
-    list $code [string match "*no such waveform file" $output]
+    list $code [string match "*absent.txt: no such file" $output]
 } {1 1}
 
 test access-4.3 {a file without the outputs fails} {

@@ -112,16 +112,63 @@ test fit-short {two points are too few} -body {
 } -returnCodes error -match glob -result {*at least three points}
 
 # ----------------------------------------------------------------------------
-# Load and grid
+# Extracted slice
 # ----------------------------------------------------------------------------
 
-test load-unit {4.5 fF of wire, 1.26 um of pfet drain, 3 um of gate} -body {
-    near [edopt::load_capacitance 1 1 1] 8.76 1e-12
-} -result 1
+set netlist [file join $here cases edopt_known.spice]
 
-test load-garbage {a missing constant fails} -body {
-    edopt::load_capacitance 1 {} 1
-} -returnCodes error -match glob -result {k_g_nfet is not a number*}
+test slice-known {stacks and wiring of the synthetic extraction} -body {
+    set load [edopt::slice_load $netlist]
+    list [dict get $load stacks] [dict get $load width] \
+        [near [dict get $load ground] 2.0 1e-9] \
+        [near [dict get $load other_line] 1.0 1e-9] \
+        [near [dict get $load rest] 0.5 1e-9]
+} -result {8 1.0 1 1 1}
+
+test slice-missing {a netlist without the slice fails} -body {
+    set path [makeFile ".subckt other a b\nC0 a b 1f\n.ends\n" other.spice]
+    edopt::slice_load $path
+} -returnCodes error -match glob -result {*other.spice: no subcircuit diereg_slice in the netlist}
+
+test slice-mixed {stacks of two widths fail} -body {
+    set path [makeFile [string map {"w=1 l=0.15\nX1" "w=1.2 l=0.15\nX1"} \
+        [tcltest::viewFile $netlist]] mixed.spice]
+    edopt::slice_load $path
+} -returnCodes error -match glob -result {*read stacks differ in width*}
+
+test slice-garbled {a capacitance with no number fails} -body {
+    set path [makeFile [string map {"C2 lbla lblb 1f" "C2 lbla lblb one"} \
+        [tcltest::viewFile $netlist]] garbled.spice]
+    edopt::slice_load $path
+} -returnCodes error -match glob -result {*garbled.spice: "one" is not a number}
+
+# ----------------------------------------------------------------------------
+# Curve and grid
+# ----------------------------------------------------------------------------
+
+test curve-closed-form {the least point of the curve is the closed form on the grid} -body {
+    set curve [edopt::curve 14.58 100 1 1 2 0.5 2 100 8]
+    lassign [edopt::least $curve] width
+    list $width [format %.2f [edopt::product_width 14.58 100 1 1 2 0.5 2 100 8]]
+} -result {1.50 1.50}
+
+test curve-bound {the excess at x = W / W_opt stays within (x + 1/x - 2) / 4} -body {
+    set curve [edopt::curve 17.7 199 0.68 1.26 1.8 0.76 1.01 246 8]
+    lassign [edopt::least $curve] width minimum
+    set checks {}
+    foreach trial {0.6 0.99 1.3 2.5} {
+        set x [expr {$trial / [edopt::product_width 17.7 199 0.68 1.26 1.8 0.76 1.01 246 8]}]
+        set excess [expr {[edopt::product 17.7 199 0.68 1.26 1.8 0.76 1.01 246 8 $trial]
+            / $minimum - 1.0}]
+        lappend checks [expr {$excess > 0 && $excess <= ($x + 1.0 / $x - 2.0) / 4.0 + 1e-4}]
+    }
+    set checks
+} -result {1 1 1 1}
+
+test curve-edge {a least product at the end of the sweep fails} -body {
+    edopt::least [edopt::curve 100 100 1 1 2 0.5 2 100 8]
+} -returnCodes error -match glob -result {the least product lies at the end*}
+
 
 test grid-up {widths round up to the 0.01 um grid} -body {
     list [edopt::drawable_width 0.983879] [edopt::drawable_width 0.99] \
@@ -139,8 +186,10 @@ test grid-garbage {a width of zero fails} -body {
 # ----------------------------------------------------------------------------
 # Whole log
 # ----------------------------------------------------------------------------
-# The known log holds an exact power law (alpha 2, vth 0.5 V at 2 V) and unit
-# capacitances, so n = 8 gives 8.76 / (2.5 + 8) um.
+# The known log holds an exact power law (alpha 2, vth 0.5 V at 2 V), unit
+# capacitances and a 100 ps word line, so the slope term is 2.5 fF/um. Its
+# line carries 22.58 fF with eight 1 um stacks, so C'_L is 14.58 fF and the
+# least product lies at 14.58 / sqrt(9 * 10.5) = 1.4998 um.
 
 proc figure_of {lines name} {
     foreach line $lines {
@@ -152,17 +201,21 @@ proc figure_of {lines name} {
 }
 
 test log-known {the known log gives the hand-computed width} -body {
-    set lines [edopt::report [file join $here cases edopt_known.txt]]
-    list [near [figure_of $lines wopt_n8_um] [expr {8.76 / 10.5}] 1e-6] \
-        [figure_of $lines width_um]
-} -result {1 0.84}
+    set lines [edopt::report [file join $here cases edopt_known.txt] $netlist]
+    list [near [figure_of $lines c_load_ff] 14.58 1e-9] \
+        [near [figure_of $lines wedp_n8_um] [expr {14.58 / sqrt(9 * 10.5)}] 1e-6] \
+        [near [figure_of $lines weq419_n8_um] [expr {14.58 / 10.5}] 1e-6] \
+        [figure_of $lines width_um] \
+        [near [figure_of $lines width_move_pct] 50.0 1e-9] \
+        [expr {[figure_of $lines drawn_edp_excess_pct] > 0}]
+} -result {1 1 1 1.50 1 1}
 
 test log-truncated {a log cut short fails} -body {
-    edopt::report [file join $here cases edopt_truncated.txt]
-} -returnCodes error -result {figure t_t_ps is missing}
+    edopt::report [file join $here cases edopt_truncated.txt] $netlist
+} -returnCodes error -result {figure t_t_wl_ps is missing}
 
 test log-garbled {a figure with no number fails} -body {
-    edopt::report [file join $here cases edopt_garbled.txt]
+    edopt::report [file join $here cases edopt_garbled.txt] $netlist
 } -returnCodes error -match glob -result {k_i_ua_per_um is not a number*}
 
 test log-nan {a figure printed as nan fails} -body {
@@ -171,8 +224,8 @@ test log-nan {a figure printed as nan fails} -body {
 } -returnCodes error -match glob -result {k_i_ua_per_um is not a number*}
 
 test log-missing {a missing log fails} -body {
-    edopt::report [file join $here cases no_such.log]
-} -returnCodes error -match glob -result {no log at*}
+    edopt::report [file join $here cases no_such.log] $netlist
+} -returnCodes error -match glob -result {*no_such.log: no such file}
 
 test script-exit {the script exits non-zero on a truncated log} -body {
     set script [file join $here .. meas edopt.tcl]

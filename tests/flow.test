@@ -10,7 +10,7 @@ set cases [file join $here cases]
 source [file join $here .. meas flow.tcl]
 
 proc case {name} {
-    flow::read_text [file join $::cases $name]
+    textfile::read [file join $::cases $name]
 }
 
 proc run {args} {
@@ -140,7 +140,7 @@ test script-mismatch {a log and a report that disagree fail} -body {
 test script-missing {a missing timing report fails} -body {
     run [file join $cases flow_route_clean.txt] [file join $cases flow_drc_clean.txt] \
         slow [file join $cases no_such_report.txt]
-} -returnCodes ok -match glob -result {1 {flow: no file at *no_such_report.txt}}
+} -returnCodes ok -match glob -result {1 {flow: *no_such_report.txt: no such file}}
 
 test script-pairs {a corner without its report fails} -body {
     run [file join $cases flow_route_clean.txt] [file join $cases flow_drc_clean.txt] \

@@ -247,6 +247,41 @@ test buffer-5 {limit below two is refused} -body {
 } -returnCodes error -result {fan-out limit 1 is below 2}
 
 # ----------------------------------------------------------------------------
+# Input delay cells
+# ----------------------------------------------------------------------------
+
+test delay-1 {each data bit passes its cell before its flip-flop} {
+    lassign [register_bank 3] ports cells
+    set text [kit_netlist::convert [design $ports $cells $flop] $kit top 16 \
+                  {d sky130_fd_sc_hd__buf_1}]
+    set found {}
+    foreach line [instance_lines $text] {
+        switch -- [lindex $line end] {
+            sky130_fd_sc_hd__buf_1   { lappend found [lindex $line 1]>[lindex $line end-1] }
+            sky130_fd_sc_hd__dfrtp_1 { lappend found [lindex $line 2] }
+        }
+    }
+    lsort $found
+} {d0>d0_d d0_d d1>d1_d d1_d d2>d2_d d2_d}
+
+test delay-2 {the clock takes no cell} {
+    lassign [register_bank 2] ports cells
+    set text [kit_netlist::convert [design $ports $cells $flop] $kit top 16 \
+                  {d sky130_fd_sc_hd__buf_1}]
+    dict get [fanout $text] clk
+} 2
+
+test delay-3 {a listed input that is not a port is refused} -body {
+    lassign [register_bank 2] ports cells
+    kit_netlist::convert [design $ports $cells $flop] $kit top 16 {wd sky130_fd_sc_hd__buf_1}
+} -returnCodes error -result {no input port wd for its delay cell}
+
+test delay-4 {a cell outside the kit is refused} -body {
+    lassign [register_bank 2] ports cells
+    kit_netlist::convert [design $ports $cells $flop] $kit top 16 {d nokit__buf_1}
+} -returnCodes error -result {delay cell nokit__buf_1 is not a kit cell with pins A and X}
+
+# ----------------------------------------------------------------------------
 # Control logic netlist
 # ----------------------------------------------------------------------------
 # These cases read the netlist that make ctrl builds, and fail without it.
@@ -286,16 +321,16 @@ test ctrl-2 {kit cells by type} {
         }
     }
     lsort -stride 2 -index 0 $counts
-} {sky130_fd_sc_hd__and2_0 1 sky130_fd_sc_hd__buf_4 2 sky130_fd_sc_hd__clkbuf_4 2 sky130_fd_sc_hd__dfrtp_1 21 sky130_fd_sc_hd__dlrtn_1 9}
+} {sky130_fd_sc_hd__and2_0 1 sky130_fd_sc_hd__buf_1 9 sky130_fd_sc_hd__buf_2 1 sky130_fd_sc_hd__buf_4 2 sky130_fd_sc_hd__clkbuf_4 2 sky130_fd_sc_hd__clkdlybuf4s15_1 21 sky130_fd_sc_hd__dfrtp_1 21 sky130_fd_sc_hd__dlrtn_1 9}
 
-test ctrl-3 {clock and reset ports drive two buffers each, no net over 16} {
+test ctrl-3 {clock and delayed reset drive two buffers each, no net over 16} {
     set counts [fanout [built_netlist]]
     set worst 0
     dict for {net count} $counts {
         set worst [expr {max($worst, $count)}]
     }
-    list [dict get $counts clk] [dict get $counts rst_n] $worst
-} {2 2 15}
+    list [dict get $counts clk] [dict get $counts rst_n] [dict get $counts rst_n_d] $worst
+} {2 1 2 15}
 
 test ctrl-4 {one subcircuit without multipliers or ideal sources} {
     set text [built_netlist]

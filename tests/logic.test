@@ -50,6 +50,16 @@ test parse-twice {a figure reported twice fails} -body {
     logic::parse "logic: failures = 0\nlogic: failures = 4\nlogic: done" {failures}
 } -returnCodes error -match glob -result {*twice*}
 
+test parse-cases {the directed cases' counts beside checks and failures} -body {
+    logic::parse "tt: 60 checks\nlogic: reset_from_zero = 0\nlogic: pin_windows = 2\nlogic: fen_windows = 0\nlogic: output_hold = 1\nlogic: checks = 300\nlogic: failures = 3\nlogic: done" \
+        [concat {failures checks} $logic::cases]
+} -result {reset_from_zero 0 pin_windows 2 fen_windows 0 output_hold 1 checks 300 failures 3}
+
+test parse-cases-missing {a directed case that reports no count fails} -body {
+    logic::parse "logic: reset_from_zero = 0\nlogic: pin_windows = 0\nlogic: fen_windows = 0\nlogic: checks = 300\nlogic: failures = 0\nlogic: done" \
+        [concat {failures checks} $logic::cases]
+} -returnCodes error -match glob -result {*reported no output_hold*}
+
 test parse-empty {an empty report fails} -body {
     logic::parse "" {failures}
 } -returnCodes error -match glob -result {*did not finish*}
@@ -76,7 +86,9 @@ test run-nowhere {no folder and no SIGNOFF_DIR is refused} -body {
 test run-design {the benches pass on the design} -body {
     lassign [run [file join $work design]] code output
     list $code [regexp {\nfailures = 0\n} $output] [regexp {\nunknown_outputs = 0$} $output] \
-        [regexp {\nchecks = ([1-9][0-9]{4,})\n} $output]
-} -result {0 1 1 1}
+        [regexp {\nchecks = ([1-9][0-9]{4,})\n} $output] \
+        [lmap name $logic::cases {regexp "\n$name = 0\n" $output}] \
+        [regexp {\ncases: ([1-9][0-9]+) checks, 0 failures\n} $output]
+} -result {0 1 1 1 {1 1 1 1} 1}
 
 cleanupTests

@@ -152,7 +152,7 @@ proc run {args} {
 
 test march-4.1 {a missing file fails} {
     lassign [run march [file join $work absent.txt]] code output
-    list $code [string match "*absent.txt: no such waveform file" $output]
+    list $code [string match "*absent.txt: no such file" $output]
 } {1 1}
 
 test march-4.2 {a file without the outputs fails} {

@@ -141,17 +141,17 @@ proc reference {name qa qb} {
 
 test model-4.1 {known worst clock to output, port B slower} {
     set path [reference ref1.dat {0 {16.2 1.8 25.6 0}} {0 {16.3 1.8 25.5 0}}]
-    format %.4f [model::reference $path 1.8]
+    format %.4f [dict get [model::reference $path 1.8] tcq_ns]
 } 1.3000
 
 test model-4.2 {known worst clock to output, port A slower} {
     set path [reference ref2.dat {0 {16.4 1.8 25.6 0}} {0 {16.3 1.8 25.5 0}}]
-    format %.4f [model::reference $path 1.8]
+    format %.4f [dict get [model::reference $path 1.8] tcq_ns]
 } 1.4000
 
 test model-4.3 {a slow fall sets the worst} {
     set path [reference ref3.dat {0 {16.2 1.8 26.7 0}} {0 {16.3 1.8 25.5 0}}]
-    format %.4f [model::reference $path 1.8]
+    format %.4f [dict get [model::reference $path 1.8] tcq_ns]
 } 1.7000
 
 test model-4.4 {an output that ends the read of 0 high fails} -body {
@@ -163,6 +163,27 @@ test model-4.5 {outputs with swapped edges fail} -body {
     set path [reference ref5.dat {1.8 {16.2 0 25.6 1.8}} {1.8 {16.3 0 25.5 1.8}}]
     model::reference $path 1.8
 } -returnCodes error -match glob -result {*qa15 ends the read of edge 1 with a fall}
+
+# A 0.1 ns ramp centred at c falls through 90 % of the supply at c - 0.04 ns
+test model-4.7 {output hold is the earliest fall below 90 % after edge 2, port B earlier} {
+    set path [reference ref7.dat {0 {16.2 1.8 25.6 0}} {0 {16.3 1.8 25.5 0}}]
+    format %.4f [dict get [model::reference $path 1.8] hold_ns]
+} 0.4600
+
+test model-4.8 {output hold, port A earlier} {
+    set path [reference ref8.dat {0 {16.2 1.8 25.3 0}} {0 {16.3 1.8 25.5 0}}]
+    format %.4f [dict get [model::reference $path 1.8] hold_ns]
+} 0.2600
+
+test model-4.9 {an output that leaves the hold level before edge 2 fails} -body {
+    set path [reference ref9.dat {0 {16.2 1.8 25.02 0}} {0 {16.3 1.8 25.5 0}}]
+    model::reference $path 1.8
+} -returnCodes error -match glob -result {*moves -0.0200 ns after edge 2, before it}
+
+test model-4.10 {an output that never reaches the hold level fails} -body {
+    set path [reference ref10.dat {0 {16.2 1.5 25.6 0}} {0 {16.3 1.8 25.5 0}}]
+    model::reference $path 1.8
+} -returnCodes error -match glob -result {*qa15 never reaches 1.620 V after edge 1}
 
 test model-4.6 {a missing clock edge fails} -body {
     set clock {0 {5.0 1.8 10.0 0 15.0 1.8 20.0 0}}

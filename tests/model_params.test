@@ -19,7 +19,8 @@ file mkdir $work
 
 set names {enable_ns decode_ns wordline_ns local_ns nand_ns global_ns output_ns
            latch_enable_ns latch_ns read_energy_pj standby_na standby_read_na
-           standby_write_na standby_reset_na model_tcq_ns tcq_ns tcq_error_pct}
+           standby_write_na standby_reset_na model_tcq_ns tcq_ns tcq_error_pct
+           hold_ns}
 set factors {tt 1.0 ss 1.5 ff 0.75 sf 1.25 fs 0.8}
 
 proc runs {name {edit {}}} {
@@ -74,9 +75,60 @@ test params-1.4 {every figure has a parameter, and the corner check ends the fil
     set text [params::text [runs good] {tt ss ff sf fs}]
     list [regexp -all {localparam real [A-Z_]+ =} $text] \
          [lrange [split [string trimright $text] \n] end-5 end]
-} [list 14 [list {localparam bit CORNER_KNOWN =} \
+} [list 17 [list {localparam bit CORNER_KNOWN =} \
                 {    CORNER == "tt" ||} {    CORNER == "ss" ||} {    CORNER == "ff" ||} \
                 {    CORNER == "sf" ||} {    CORNER == "fs";}]]
+
+test params-1.6 {the output hold comes from the run's hold_ns} {
+    block [params::text [runs good] {tt ss ff sf fs}] OUTPUT_HOLD_NS
+} [list {localparam real OUTPUT_HOLD_NS =} \
+       {    CORNER == "ss" ? 13.80 :} \
+       {    CORNER == "ff" ? 6.899 :} \
+       {    CORNER == "sf" ? 11.50 :} \
+       {    CORNER == "fs" ? 7.359 :} \
+       {                     9.199;}]
+
+# The pin timing is read from meas/pins.tcl, so a change of its figures
+# reaches the include without a new run.
+test params-1.7 {input setup and hold come from meas/pins.tcl, each corner its own hold} -setup {
+    set savedSetup $pins::setup_ns
+    set savedHold  $pins::hold_ns
+    set pins::setup_ns 1.35
+    set pins::hold_ns {tt 0.2 ss 0.3 sf 0.29 ff 0.12 fs 0.14}
+} -body {
+    set text [params::text [runs good] {tt ss ff sf fs}]
+    concat [block $text SETUP_IN_NS] [block $text HOLD_IN_NS]
+} -cleanup {
+    set pins::setup_ns $savedSetup
+    set pins::hold_ns  $savedHold
+} -result [list {localparam real SETUP_IN_NS =} \
+       {    CORNER == "ss" ? 1.350 :} \
+       {    CORNER == "ff" ? 1.350 :} \
+       {    CORNER == "sf" ? 1.350 :} \
+       {    CORNER == "fs" ? 1.350 :} \
+       {                     1.350;} \
+       {localparam real HOLD_IN_NS =} \
+       {    CORNER == "ss" ? 0.3000 :} \
+       {    CORNER == "ff" ? 0.1200 :} \
+       {    CORNER == "sf" ? 0.2900 :} \
+       {    CORNER == "fs" ? 0.1400 :} \
+       {                     0.2000;}]
+
+test params-1.8 {the pin timing of the project's meas/pins.tcl} {
+    set text [params::text [runs good] {tt ss ff sf fs}]
+    set values {}
+    foreach parameter {SETUP_IN_NS HOLD_IN_NS} {
+        foreach line [lrange [block $text $parameter] 1 end] {
+            regexp {([0-9.]+) ?[:;]$} $line -> value
+            lappend values [expr {double($value)}]
+        }
+    }
+    set expected [lrepeat 5 [pins::setup]]
+    foreach corner {ss ff sf fs tt} {
+        lappend expected [pins::hold $corner]
+    }
+    expr {[lmap value $values {format %.4g $value}] eq [lmap value $expected {format %.4g $value}]}
+} 1
 
 test params-1.5 {the file says that it is generated and from what} {
     set lines [split [params::text [runs good] {tt ss ff sf fs}] \n]
@@ -110,6 +162,17 @@ test params-2.4 {a figure printed twice fails} -body {
 test params-2.5 {a list that does not start with tt fails} -body {
     params::text [runs order] {ss tt ff sf fs}
 } -returnCodes error -result {the corner list must start with tt, the default, not "ss"}
+
+test params-2.8 {a corner that meas/pins.tcl has no hold for fails} -body {
+    set folder [runs extra]
+    file mkdir [file join $folder spec model tt_hot]
+    file copy -force [file join $folder spec model tt command.log] [file join $folder spec model tt_hot]
+    params::text $folder {tt tt_hot}
+} -returnCodes error -result {no input hold for corner "tt_hot"}
+
+test params-2.9 {a missing output hold fails} -body {
+    params::text [runs nohold {sf {lsearch -all -inline -not $lines hold_ns*}}] {tt ss ff sf fs}
+} -returnCodes error -match glob -result {*sf/command.log: no hold_ns}
 
 test params-2.6 {the command fails and writes nothing on a missing run} {
     set output [file join $work none.svh]

@@ -141,9 +141,9 @@ test pattern-2.2 {access reads the extremes alternately without writing} {
 } {{0 0 15 0 15 0} {0 15 0 15 0 0} {0 0 0 0 0 0} plain}
 
 test pattern-2.3 {power writes alternating data and reads the two words before} {
-    list [lrange [field power wa] 2 11] [hex [lrange [field power wd] 2 5]] \
+    list [lrange [field power wa] 2 5] [hex [lrange [field power wd] 2 5]] \
          [lrange [field power ra] 2 4] [lrange [field power rb] 2 4]
-} {{0 1 2 3 4 5 6 7 8 9} {5555 AAAA 5555 AAAA} {15 0 1} {14 15 0}}
+} {{0 1 2 3} {5555 AAAA 5555 AAAA} {15 0 1} {14 15 0}}
 
 test pattern-2.4 {standby writes word 5 at edge 2 and tries word 3 with fen low at edge 1} {
     list [lsearch -all [field standby we] 1] [lindex [field standby wa] 1] \
@@ -198,7 +198,7 @@ test pattern-2.5.4 {wake: standby under reset until 1 ns, fen rises one setup be
          [pattern::initial $wake rst_n [pattern::resetEvents $wake]] \
          [pattern::initial $wake fen [pattern::fenEvents $wake]] \
          [pattern::fenLevels $wake] [pattern::edges $wake]
-} {{1.0 1 10.0 1} {4.0 1 14.0 1} 0 0 {1 1} {5.0 15.0}}
+} {{1.0 1 10.0 1} {3.65 1 13.65 1} 0 0 {1 1} {5.0 15.0}}
 
 test pattern-2.5.4.1 {wake: port A reads word 15 and port B word 14 of the preload} {
     hex [pattern::wakeRead [pattern::get wake]]
@@ -249,7 +249,7 @@ test pattern-3.3 {the run stops 6 ns after the last edge} {
 
 test pattern-3.4 {fen falls after the entry edges, rises after the standby edge and before each wake} {
     lrange [pattern::fenEvents [pattern::get standby]] 0 13
-} {6.0 0 10017.0 1 10026.0 0 20015.0 1 20044.0 0 30035.0 1 30064.0 1}
+} {6.0 0 10017.0 1 10026.0 0 20015.0 1 20043.65 0 30035.0 1 30063.65 1}
 
 test pattern-3.5 {fen is low at the standby edge and at the reset entry} {
     pattern::fenLevels [pattern::get standby]

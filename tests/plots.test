@@ -216,4 +216,28 @@ test plots-4.4 {a waveform cut before the output fails} -body {
     plots::readpath [readpath rp_cut 25.5e-9] [file join $work rp_cut]
 } -returnCodes error -match glob -result {*readpath.dat: truncated at time *}
 
+# ----------------------------------------------------------------------------
+# Stack width
+# ----------------------------------------------------------------------------
+# The edopt cases as a run folder: the least product of the known log lies
+# at 1.50 um and its slice is drawn at 1.00 um.
+
+set edchar [file join $work edchar]
+file mkdir $edchar
+file copy -force [file join $root tests cases edopt_known.txt] [file join $edchar run.log]
+file copy -force [file join $root tests cases edopt_known.spice] [file join $edchar cells.spice]
+
+test plots-5.1 {the curve is least at 1 and the marks are in width order} -body {
+    plots::stackwidth $edchar [file join $work stackwidth]
+    set curve [lrange [split [string trim [slurp [file join $work stackwidth stackwidth.dat]]] \n] 1 end]
+    set least [tcl::mathfunc::min {*}[lmap line $curve {lindex $line 1}]]
+    set marks [lrange [split [string trim [slurp [file join $work stackwidth stackwidth_points.dat]]] \n] 1 end]
+    list [format %.4f $least] [lmap mark $marks {list [lindex $mark 0] [lindex $mark 2]}]
+} -result {1.0000 {{1.00 drawn} {1.50 least}}}
+
+test plots-5.2 {a folder without the extracted netlist fails} -body {
+    file delete [file join $edchar cells.spice]
+    plots::stackwidth $edchar [file join $work stackwidth]
+} -returnCodes error -match glob -result {*cells.spice: no such file}
+
 cleanupTests

@@ -17,7 +17,10 @@ file mkdir $work
 # Reading the include file back
 # ----------------------------------------------------------------------------
 
-# Sources as a dict of pin and points, levels as 0 and 1, times in ns
+# Sources as a dict of pin and points, levels as 0 and 1, times in ns. A
+# time after the corner's input hold is read at the hold of inputHold.
+set inputHold 0.13
+
 proc sources {text} {
     set joined [regsub -all {\n\+ } $text " "]
     set result {}
@@ -30,7 +33,9 @@ proc sources {text} {
         }
         set points {}
         foreach {time level} [regexp -all -inline {\S+} $body] {
-            if {$time ne "0" && ![regexp {^(.*)n$} $time -> time]} {
+            if {[regexp {^\{(.*)n\+input_hold\}$} $time -> base]} {
+                set time [expr {$base + $::inputHold}]
+            } elseif {$time ne "0" && ![regexp {^(.*)n$} $time -> time]} {
                 error "time $time has no ns unit"
             }
             switch -- $level {
@@ -165,7 +170,7 @@ test stimulus-2.3 {a gap holds the clock low before its edge} {
 
 test stimulus-3.1 {limits mode holds the value from tsu before to th after the edge} {
     list [edgesOf [pin $march ra1] rise 30 45] [edgesOf [pin $march ra1] fall 30 45]
-} {{34.0000 44.0000} 36.0000}
+} {{33.6500 43.6500} 35.1300}
 
 test stimulus-3.2 {tsu and th move the window} {
     set text [stimulus::text march -tsu 2.0 -th 0.5]
@@ -219,7 +224,7 @@ test stimulus-3.5 {plain mode: value from tsu before the edge to the next change
 
 test stimulus-3.6 {plain mode changes only at the setup time} {
     set changes [lsort -unique [lmap time [edgesOf [pin [stimulus::text power] wd1] either] {
-        expr {round(($time - 5.0 + 1.0) * 1000) % 10000}
+        expr {round(($time - 5.0 + [pins::setup]) * 1000) % 10000}
     }]]
 } 0
 
@@ -235,7 +240,7 @@ test stimulus-3.7 {access is plain unless told} {
 test stimulus-4.1 {fen falls after the entry edges and before the reset edge, and rises after the standby edge and before each wake} {
     list [levelAt [pin $standby fen] 0] [edgesOf [pin $standby fen] fall] \
          [edgesOf [pin $standby fen] rise]
-} {1.0 {6.0000 10026.0000 20044.0000} {10017.0000 20015.0000 30035.0000}}
+} {1.0 {6.0000 10026.0000 20043.6500} {10017.0000 20015.0000 30035.0000}}
 
 test stimulus-4.2 {fen ignores tsu where fen_at is given} {
     edgesOf [pin [stimulus::text standby -tsu 2.0] fen] either
@@ -249,9 +254,28 @@ test stimulus-4.3 {rst_n rises in the low phase before edge 1} {
 # Parameters and initial contents
 # ----------------------------------------------------------------------------
 
+proc holdAt {text supply} {
+    regexp -line {^\.param input_hold = \{(.*)\}$} $text -> expression
+    set vdd $supply
+    expr [string map {n "" vdd $vdd} $expression]
+}
+
+test stimulus-5.0.1 {the input hold follows the corner's supply} {
+    list [holdAt $march 1.62] [holdAt $march 1.8] [holdAt $march 1.98]
+} {0.31 0.21 0.13}
+
+test stimulus-5.0.2 {corners of one supply with two holds are refused} -setup {
+    set saved $pins::hold_ns
+    dict set pins::hold_ns sf 0.25
+} -body {
+    stimulus::holdParam
+} -cleanup {
+    set pins::hold_ns $saved
+} -returnCodes error -result {corners at 1.62 V have different input holds}
+
 test stimulus-5.1 {stop times} {
-    list [params $march] [params $standby]
-} {{tstop 361n} {tstop 30141n}}
+    list [dict get [params $march] tstop] [dict get [params $standby] tstop]
+} {361n 30141n}
 
 test stimulus-5.2 {rst_n starts low, falls before the reset entry edge and stays low through its gap} {
     list [levelAt [pin $standby rst_n] 0] [levelAt [pin $standby rst_n] 25000] \
@@ -372,11 +396,11 @@ test stimulus-5.8 {the wake deck gets the clock's fall and the words that the ed
          [regexp -all -line {^let (tedge|tramp) } $wake]
 } {1 1 1 0 0}
 
-test stimulus-5.9 {wake starts in reset with fen low, rst_n rises at 1 ns and fen at 4 ns} {
+test stimulus-5.9 {wake starts in reset with fen low, rst_n rises at 1 ns and fen one setup before the edge} {
     list [levelAt [pin $wake rst_n] 0] [edgesOf [pin $wake rst_n] either] \
          [levelAt [pin $wake fen] 0] [edgesOf [pin $wake fen] either] \
          [edgesOf [pin $wake clk] rise]
-} {0.0 1.0000 0.0 4.0000 {5.0000 15.0000}}
+} {0.0 1.0000 0.0 3.6500 {5.0000 15.0000}}
 
 test stimulus-5.10 {a slice cell is named by the slice's net, a load cell by its own node} {
     list [stimulus::node xdut.xarray.xcol2.xs1.xc5 qb] \
@@ -439,13 +463,13 @@ test stimulus-7.2 {ngspice runs the include file with the clock edges in place} 
     set channel [open [file join $directory deck.sp] w]
     puts $channel "stimulus check\n.param vdd=1.8\n.include power.spice"
     puts $channel ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames"
-    puts $channel "tran 10p 131n\nwrdata out.txt s_clk s_wd0\n.endc\n.end"
+    puts $channel "tran 10p 71n\nwrdata out.txt s_clk s_wd0\n.endc\n.end"
     close $channel
     exec sh -c "cd $directory && ngspice -b deck.sp > deck.log 2>&1"
-    set wave  [wave::load [file join $directory out.txt] -stop 131e-9]
+    set wave  [wave::load [file join $directory out.txt] -stop 71e-9]
     set times [lmap time [wave::column $wave time] {expr {$time * 1e9}}]
     list [lmap time [crossing::times $times [wave::column $wave s_clk] 0.9 rise] {format %.3f $time}] \
          [format %.3f [tcl::mathfunc::max {*}[wave::column $wave s_clk]]]
-} -result {{5.000 15.000 25.000 35.000 45.000 55.000 65.000 75.000 85.000 95.000 105.000 115.000 125.000} 1.800}
+} -result {{5.000 15.000 25.000 35.000 45.000 55.000 65.000} 1.800}
 
 cleanupTests

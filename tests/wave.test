@@ -70,7 +70,7 @@ test wave-2.3 {a stop time just past the last row fails} -body {
 
 test wave-3.1 {a missing file fails} -body {
     case absent.txt
-} -returnCodes error -match glob -result {*absent.txt: no such waveform file}
+} -returnCodes error -match glob -result {*absent.txt: no such file}
 
 test wave-3.2 {an empty file fails} -body {
     case empty.txt

@@ -1,4 +1,3 @@
-* decode : final decoders of a port, en_b to the selected line
 * ============================================================================
 * decode.sp : final decoders, en_b to y
 * ============================================================================

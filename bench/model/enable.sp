@@ -1,4 +1,3 @@
-* enable : port enable from the clock pin, loaded by its port
 * ============================================================================
 * enable.sp : port enable, clk to en_b and lea
 * ============================================================================

@@ -1,4 +1,3 @@
-* gbl : global bit line and output latch, nd to q
 * ============================================================================
 * gbl.sp : global bit line and output latch
 * ============================================================================

@@ -1,4 +1,3 @@
-* reference : whole-macro read of bit 15 on both ports
 * ============================================================================
 * reference.sp : whole-macro clock to output of bit 15
 * ============================================================================

@@ -1,4 +1,3 @@
-* slice : extracted slice and its NAND2, rwl to nd
 * ============================================================================
 * slice.sp : extracted slice, rwl to lbl and nd
 * ============================================================================
