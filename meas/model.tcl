@@ -56,9 +56,18 @@ namespace eval model {
     # that a bench does not hold
     variable sliceNets {slice_pch_cap pcha_b slice_ftr_cap ftra slice_rwl_cap rwla7}
 
-    # Reference read: the pattern, the bit and the outputs that it times
+    # Reference read: the pattern, the outputs of bit 15 whose clock to
+    # output the stage sum models, and every output, whose least hold the
+    # model takes as the access bench does
     variable pattern   model
     variable outputs   {qa15 qb15}
+    variable held      {}
+    foreach port {a b} {
+        for {set bit 0} {$bit < 16} {incr bit} {
+            lappend held q$port$bit
+        }
+    }
+    unset port bit
 }
 
 source [file join $model::here textfile.tcl]
@@ -250,19 +259,21 @@ proc model::block {name path vdd} {
     return $result
 }
 
-# Clock to output and output hold of bit 15 on both ports, as a dict of
+# Clock to output of bit 15 and output hold of all 32 outputs, as a dict of
 # tcq_ns and hold_ns. Clock to output is the worst over the read of a 1 and
-# the read of a 0 that follows it, and each output must end its read at the
-# level read. The output hold is measured as the access bench does
-# (readout::release): the least time after edge 2 at which an output that
-# held 1 from the read of edge 1 falls below the hold level. No edge
-# follows edge 2, so the stop time bounds both searches after it.
+# the read of a 0 that follows it, and each output of bit 15 must end its
+# read at the level read. The output hold is measured as the access bench
+# does (readout::release): the least time after edge 2 at which an output
+# that held 1 from the read of edge 1 (word 15 is FFFF) falls below the
+# hold level. No edge follows edge 2, so the stop time bounds both searches
+# after it.
 proc model::reference {path vdd} {
     variable pattern
     variable outputs
+    variable held
     set edges [pattern::edges [pattern::get $pattern]]
     set stop  [pattern::stop [pattern::get $pattern]]
-    set wave  [wave::load $path -stop [expr {$stop * 1e-9}] -columns [list clk {*}$outputs]]
+    set wave  [wave::load $path -stop [expr {$stop * 1e-9}] -columns [list clk {*}$held]]
     set times [lmap time [wave::column $wave time] {expr {$time * 1e9}}]
     set half  [expr {$vdd / 2.0}]
 
@@ -292,10 +303,11 @@ proc model::reference {path vdd} {
         }
     }
 
-    # Output hold at edge 2, over the outputs that held the 1s of edge 1
+    # Output hold at edge 2, over every output, each of which held a 1 from
+    # edge 1
     set run [dict create path $path wave $wave times $times vdd $vdd edges [list {*}$clock $stop]]
     set hold ""
-    foreach output $outputs {
+    foreach output $held {
         if {![regexp {^q([ab])([0-9]+)$} $output -> port bit]} {
             error "output $output is not a data output"
         }

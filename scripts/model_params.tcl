@@ -4,7 +4,7 @@
 
 namespace eval params {
     variable root    [file dirname [file dirname [file normalize [info script]]]]
-    variable usage   "usage: tclsh scripts/model_params.tcl -runs FOLDER -o FILE ?-corners LIST?"
+    variable usage   "usage: tclsh scripts/model_params.tcl -runs FOLDER -o FILE ?-corners LIST? ?-access FOLDER?"
     variable corners {tt ss ff sf fs}
     variable figures {
         ENABLE_NS        enable_ns
@@ -25,6 +25,11 @@ namespace eval params {
     }
     variable checks {model_tcq_ns tcq_ns tcq_error_pct}
 
+    # Corners at which the sign-off runs the access bench (at both
+    # temperature ends). There the output hold is the least of the model
+    # bench's and the access bench's, so that the model holds no output
+    # longer than the datasheet gives.
+    variable accessCorners {ss ff}
 }
 
 source [file join $params::root meas pins.tcl]
@@ -69,6 +74,52 @@ proc params::load {runs corner} {
     return $values
 }
 
+# Output holds that the access bench printed at one corner, as a dict of
+# run folder name and hold in ns, one entry for each temperature run. The
+# log is the one that the sign-off command keeps for each run of a deck
+# bench's measurement. Mismatch samples are not read: the access rows run
+# none.
+proc params::accessHolds {runs corner} {
+    set folder [file join $runs spec access]
+    set holds {}
+    foreach directory [lsort [glob -nocomplain -types d -directory $folder \
+                                  $corner ${corner}_temp_*]] {
+        set name [file tail $directory]
+        if {![regexp "^${corner}(_temp_-?\[0-9.\]+)?\$" $name]} {
+            error "$directory: not an access run of corner $corner"
+        }
+        set path [file join $directory post.log]
+        if {![file isfile $path]} {
+            error "$path: no access bench log"
+        }
+        set text [textfile::read $path]
+        if {![regexp -line {^\s*hold_ns\s*=\s*(\S+)\s*$} $text -> value]} {
+            error "$path: no hold_ns"
+        }
+        if {![string is double -strict $value] || !($value > 0)} {
+            error "$path: hold_ns is \"$value\""
+        }
+        dict set holds $name [expr {double($value)}]
+    }
+    return $holds
+}
+
+# The output hold of a corner: the model bench's, and at the access bench's
+# corners the least of it and every access run there. A corner of the
+# access bench without any access run fails.
+proc params::outputHold {runs corner values} {
+    variable accessCorners
+    set hold [dict get $values hold_ns]
+    if {$corner ni $accessCorners} {
+        return $hold
+    }
+    set holds [accessHolds $runs $corner]
+    if {![dict size $holds]} {
+        error "[file join $runs spec access]: no access bench run at corner $corner"
+    }
+    return [tcl::mathfunc::min $hold {*}[dict values $holds]]
+}
+
 # Pin timing of a corner from meas/pins.tcl rather than from a run: the one
 # input setup and the corner's input hold, which rst_n also takes as its
 # recovery and removal times
@@ -95,8 +146,12 @@ proc params::format4 {value} {
     return [format "%.*f" $decimals $value]
 }
 
-proc params::text {runs corners} {
+proc params::text {runs corners {access ""}} {
     variable figures
+    variable accessCorners
+    if {$access eq ""} {
+        set access $runs
+    }
     if {[lindex $corners 0] ne "tt"} {
         error "the corner list must start with tt, the default, not \"[lindex $corners 0]\""
     }
@@ -116,9 +171,11 @@ proc params::text {runs corners} {
         "// edit: run make model-params again. The figures come from the model" \
         "// bench (signoff sim signoff/diereg.toml model --corner C --samples 0) at" \
         "// [join $corners {, }], whose block benches simulate the schematic cells and" \
-        "// the extracted slice, and OUTPUT_HOLD_NS from its whole-macro read." \
+        "// the extracted slice. OUTPUT_HOLD_NS is the least hold over the 32" \
+        "// outputs of its whole-macro read, and at [join $accessCorners { and }] the least of that" \
+        "// and of the access bench's runs at both temperature ends." \
         "// SETUP_IN_NS and HOLD_IN_NS are the pin timing of meas/pins.tcl. Runs" \
-        "// read: $runs" \
+        "// read: $runs[expr {$access ne $runs ? " and $access" : ""}]" \
         "" \
         "// Agreement with the whole-macro read on the extracted slice" \
         "//   corner  model tcq (ns)  macro tcq (ns)  error (%)"]
@@ -137,6 +194,7 @@ proc params::text {runs corners} {
         foreach {parameter name} $figures {
             dict set parameters $parameter $corner [dict get $data $corner $name]
         }
+        dict set parameters OUTPUT_HOLD_NS $corner [outputHold $access $corner [dict get $data $corner]]
         dict for {parameter value} [pinTiming $corner] {
             dict set parameters $parameter $corner $value
         }
@@ -165,6 +223,7 @@ proc params::main {arguments} {
     set runs   ""
     set output ""
     set list   $corners
+    set access ""
     if {[llength $arguments] % 2} {
         puts stderr $usage
         return 1
@@ -174,6 +233,7 @@ proc params::main {arguments} {
             -runs    { set runs $value }
             -o       { set output $value }
             -corners { set list $value }
+            -access  { set access $value }
             default  { puts stderr "model_params: unknown option $option\n$usage"; return 1 }
         }
     }
@@ -181,7 +241,7 @@ proc params::main {arguments} {
         puts stderr $usage
         return 1
     }
-    if {[catch {text $runs $list} text]} {
+    if {[catch {text $runs $list $access} text]} {
         puts stderr "model_params: $text"
         return 1
     }

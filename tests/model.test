@@ -132,11 +132,25 @@ test model-3.4 {a garbled waveform fails} -body {
 # Whole-macro reference
 # ----------------------------------------------------------------------------
 # The model pattern has edges at 5, 15 and 25 ns and stops at 31 ns. Edge 1
-# reads 1s and edge 2 reads 0s.
+# reads 1s and edge 2 reads 0s. Bits 0 to 14 of both ports rise at 16.0 ns
+# and fall at 25.8 ns unless a test gives them another waveform.
 
-proc reference {name qa qb} {
+proc reference {name qa qb {others {}}} {
     set clock {0 {5.0 1.8 10.0 0 15.0 1.8 20.0 0 25.0 1.8 30.0 0}}
-    return [write $name 31 [list v(clk) $clock v(qa15) $qa v(qb15) $qb]]
+    set columns [list v(clk) $clock]
+    foreach port {a b} {
+        for {set bit 0} {$bit < 16} {incr bit} {
+            if {$bit == 15} {
+                set wave [set q$port]
+            } elseif {[dict exists $others q$port$bit]} {
+                set wave [dict get $others q$port$bit]
+            } else {
+                set wave {0 {16.0 1.8 25.8 0}}
+            }
+            lappend columns v(q$port$bit) $wave
+        }
+    }
+    return [write $name 31 $columns]
 }
 
 test model-4.1 {known worst clock to output, port B slower} {
@@ -175,6 +189,26 @@ test model-4.8 {output hold, port A earlier} {
     format %.4f [dict get [model::reference $path 1.8] hold_ns]
 } 0.2600
 
+test model-4.11 {the output hold is the least over all 32 outputs, not only bit 15} {
+    set path [reference ref11.dat {0 {16.2 1.8 25.6 0}} {0 {16.3 1.8 25.5 0}} \
+                  {qb3 {0 {16.0 1.8 25.3 0}}}]
+    set result [model::reference $path 1.8]
+    list [format %.4f [dict get $result hold_ns]] [format %.4f [dict get $result tcq_ns]]
+} {0.2600 1.3000}
+
+test model-4.12 {an output of another bit that does not fall after edge 2 fails} -body {
+    set path [reference ref12.dat {0 {16.2 1.8 25.6 0}} {0 {16.3 1.8 25.5 0}} \
+                  {qa7 {0 {16.0 1.8}}}]
+    model::reference $path 1.8
+} -returnCodes error -match glob -result {*qa7 does not move after the edge at 25.000 ns}
+
+test model-4.13 {a waveform without every output fails} -body {
+    set clock {0 {5.0 1.8 10.0 0 15.0 1.8 20.0 0 25.0 1.8 30.0 0}}
+    set path [write ref13.dat 31 [list v(clk) $clock v(qa15) {0 {16.2 1.8 25.6 0}} \
+                                      v(qb15) {0 {16.3 1.8 25.5 0}}]]
+    model::reference $path 1.8
+} -returnCodes error -match glob -result {*no column qa0}
+
 test model-4.9 {an output that leaves the hold level before edge 2 fails} -body {
     set path [reference ref9.dat {0 {16.2 1.8 25.02 0}} {0 {16.3 1.8 25.5 0}}]
     model::reference $path 1.8
@@ -187,7 +221,13 @@ test model-4.10 {an output that never reaches the hold level fails} -body {
 
 test model-4.6 {a missing clock edge fails} -body {
     set clock {0 {5.0 1.8 10.0 0 15.0 1.8 20.0 0}}
-    set path [write ref6.dat 31 [list v(clk) $clock v(qa15) {0 {16.2 1.8}} v(qb15) {0 {16.3 1.8}}]]
+    set columns [list v(clk) $clock]
+    foreach port {a b} {
+        for {set bit 0} {$bit < 16} {incr bit} {
+            lappend columns v(q$port$bit) {0 {16.2 1.8}}
+        }
+    }
+    set path [write ref6.dat 31 $columns]
     model::reference $path 1.8
 } -returnCodes error -match glob -result {*clk has 2 rising edges, the model pattern 3}
 

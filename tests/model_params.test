@@ -41,7 +41,26 @@ proc runs {name {edit {}}} {
         puts $channel [join $lines \n]
         close $channel
     }
+    # Access runs at both temperature ends of ss and ff, each hold longer
+    # than the model bench's, so that the model bench's hold stands
+    foreach corner {ss ff} {
+        foreach temp {0 70} {
+            access $folder ${corner}_temp_$temp 50.0
+        }
+    }
     return $folder
+}
+
+# One access run's measurement log, as the sign-off command keeps it
+proc access {folder name hold} {
+    set directory [file join $folder spec access $name]
+    file mkdir $directory
+    set channel [open [file join $directory post.log] w]
+    puts $channel "tcq_ns = 1.0000"
+    if {$hold ne ""} {
+        puts $channel "hold_ns = $hold"
+    }
+    close $channel
 }
 
 proc block {text parameter} {
@@ -87,6 +106,38 @@ test params-1.6 {the output hold comes from the run's hold_ns} {
        {    CORNER == "sf" ? 11.50 :} \
        {    CORNER == "fs" ? 7.359 :} \
        {                     9.199;}]
+
+test params-1.9 {at ss and ff the output hold is the least of the model bench's and each access run's} {
+    set folder [runs accesshold]
+    access $folder ff_temp_0 0.3837
+    access $folder ff_temp_70 0.3899
+    access $folder ss_temp_70 13.7
+    block [params::text $folder {tt ss ff sf fs}] OUTPUT_HOLD_NS
+} [list {localparam real OUTPUT_HOLD_NS =} \
+       {    CORNER == "ss" ? 13.70 :} \
+       {    CORNER == "ff" ? 0.3837 :} \
+       {    CORNER == "sf" ? 11.50 :} \
+       {    CORNER == "fs" ? 7.359 :} \
+       {                     9.199;}]
+
+test params-1.10 {access runs at other corners do not touch their output hold} {
+    set folder [runs accessother]
+    access $folder tt_temp_0 0.1
+    access $folder sf 0.1
+    lrange [block [params::text $folder {tt ss ff sf fs}] OUTPUT_HOLD_NS] 3 5
+} [list {    CORNER == "sf" ? 11.50 :} {    CORNER == "fs" ? 7.359 :} {                     9.199;}]
+
+test params-1.11 {the access runs may come from a folder of their own} {
+    set folder [runs accessapart]
+    file delete -force [file join $folder spec access]
+    set apart [file join $work apart]
+    file delete -force $apart
+    foreach name {ss_temp_0 ss_temp_70 ff_temp_0 ff_temp_70} {
+        access $apart $name 0.5
+    }
+    set text [params::text $folder {tt ss ff sf fs} $apart]
+    list [lrange [block $text OUTPUT_HOLD_NS] 1 2] [string match "*read: $folder and $apart*" $text]
+} [list [list {    CORNER == "ss" ? 0.5000 :} {    CORNER == "ff" ? 0.5000 :}] 1]
 
 # The pin timing is read from meas/pins.tcl, so a change of its figures
 # reaches the include without a new run.
@@ -173,6 +224,30 @@ test params-2.8 {a corner that meas/pins.tcl has no hold for fails} -body {
 test params-2.9 {a missing output hold fails} -body {
     params::text [runs nohold {sf {lsearch -all -inline -not $lines hold_ns*}}] {tt ss ff sf fs}
 } -returnCodes error -match glob -result {*sf/command.log: no hold_ns}
+
+test params-2.10 {a corner of the access bench without an access run fails} -body {
+    set folder [runs noaccess]
+    file delete -force {*}[glob [file join $folder spec access ff_temp_*]]
+    params::text $folder {tt ss ff sf fs}
+} -returnCodes error -match glob -result {*spec/access: no access bench run at corner ff}
+
+test params-2.11 {an access log without a hold fails} -body {
+    set folder [runs accessnohold]
+    access $folder ss_temp_70 ""
+    params::text $folder {tt ss ff sf fs}
+} -returnCodes error -match glob -result {*ss_temp_70/post.log: no hold_ns}
+
+test params-2.12 {an access run without its log fails} -body {
+    set folder [runs accessnolog]
+    file delete [file join $folder spec access ff_temp_70 post.log]
+    params::text $folder {tt ss ff sf fs}
+} -returnCodes error -match glob -result {*ff_temp_70/post.log: no access bench log}
+
+test params-2.13 {a garbled access hold fails} -body {
+    set folder [runs accessgarbled]
+    access $folder ff_temp_0 nan
+    params::text $folder {tt ss ff sf fs}
+} -returnCodes error -match glob -result {*ff_temp_0/post.log: hold_ns is "nan"}
 
 test params-2.6 {the command fails and writes nothing on a missing run} {
     set output [file join $work none.svh]
