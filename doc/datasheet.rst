@@ -169,8 +169,9 @@ timed model.
 
 The timed model (model/diereg.sv) has the macro's pins and follows the same
 window. After a rising edge with ``fen`` latched high, ``qa`` and ``qb`` keep
-the last word until OUTPUT_HOLD, the output hold of the model bench's
-whole-macro read at the same corner, read 0 from then, and the bits that
+the last word until OUTPUT_HOLD, the least output hold over all 32 outputs
+of the model bench's whole-macro read at the same corner and, at ss and ff,
+of the access runs at both temperature ends, read 0 from then, and the bits that
 read 1 rise at TCQ_RISE, the sum of the seven stages of the read path. A
 change of an input, ``fen`` included, inside its setup or hold window, or a
 release of ``rst_n`` inside its recovery or removal window, makes what the

@@ -57,8 +57,9 @@ NAND_NS           slice       local bit line falls, nd rises      ns
 GLOBAL_NS         gbl         nd rises, global bit line falls     ns
 OUTPUT_NS         gbl         global bit line falls, q rises      ns
 LATCH_NS          gbl         lea rises, q falls (read of 0)      ns
-OUTPUT_HOLD_NS    reference   clk rises, an output that held 1    ns
-                              falls below 90 % of the supply
+OUTPUT_HOLD_NS    reference,  clk rises, the first output that    ns
+                  access      held 1 falls below 90 % of the
+                              supply (access at ss and ff)
 READ_ENERGY_PJ    all five    supply charge of one port read      pJ
 STANDBY_NA        blockleak   largest of the three entries        nA
 STANDBY_READ_NA   blockleak   standby entered after a read        nA
@@ -194,11 +195,18 @@ end its read at the level read. The error of the model is the magnitude of
 the model less the reference, in per cent of the reference.
 
 The same run gives the output hold, measured as the access bench measures
-it (``readout::release`` of ``meas/readout.tcl``): the least time from clk
-at half supply at the edge at 25 ns to qa15 or qb15, which held 1 from the
-read of word 15, falling below 90 % of the supply. No edge follows that
-read, so the stop time bounds the search, as it bounds the clock to output
-of the read of word 0. The pattern needed no change.
+it (``readout::release`` of ``meas/readout.tcl``): the least time, over all
+32 outputs qa0 to qb15, from clk at half supply at the edge at 25 ns to an
+output that held 1 from the read of word 15 falling below 90 % of the
+supply. No edge follows that read, so the stop time bounds the search, as
+it bounds the clock to output of the read of word 0. The pattern needed no
+change.
+
+At ss and ff, where the access bench also runs (at 0 C and 70 C), ``make
+model-params`` sets OUTPUT_HOLD_NS to the least of the reference's figure
+and the access runs' output holds at that corner, so that the model and the
+datasheet give the same output hold there. At tt, sf and fs the reference's
+figure stands alone.
 
 5. Results
 ==========
