@@ -97,8 +97,10 @@ D4     medium    under mismatch the inverter threshold came from a copy      the
                  of the inverter with its own draw, not from the inverter    its own inverter, with the same mismatch draw
                  on the node
 D5     high      a whole-macro run paid about 3 minutes of netlist and       transient from the cell contents (uic), device bypass,      the CPU minutes of every spec run in the simulation time
-                 operating point, and the spec runs took about 236 CPU       one-column wake bench, coarser threshold sweep, standby     document, from the clean-clone CI run it names: 197 with
-                 minutes, too many for 2 cores in 120 minutes                forcing q only, CI jobs from cores and memory               the extracted slice, against 160; open (sign_off_cpu_minutes)
+                 operating point, and the spec runs took about 236 CPU       one-column wake bench, coarser threshold sweep, standby     document, from the clean-clone CI run it names: 197 with the
+                 minutes, too many for 2 cores in 120 minutes                forcing q only, CI jobs from cores and memory               extracted slice, against 160; 164.9 in the clean-clone CI run
+                                                                                                                                         of commit 958f251 (simulation time document, section 8.4),
+                                                                                                                                         where the row sign_off_cpu_minutes left the pending list
 =====  ========  ==========================================================  ==========================================================  ==============================================================
 
 4. Review of the model, the logic and the flow
@@ -160,15 +162,15 @@ E1     medium    standby after a read or an armed write measured 57.8 and    eve
                  nodes coupled below ground by the falling clock and         taken again at the end of a 10 us gap; the tail is a line   after 10 us, moving by at most 1.2 % over the last
                  footer enable, and 1 pS of gmin added about 5 nA            of the leakage budget                                       microsecond; blockleak at ff 31.0, 31.4 and 32.2 nA;
                                                                                                                                          leakage document, section 8
-E2     medium    the read stack's 0.99 um came from an estimated load of     close the width as a loop through the extracted slice:      edchar at tt, three passes (0.99, 1.66, 1.80 um): the
-                 8.62 fF and a 72 ps edge, while the drawn slice gives       load and edge measured on the drawn design, width at the    least product moved 2.2 % in the last, to 1.84 um, with
-                 about 16.7 fF and a slower word line                        least energy-delay product, slice redrawn at 1.80 um        19.73 fF and a 252.4 ps edge; wide-domino document,
-                                                                                                                                         section 4; slice configuration SIGNOFF PASS and every row but
-                                                                                                                                         flow_setup met in the clean-clone CI run of commit 16da58a
+E2     medium    the read stack's 0.99 um came from an estimated load of     close the width as a loop through the extracted slice:      edchar at tt, three passes (0.99, 1.66, 1.80 um): the least
+                 8.62 fF and a 72 ps edge, while the drawn slice gives       load and edge measured on the drawn design, width at the    product moved 2.2 % in the last, to 1.84 um, with 19.73 fF and
+                 about 16.7 fF and a slower word line                        least energy-delay product, slice redrawn at 1.80 um        a 252.4 ps edge; wide-domino document, section 4; slice
+                                                                                                                                         configuration SIGNOFF PASS and every row met in the
+                                                                                                                                         clean-clone CI run of commit 958f251
 E3     medium    the output hold is quoted at ss (0.910 ns), while ff gives  the access bench at ff at both temperature ends as well,    output_hold row (access at ff, 0 C and 70 C, at least the
                  0.46 ns                                                     the datasheet quoting the least hold over its runs with     longest input hold of 0.31 ns) and the tcq row at ss;
                                                                              the run that binds it                                       datasheet access table generated from the clean-clone CI run
-                                                                                                                                         of commit 90f40ba
+                                                                                                                                         of commit 958f251
 E4     low       the output inverter's threshold lies 22 to 27 mV below      the bench prints the margin to the higher of the two        dynmargin at nine crossings on the 1.80 um slice: 653.7 mV
                  the NAND2's at ss and sf, and the NAND2 passes the data     thresholds beside the specification's margin; the           to the higher threshold at its lowest (ss hot); crossings
                                                                              inverter is not resized                                     document, section 3.5
@@ -189,11 +191,11 @@ H4     low       rst_n has no recovery or removal time                       rec
                                                                              corner's hold, in the datasheet, the SDC and the model      a release 0.3 ns after the edge at tt among them); flow
                                                                                                                                          recovery and removal slack at both Liberty corners
 H5     low       the model holds the old word 1.026 ns at ss, the datasheet  one output hold per corner from a whole-macro read: the     logic bench case output_hold, 0 failures (10 on the old
-                 0.910 ns                                                    model takes the hold of the model bench's reference read,   model); OUTPUT_HOLD_NS from 0.392 (ff) to 0.914 ns (ss); at ss
-                                                                             and the datasheet gives the access runs                     and ff the model's hold lies 2 to 8 ps above the access runs'
-                                                                                                                                         least, because its reference read times bit 15 only, which
-                                                                                                                                         stays open
-V1     high      a hold bound at ff but applied at every corner breaks the   the hold goal set per corner against a kit dfxtp_1's        march of the clean-clone CI run of commit 90f40ba at 0.21
+                 0.910 ns                                                    model takes the least hold over all 32 outputs of the       model); OUTPUT_HOLD_NS from 0.3837 (ff) to 0.8721 ns (ss), at
+                                                                             model bench's reference read, and at ss and ff the least    ss and ff equal to the least of the access runs in the
+                                                                             of it and the access runs at both temperature ends, which   clean-clone CI run of commit 958f251 (model document, section
+                                                                             the datasheet gives                                         4); failure note 39
+V1     high      a hold bound at ff but applied at every corner breaks the   the hold goal set per corner against a kit dfxtp_1's        march of the clean-clone CI run of commit 958f251 at 0.21
                  ss march, whose latches stay open longer                    fastest clock to output there (flopcq bench at the five     (tt), 0.31 (ss, sf) and 0.13 ns (ff, fs); flow at 0.42 and
                                                                              corners), and the march and the flow apply each corner's    0.13 ns
                                                                              own figure

@@ -461,9 +461,22 @@ logs were written again from the figures that the tests expect, and
 
 The model bench took the output hold from qa15 and qb15 alone, and at ss it
 gave 0.914 ns while the access bench, which takes the least over all 32
-outputs and every edge of its pattern, gave 0.906 ns at 0 C. The model
-would have held its outputs 8 ps longer than the circuit. The reference
-read now saves every output and takes the least over all 32, and ``make
-model-params`` sets OUTPUT_HOLD_NS at ss and ff to the least of that figure
-and the access runs at the corner, so the model and the datasheet give one
-output hold per corner.
+outputs and every edge of its pattern, gave 0.906 ns at 0 C and 0.872 ns
+at 70 C. The model would have held its outputs up to 42 ps longer than the
+circuit. The reference read now saves every output and takes the least
+over all 32, and ``make model-params`` sets OUTPUT_HOLD_NS at ss and ff to
+the least of that figure and the access runs at the corner, so the model
+and the datasheet give one output hold per corner. In the clean-clone CI
+run of commit 958f251 the least over the 32 outputs equals that of bit 15
+at every corner, so the gap came from the access bench's other
+temperature end and edges, not from the other outputs.
+
+40. Model plot labels without a sign
+====================================
+
+The model plot labelled each corner with the error column of the model
+bench, which is a magnitude, behind a forced plus sign, so the fs corner,
+where the model is 0.4 % faster than the reference, read +0.4 %. Each label
+is now the model less the reference in per cent of the reference, worked
+out from the two delays in the plot script.
+

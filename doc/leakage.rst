@@ -276,6 +276,13 @@ single-device operating point, and 0.0073 nA at 7 um. The budget table
 above and section 8 keep the figures of the 0.99 um stacks, and the
 datasheet gives the standby current of the 1.80 um stacks.
 
+With the input delay cells in the control logic (control logic document),
+the same bench run on commit 958f251 (``--out build/sim/blockleak``) gives
+30.57 nA after a read, 30.92 nA after an armed write and 31.75 nA under
+reset. The control logic draws 4.864, 4.900 and 5.600 nA in the three
+states, against 3.139, 3.176 and 3.855 nA in the run above, and every other
+block is unchanged to the digits printed.
+
 7. Devices off in standby
 =========================
 

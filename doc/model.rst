@@ -36,7 +36,7 @@ larger of the two.
 The outputs first move at OUTPUT_HOLD_NS after the edge, the output hold of
 the whole-macro read (section 4). Until then they keep the old word, from
 then they read the 0 that the opening latch passes, and the bits that read
-1 rise at TCQ_RISE. The output hold lies 0.07 to 0.11 ns before TCQ_FALL at
+1 rise at TCQ_RISE. The output hold lies 0.08 to 0.15 ns before TCQ_FALL at
 every corner, because it is taken where an output that held 1 leaves 90 %
 of the supply rather than at half supply, and on the whole macro rather than
 the block benches.
@@ -237,45 +237,51 @@ Figure                            tt      ss      ff      sf      fs
 ================================  ======  ======  ======  ======  ======
 TCQ_RISE (ns)                     1.351   2.190   1.006   1.992   1.092
 TCQ_FALL (ns)                     0.6369  1.025   0.4596  0.8634  0.5550
-Reference clock to output (ns)    1.332   2.151   1.004   1.968   1.096
-Error (%)                         1.43    1.79    0.11    1.25    0.38
-OUTPUT_HOLD_NS, reference (ns)    0.5527  0.9140  0.3922  0.7652  0.4659
+Reference clock to output (ns)    1.333   2.163   1.005   1.969   1.096
+Error (%)                         1.32    1.24    0.08    1.16    0.39
+Output hold, reference (ns)       0.5527  0.9140  0.3922  0.7652  0.4659
+OUTPUT_HOLD_NS (ns)               0.5527  0.8721  0.3837  0.7652  0.4659
 Read energy, one port (pJ)        6.285   5.119   7.749   4.799   8.153
-Standby, largest entry (nA)       1.823   0.466   30.01   0.613   16.18
+Standby, largest entry (nA)       1.905   0.482   31.75   0.640   17.08
 ================================  ======  ======  ======  ======  ======
 
-The model is slower than the reference at four corners, by 0.1 to 1.8 %,
+The model is slower than the reference at four corners, by 0.1 to 1.3 %,
 and faster at fs by 0.4 %. The rising path sets the model's clock to data
 out everywhere.
 
-The output hold at ss, 0.914 ns, lies 8 ps above the access bench's
-0.906 ns at ss and 0 C, which takes the least over all 32 outputs and
-every edge of the access pattern, where the reference reads bit 15 alone.
-Before OUTPUT_HOLD_NS the model held the old word until TCQ_FALL, 1.025 ns
-at ss.
+The reference's least hold over the 32 outputs equals that of bit 15 alone
+at every corner, to the digits printed. At ss the access run at 70 C binds OUTPUT_HOLD_NS (0.8721 ns
+against the reference's 0.9140 ns at 0 C and the access run's 0.9063 ns at
+0 C), and at ff the access run at 0 C (0.3837 ns against 0.3922 and
+0.3899 ns), so the model and the datasheet give the same output hold at
+both corners. Before OUTPUT_HOLD_NS the model held the old word until
+TCQ_FALL, 1.025 ns at ss.
 
 6. What was run
 ===============
 
-The figures above were printed by one run of the model bench at all five
-corners, at each corner's own supply and temperature (tt 1.8 V 25 C, ss and
-sf 1.62 V 0 C, ff and fs 1.98 V 70 C), and the parameters were written from
-it:
+The figures above come from the model runs and the access runs of the
+clean-clone CI run of commit 958f251, one model run at each of the five
+corners at its own supply and temperature (tt 1.8 V 25 C, ss and sf
+1.62 V 0 C, ff and fs 1.98 V 70 C), and the parameters were written from
+that run's folder:
 
 .. code-block:: sh
 
-   signoff sim signoff/diereg.toml model --corner tt,ss,ff,sf,fs \
-       --samples 0 -j 2 --out build/model/runs
-   make model-params MODEL_RUNS=build/model/runs
+   make model-params MODEL_RUNS=build/signoff/diereg
 
-That run, on the 1.80 um read stacks with two corners side by side, took
-21.5 CPU minutes for the five corners (20.5 user and 1.0 system) and 12.9
-minutes of wall time. Its stage, energy and standby figures are those of
-the run before the output hold was measured, and of the model bench of the
-clean-clone CI run of commit 16da58a, to the digits printed. The tt corner
-run alone (``-j 1``) took 4.0 CPU minutes, of which the whole-macro
-reference took 1.2. The following table gives the CPU minutes of the slow
-and typical corners run alone on the earlier 0.99 um slice.
+The five model runs took 19.7 CPU minutes (tt 3.8, ss 4.0, ff 4.1, sf 3.7,
+fs 4.1) beside three other runs (simulation time document, section 8.4).
+Their stage and energy figures and the reference's output holds equal, to
+the digits printed, those of a model bench run on its own at the five
+corners before the output hold took all 32 outputs (``signoff sim
+signoff/diereg.toml model --corner tt,ss,ff,sf,fs --samples 0 -j 2``, 21.5
+CPU minutes). That run's reference clock to data out and standby figures,
+which this section gave before, lay up to 0.6 % and 5.5 % below these; the
+cause of the difference was not traced. A tt corner run
+alone (``-j 1``) took 4.0 CPU minutes, of which the whole-macro reference
+took 1.2. The following table gives the CPU minutes of the slow and
+typical corners run alone on the earlier 0.99 um slice.
 
 =====  ======  ======
        tt      ss
@@ -284,7 +290,8 @@ CPU    3.13    3.39
 =====  ======  ======
 
 Only bit 15 and port A's path were characterised in the block benches, and
-only bit 15 of both ports in the reference. The near columns, the other
+only bit 15 of both ports in the reference's clock to data out, whose
+output hold takes all 32 outputs. The near columns, the other
 supply and temperature ends of each corner and mismatch were not run. The
 decode bench loads its word line driver with the extracted wire of the word
 line alone, without the read stacks, and its clock carries no capture

@@ -261,7 +261,6 @@ bit line sweeping the stack width, as the thesis compares its model with
 simulation in Section 4.4.1.6, was not run. The redrawn slice passed its
 own configuration (DRC, LVS, extraction, the dynamic-node margin and its
 planted layout fault), and every row of the specification was met again
-on it in the clean-clone CI run of commit 16da58a, with the planted faults
-still caught, except flow_setup, which the stack width does not reach. The
-read timing of the drawn width is that of the sign-off benches
-(datasheet).
+on it in the clean-clone CI run of commit 958f251, with the planted faults
+still caught. The read timing of the drawn width is that of the sign-off
+benches (datasheet).

@@ -5,9 +5,11 @@
 // edit: run make model-params again. The figures come from the model
 // bench (signoff sim signoff/diereg.toml model --corner C --samples 0) at
 // tt, ss, ff, sf, fs, whose block benches simulate the schematic cells and
-// the extracted slice, and OUTPUT_HOLD_NS from its whole-macro read.
+// the extracted slice. OUTPUT_HOLD_NS is the least hold over the 32
+// outputs of its whole-macro read, and at ss and ff the least of that
+// and of the access bench's runs at both temperature ends.
 // SETUP_IN_NS and HOLD_IN_NS are the pin timing of meas/pins.tcl. Runs
-// read: build/model/runs
+// read: build/signoff/diereg
 
 // Agreement with the whole-macro read on the extracted slice
 //   corner  model tcq (ns)  macro tcq (ns)  error (%)
@@ -81,8 +83,8 @@ localparam real LATCH_NS =
                      0.06560;
 
 localparam real OUTPUT_HOLD_NS =
-    CORNER == "ss" ? 0.9140 :
-    CORNER == "ff" ? 0.3922 :
+    CORNER == "ss" ? 0.8721 :
+    CORNER == "ff" ? 0.3837 :
     CORNER == "sf" ? 0.7652 :
     CORNER == "fs" ? 0.4659 :
                      0.5527;

@@ -714,6 +714,19 @@ proc results::block {name paragraphs header cells {after ""}} {
     return [join $parts \n]
 }
 
+# One row a run: its place, then each figure of the bench with its unit.
+proc results::per_run {runs corners bench figures} {
+    set cells {}
+    foreach entry $runs {
+        set row [list [where [dict get $entry where] $corners]]
+        foreach {figure unit} $figures {
+            lappend row [number [value $entry $figure $bench] $unit]
+        }
+        lappend cells $row
+    }
+    return $cells
+}
+
 proc results::sheet_pins {pins corners run} {
     set cells [list [list "Input setup" "every corner" [dict get $pins setup]]]
     dict for {corner hold} [dict get $pins hold] {
@@ -748,13 +761,7 @@ proc results::sheet_access {runs corners run} {
 }
 
 proc results::sheet_march {runs corners run} {
-    set cells {}
-    foreach entry $runs {
-        lappend cells [list [where [dict get $entry where] $corners] \
-            [number [value $entry tcq_max_ns march] ns] \
-            [number [value $entry bit_errors march] bits] \
-            [number [value $entry reads_scored march] reads]]
-    }
+    set cells [per_run $runs $corners march {tcq_max_ns ns bit_errors bits reads_scored reads}]
     block march [list \
         "The following table gives the slowest clock to output of the march's" \
         "reads, its bit errors and the reads that it scored, at each corner and" \
@@ -764,14 +771,7 @@ proc results::sheet_march {runs corners run} {
 }
 
 proc results::sheet_model {runs corners run} {
-    set cells {}
-    foreach entry $runs {
-        lappend cells [list [where [dict get $entry where] $corners] \
-            [number [value $entry tcq_rise_ns model] ns] \
-            [number [value $entry tcq_fall_ns model] ns] \
-            [number [value $entry tcq_ns model] ns] \
-            [number [value $entry tcq_error_pct model] %]]
-    }
+    set cells [per_run $runs $corners model {tcq_rise_ns ns tcq_fall_ns ns tcq_ns ns tcq_error_pct %}]
     block model [list \
         "The following table gives the clock to data out of the timed model," \
         "from its block testbenches, against the whole-macro reference read on" \
@@ -834,11 +834,7 @@ proc results::sheet_standby {runs corners run} {
 }
 
 proc results::sheet_power {runs corners run} {
-    set cells {}
-    foreach entry $runs {
-        lappend cells [list [where [dict get $entry where] $corners] \
-            [number [value $entry power_mw power] mW]]
-    }
+    set cells [per_run $runs $corners power {power_mw mW}]
     block power [list \
         "The following table gives the supply power of the power testbench in" \
         "the sign-off run \"$run\", from the extracted slice in the array."] \
@@ -846,12 +842,7 @@ proc results::sheet_power {runs corners run} {
 }
 
 proc results::sheet_energy {runs corners run} {
-    set cells {}
-    foreach entry $runs {
-        lappend cells [list [where [dict get $entry where] $corners] \
-            [number [value $entry read_energy_pj model] pJ] \
-            [number [value $entry standby_na model] nA]]
-    }
+    set cells [per_run $runs $corners model {read_energy_pj pJ standby_na nA}]
     block energy [list \
         "The following table gives the read energy of one port and the standby" \
         "block sum of the timed model at each corner of the sign-off run" \
@@ -861,12 +852,7 @@ proc results::sheet_energy {runs corners run} {
 }
 
 proc results::sheet_wake {runs corners run} {
-    set cells {}
-    foreach entry $runs {
-        lappend cells [list [where [dict get $entry where] $corners] \
-            [number [value $entry wake_ns wake] ns] \
-            [number [value $entry wake_lead_ns wake] ns]]
-    }
+    set cells [per_run $runs $corners wake {wake_ns ns wake_lead_ns ns}]
     block wake [list \
         "The following table gives the wake and the lead of fen over the clock" \
         "edge at the pins, at each corner of the sign-off run \"$run\", from the" \
