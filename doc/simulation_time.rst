@@ -993,6 +993,20 @@ take about 97 minutes by the rule of section 8, within the 100. The pending
 row sign_off_cpu_minutes is removed on this run's figure. The standby
 run's 6.4 minutes still miss its 6.0 (pending, standby_run_time).
 
+A second clean-clone CI run, of commit 7b58b75 (the figures and records of
+the run above, with the model's parameters written from it; no deck
+changed), on the same machine in the same setting but with the
+locked limits beside the clone, exited 0 after 2814 s (46.9 minutes) with
+SIGNOFF PASS on both configurations, the lock comparison passed and the
+three planted faults caught. Its sign-off took 170.0 CPU minutes, 15.0
+under the 185, and every spec figure equalled that of the run above. The
+march runs took 11.7 to 13.2 minutes (tt 12.2, ss 11.7, ff 12.1, sf 12.1,
+fs 11.8, sf samples 12.8 and 13.2, fs samples 12.2 and 12.9, 111.0 in
+all), the model runs 3.9 to 4.7 (22.1), the four access runs 2.7 to 3.0
+(11.3), standby 6.4, power 2.8, the word line driver fault 3.8, the wake
+runs 0.5 to 0.7 (2.9), the 51 wmargin and 21 dynmargin runs 5.1 and 2.2,
+and the flow 1.2.
+
 9. Testbench drivers
 ====================
 
