@@ -1007,6 +1007,17 @@ all), the model runs 3.9 to 4.7 (22.1), the four access runs 2.7 to 3.0
 runs 0.5 to 0.7 (2.9), the 51 wmargin and 21 dynmargin runs 5.1 and 2.2,
 and the flow 1.2.
 
+A third, of commit ce73685 (the record above, no deck changed), in the same
+setting with the locked limits beside the clone, exited 0 after 2756 s
+(45.9 minutes) with SIGNOFF PASS on both configurations, the lock
+comparison passed, the three planted faults caught and every spec figure
+equal to that of the first. Its sign-off took 165.7 CPU minutes: the march
+111.8 (11.3 to 12.8 a run), the model 19.6, the four access runs 11.0,
+standby 6.0, power 2.3, the word line driver fault 3.6, the wake runs 2.5,
+the wmargin and dynmargin runs 5.1 and 2.1, and the flow 1.0. The standby
+run took the 6.0 minutes of its budget here and 6.4 in the two runs
+before, so its pending row stays.
+
 9. Testbench drivers
 ====================
 
