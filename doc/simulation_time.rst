@@ -1018,6 +1018,15 @@ the wmargin and dynmargin runs 5.1 and 2.1, and the flow 1.0. The standby
 run took the 6.0 minutes of its budget here and 6.4 in the two runs
 before, so its pending row stays.
 
+A fourth, of commit aebe04c (the record above, no deck changed), in the
+same setting, exited 0 after 2786 s (46.4 minutes) with SIGNOFF PASS on
+both configurations, the lock comparison passed, the three planted faults
+caught and every spec figure equal to that of the first. Its sign-off took
+165.0 CPU minutes: the march 107.0 (11.2 to 12.4 a run), the model 21.0,
+the four access runs 11.7, standby 6.2, power 2.5, the word line driver
+fault 4.3, the wake runs 2.6, the wmargin and dynmargin runs 5.1 and 2.3,
+and the flow 1.1.
+
 9. Testbench drivers
 ====================
 
