@@ -195,6 +195,8 @@ H5     low       the model holds the old word 1.026 ns at ss, the datasheet  one
                                                                              model bench's reference read, and at ss and ff the least    ss and ff equal to the least of the access runs in the
                                                                              of it and the access runs at both temperature ends, which   clean-clone CI run of commit 958f251 (model document, section
                                                                              the datasheet gives                                         4); failure note 39
+H6     low       a reset held from time zero and released before the first   rst_n reaches them through an always_comb copy falling at   reset test: 0 unknown outputs; failure note 41
+                 edge leaves the model's control registers unknown           time zero
 V1     high      a hold bound at ff but applied at every corner breaks the   the hold goal set per corner against a kit dfxtp_1's        march of the clean-clone CI run of commit 958f251 at 0.21
                  ss march, whose latches stay open longer                    fastest clock to output there (flopcq bench at the five     (tt), 0.31 (ss, sf) and 0.13 ns (ff, fs); flow at 0.42 and
                                                                              corners), and the march and the flow apply each corner's    0.13 ns

@@ -480,3 +480,23 @@ where the model is 0.4 % faster than the reference, read +0.4 %. Each label
 is now the model less the reference in per cent of the reference, worked
 out from the two delays in the plot script.
 
+
+41. Control registers unknown after a release before the first edge
+====================================================================
+
+A reset held low from time zero and released inside the first high phase
+of a clock that is high from time zero, before any rising edge, left
+``wa_q``, ``wd_q`` and ``we_q`` of the timed model unknown. Their
+flip-flops in ``diereg_ctrl`` clear on a falling edge of ``rst_n`` in
+simulation, and a level held from time zero has none. At the first falling
+edge the model's write process saw ``we_q`` not 0 with an unknown address
+and made every word of the store unknown, so a later read of a word never
+written gave unknown bits. The reset test clocked once while ``rst_n`` was
+still low, which cleared the registers, so it did not show the fault. A
+second set of models in the reset test now releases the reset before its
+first edge, writes word 1 and reads word 1 and word 2. On the model before
+the fix it gave 32 unknown outputs (``tclsh meas/logic.tcl``, five corners).
+The model passes ``rst_n`` to the control logic through an ``always_comb``
+copy, which runs at time zero after every other process has started and
+falls there, and the test gives 0 unknown outputs. The control RTL and its
+synthesised cells are unchanged.

@@ -83,6 +83,15 @@ model's sense word. A reset asserted later clears them at most TCQ_RISE
 after the assertion, and OUTPUT_HOLD_NS after it once the global bit line
 has precharged in the low phase.
 
+The control registers clear from time zero as well. Their flip-flops clear
+on a falling edge of ``rst_n`` in simulation, so the model passes ``rst_n``
+to ``diereg_ctrl`` through an ``always_comb`` copy, which runs once at time
+zero after every other process has started and brings a reset held from
+time zero to them as a falling edge. A reset released before the first
+rising edge therefore leaves ``wa_q``, ``wd_q`` and ``we_q`` at 0, and the
+store keeps every word until a write is armed. The kit's cells clear on the
+level of their reset pin, so the chip behaves the same way.
+
 Every input, ``fen`` included, has the setup SETUP_IN_NS before the rising
 edge and the hold HOLD_IN_NS after it. A change inside either window makes
 what that edge captures unknown: the read word of its port for ``ra`` or
@@ -133,6 +142,12 @@ it compiles with the new include, the cases counted 40 (reset), 60 (pin
 windows), 45 (fen windows) and 10 (output hold) failures of 300 checks over
 the five corners, and the reset test 32 unknown outputs. Each case also
 fails alone when only its own rule is taken back to the old model's.
+
+The reset test also holds a second set of models at the five corners, whose
+clock is high from time zero and whose ``rst_n`` rises at 3 ns, before
+their first rising edge. They write word 1 at the edge at 10 ns and then
+read word 1 and word 2, which is never written, and the test fails on any
+unknown output from the release on.
 
 3. Block benches
 ================

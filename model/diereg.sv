@@ -58,10 +58,17 @@ module diereg #(
   logic [3:0]  ra_l, rb_l, wa_q;
   logic [15:0] wd_q;
   logic        fen_l, we_q;
+  logic        ctrl_rst_n;
+
+  // The flip-flops clear on an edge of rst_n in simulation and on its level
+  // in the kit's cells. always_comb runs once at time zero, after every
+  // other process has started, so a reset held low from time zero reaches
+  // them as a falling edge and clears them before the first clock edge.
+  always_comb ctrl_rst_n = rst_n;
 
   diereg_ctrl u_ctrl (
     .clk   (clk),
-    .rst_n (rst_n),
+    .rst_n (ctrl_rst_n),
     .fen   (fen),
     .ra    (ra),
     .rb    (rb),
