@@ -253,7 +253,10 @@ document, section 6.1).
 ===============================
 
 The supply power is that of the macro at 100 MHz with two reads and a write
-of alternating data each cycle.
+of alternating data each cycle. Its testbench writes 5555 and AAAA in turn
+and reads only words that hold 5555 or AAAA, so half of the bits read each
+cycle are 1, and reads of words with more 1s discharge more bit lines and
+draw more.
 
 .. include:: datasheet_tables.rst
    :start-after: .. begin power

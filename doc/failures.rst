@@ -500,3 +500,13 @@ The model passes ``rst_n`` to the control logic through an ``always_comb``
 copy, which runs at time zero after every other process has started and
 falls there, and the test gives 0 unknown outputs. The control RTL and its
 synthesised cells are unchanged.
+
+42. Setup window of the model document
+======================================
+
+The window table of the model document, typed by hand, gave SETUP_IN_NS
+and the recovery of ``rst_n`` as 1.20 ns at every corner, while
+``meas/pins.tcl``, the model's include and the datasheet give 1.35 ns and
+the model checks 1.35 ns. A user who drove the inputs 1.20 ns ahead of the
+edge on the strength of that table would break the setup. The table now
+reads 1.35 ns at every corner.

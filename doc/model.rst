@@ -122,7 +122,7 @@ with gate delay.
 ================================  ======  ======  ======  ======  ======
 Figure                            tt      ss      ff      sf      fs
 ================================  ======  ======  ======  ======  ======
-SETUP_IN_NS, rst_n recovery (ns)  1.20    1.20    1.20    1.20    1.20
+SETUP_IN_NS, rst_n recovery (ns)  1.35    1.35    1.35    1.35    1.35
 HOLD_IN_NS, rst_n removal (ns)    0.21    0.31    0.13    0.31    0.13
 ================================  ======  ======  ======  ======  ======
 
