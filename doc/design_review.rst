@@ -100,7 +100,9 @@ D5     high      a whole-macro run paid about 3 minutes of netlist and       tra
                  operating point, and the spec runs took about 236 CPU       one-column wake bench, coarser threshold sweep, standby     document, from the clean-clone CI run it names: 197 with the
                  minutes, too many for 2 cores in 120 minutes                forcing q only, CI jobs from cores and memory               extracted slice, against 160; 164.9 in the clean-clone CI run
                                                                                                                                          of commit 958f251 (simulation time document, section 8.4),
-                                                                                                                                         where the row sign_off_cpu_minutes left the pending list
+                                                                                                                                         where the row sign_off_cpu_minutes left the pending list;
+                                                                                                                                         218.7 in that of commit 8a45fdf on a machine that ran every
+                                                                                                                                         bench about 1.3 times slower, so the row is open again
 =====  ========  ==========================================================  ==========================================================  ==============================================================
 
 4. Review of the model, the logic and the flow

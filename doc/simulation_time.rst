@@ -1027,6 +1027,27 @@ the four access runs 11.7, standby 6.2, power 2.5, the word line driver
 fault 4.3, the wake runs 2.6, the wmargin and dynmargin runs 5.1 and 2.3,
 and the flow 1.1.
 
+A fifth, of commit 15f3b5e (records only), exited 0 after 2848 s with
+171.7 sign-off CPU minutes and a standby run of 6.3 minutes.
+
+A sixth, of commit 8a45fdf (the model's control registers cleared under a
+reset held from time zero, and two document corrections; no ngspice deck
+changed), in the same setting with the locked limits beside the clone,
+exited 0 after 3588 s (59.8 minutes) with SIGNOFF PASS on both
+configurations, the lock comparison passed, the three planted faults
+caught and 506 tests passed. ``make results`` on its run wrote the results,
+README and datasheet tables byte for byte as they stand, so every spec
+figure equals that of the first. Its sign-off took 218.7 CPU minutes, 33.7
+over the 185: the march 145.9 (15.2 to 17.1 a run), the model 27.7, the
+four access runs 14.6, standby 7.6, power 3.3, the word line driver fault
+4.7, the wake runs 3.1, the wmargin and dynmargin runs 5.5 and 2.3, and
+the flow 1.3. Every bench took about 1.3 times its minutes in the first
+run, and the power bench alone on the same machine after the CI run
+(``signoff sim signoff/diereg.toml power --corner tt -j 1``) took 3.3
+minutes against 2.3 to 2.8 in the runs above, so the machine ran slower
+that day on the same decks. The pending row sign_off_cpu_minutes stands
+again on this run's figure.
+
 9. Testbench drivers
 ====================
 
